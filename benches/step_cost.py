@@ -1,0 +1,283 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+from ebes import kits, sized
+from ebes.errors import EbesError
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = "core_tran.sp.j2"
+DESIGN = ROOT / "designs" / "mixer_sg13g2.hand.json"
+LIMITS = ROOT / "signoff" / "mixer_sg13g2.limits.toml"
+WORK = ROOT / "build" / "step_cost"
+
+LO_HZ = 2.14e9
+LO_DBM = 5.0
+RF_HZ = 2.145e9
+RF_DBM = -30.0
+STOP_S = 1.2e-6
+MAX_STEP_S = 1 / (40 * LO_HZ)
+IBIAS_A = 50e-6
+TIMEOUT_S = 3600
+
+# bench node of each port, with VSS on the deck's ground
+NODES = {
+    "RFP": "rfp", "RFN": "rfn", "LOP": "lop", "LON": "lon",
+    "IFP": "ifp", "IFN": "ifn", "VDD": "vdd", "VSS": "0", "IBIAS": "ibias",
+}
+REQUIRED_PORTS = ("RFP", "RFN", "LOP", "LON", "IFP", "IFN", "VDD", "VSS")
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+
+FIGURES = {
+    "marker": re.compile(r"^step_cost points (\S+) reached (\S+)\s*$"),
+    "accepted": re.compile(r"^Accepted timepoints = (\S+)\s*$"),
+    "rejected": re.compile(r"^Rejected timepoints = (\S+)\s*$"),
+    "transient_s": re.compile(r"^Transient analysis time = (\S+)\s*$"),
+}
+FAILURES = re.compile(r"^\s*(error\b|.*\berror:)|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+
+# the run must end at the stop time to this fraction
+STOP_TOLERANCE = 1e-6
+
+
+def peak_differential(dbm):
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def corner(name, limits=LIMITS):
+    """Temperature, supply and model lines of one mixer corner from the locked limits."""
+    try:
+        with open(limits, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise EbesError(f"no limits file at {limits}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise EbesError(f"{limits} is not valid toml: {error}") from None
+    if table.get("kit") != kits.load("sg13g2").signoff_kit:
+        raise EbesError(f"{limits} is not for the SG13G2 kit")
+    found = [c for c in table.get("corner", []) if c.get("name") == name]
+    if len(found) != 1:
+        raise EbesError(f"{limits} has {len(found)} corners named {name!r}, expected one")
+    entry = found[0]
+    process = entry.get("process")
+    res = entry.get("res", "typ")
+    cap = entry.get("cap", "typ")
+    if process not in PROCESSES or res not in PASSIVE_CORNERS or cap not in PASSIVE_CORNERS:
+        raise EbesError(f"corner {name}: unknown process {process!r}, res {res!r} or cap {cap!r}")
+    for key in ("temp", "vdd"):
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise EbesError(f"corner {name}: {key} is not a number")
+    return {
+        "name": name,
+        "temp": entry["temp"],
+        "vdd": entry["vdd"],
+        "model_lines": [
+            f".lib cornerMOSlv.lib mos_{process}",
+            f".lib cornerRES.lib res_{res}",
+            f".lib cornerCAP.lib cap_{cap}",
+        ],
+    }
+
+
+def subckt_ports(netlist, cell):
+    """Port names of cell in netlist, in the order of its .subckt line."""
+    try:
+        text = Path(netlist).read_text()
+    except FileNotFoundError:
+        raise EbesError(f"no netlist at {netlist}") from None
+    except UnicodeDecodeError:
+        raise EbesError(f"{netlist} is not a text netlist") from None
+
+    # join continuation lines
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word.upper())
+            found.append(ports)
+    if len(found) != 1:
+        raise EbesError(f"{netlist} defines {cell} {len(found)} times, expected once")
+    ports = found[0]
+    unknown = [p for p in ports if p not in NODES]
+    missing = [p for p in REQUIRED_PORTS if p not in ports]
+    if unknown or missing or len(set(ports)) != len(ports):
+        raise EbesError(f"{cell} ports {' '.join(ports)}: unknown {unknown}, missing {missing}")
+    return ports
+
+
+def render(netlist, corner_values, design, stop=STOP_S):
+    bias = design.get("bias") or {}
+    if not all(isinstance(bias.get(k), (int, float)) for k in ("rf_cm_v", "lo_cm_v")):
+        raise EbesError("the design gives no rf_cm_v and lo_cm_v bias")
+    cell = design["cell"]
+    ports = subckt_ports(netlist, cell)
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(Path(__file__).parent),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+    return environment.get_template(TEMPLATE).render(
+        cell=cell,
+        corner=corner_values["name"],
+        model_lines=corner_values["model_lines"],
+        netlist=Path(netlist).resolve(),
+        temp=corner_values["temp"],
+        vdd=corner_values["vdd"],
+        nodes=[NODES[p] for p in ports],
+        ibias=IBIAS_A,
+        lo_cm=bias["lo_cm_v"],
+        lo_half=peak_differential(LO_DBM) / 2,
+        lo_hz=LO_HZ,
+        rf_cm=bias["rf_cm_v"],
+        rf_half=peak_differential(RF_DBM) / 2,
+        rf_hz=RF_HZ,
+        print_step=MAX_STEP_S,
+        max_step=MAX_STEP_S,
+        stop=stop,
+    )
+
+
+def _number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise EbesError(f"ngspice printed {name} as {text!r}") from None
+    if not math.isfinite(value):
+        raise EbesError(f"ngspice printed {name} as {text!r}")
+    return value
+
+
+def _count(name, text):
+    value = _number(name, text)
+    if value != int(value) or value < 0:
+        raise EbesError(f"ngspice printed {name} as {text!r}, not a count")
+    return int(value)
+
+
+def parse(log, stop=STOP_S):
+    """Accepted steps, rejected steps and the cost of a step from an ngspice log of the deck."""
+    matches = {name: [] for name in FIGURES}
+    for line in log.splitlines():
+        if FAILURES.search(line):
+            raise EbesError(f"ngspice reported a failure: {line.strip()}")
+        for name, pattern in FIGURES.items():
+            match = pattern.match(line)
+            if match:
+                matches[name].append(match.groups())
+    for name, found in matches.items():
+        if len(found) != 1:
+            raise EbesError(f"ngspice printed {name} {len(found)} times, expected once")
+
+    points = _count("the saved points", matches["marker"][0][0])
+    reached = _number("the last time point", matches["marker"][0][1])
+    accepted = _count("the accepted timepoints", matches["accepted"][0][0])
+    rejected = _count("the rejected timepoints", matches["rejected"][0][0])
+    transient_s = _number("the transient analysis time", matches["transient_s"][0][0])
+
+    if abs(reached - stop) > STOP_TOLERANCE * stop:
+        raise EbesError(f"the run ended at {reached:g} s, not at the stop time {stop:g} s")
+    if points != accepted:
+        raise EbesError(f"ngspice accepted {accepted} timepoints but saved {points}")
+    if transient_s <= 0:
+        raise EbesError(f"ngspice printed a transient analysis time of {transient_s:g} s")
+    return {
+        "steps": accepted,
+        "rejected": rejected,
+        "transient_s": transient_s,
+        "us_per_step": transient_s / accepted * 1e6,
+    }
+
+
+def run(netlist, corner_name="tt", design_path=DESIGN, limits=LIMITS, work=WORK, stop=STOP_S, timeout=TIMEOUT_S):
+    design = sized.load(design_path)
+    if design["kit"] != "sg13g2":
+        raise EbesError(f"the deck holds SG13G2 model lines, the design is for {design['kit']}")
+    kit = kits.load(design["kit"])
+    deck = render(netlist, corner(corner_name, limits), design, stop)
+    try:
+        spiceinit = Path(kit.pdk_dir()) / "libs.tech" / "ngspice" / ".spiceinit"
+    except OSError as error:
+        raise EbesError(str(error)) from None
+    if not spiceinit.is_file():
+        raise EbesError(f"the kit has no ngspice start-up file at {spiceinit}")
+
+    # fresh folder for each run
+    Path(work).mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{corner_name}_", dir=work))
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "core_tran.sp").write_text(deck)
+
+    # the kit's start-up file finds its models through PDK
+    environment = dict(os.environ, PDK=kit.signoff_kit, OMP_NUM_THREADS="1")
+    log_path = folder / "ngspice.out"
+    start = time.monotonic()
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", "core_tran.sp"], cwd=folder, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+    except FileNotFoundError:
+        raise EbesError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise EbesError(f"ngspice ran past {timeout} s in {folder}") from None
+    wall_s = time.monotonic() - start
+    log = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise EbesError(f"ngspice exited with {result.returncode}, log in {log_path}")
+    figures = parse(log, stop)
+    figures.update(wall_s=wall_s, folder=folder)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Cost of a transient step of the mixer core in ngspice.")
+    parser.add_argument("netlist", help="netlist that defines the block's subcircuit")
+    parser.add_argument("--corner", default="tt", help="mixer corner from the limits file")
+    parser.add_argument("--design", default=DESIGN, help="sized json that names the cell and its bias")
+    parser.add_argument("--limits", default=LIMITS, help="limits file that holds the corners")
+    parser.add_argument("--work", default=WORK, help="folder under which each run gets a fresh folder")
+    parser.add_argument("--stop", type=float, default=STOP_S, help="simulated time in seconds")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds before ngspice is stopped")
+    args = parser.parse_args(argv)
+    try:
+        figures = run(args.netlist, args.corner, args.design, args.limits, args.work, args.stop, args.timeout)
+    except EbesError as error:
+        print(f"step_cost: {error}", file=sys.stderr)
+        return 1
+    print(f"corner       {args.corner}")
+    print(f"wall_s       {figures['wall_s']:.2f}")
+    print(f"transient_s  {figures['transient_s']:.2f}")
+    print(f"steps        {figures['steps']}")
+    print(f"rejected     {figures['rejected']}")
+    print(f"us_per_step  {figures['us_per_step']:.1f}")
+    print(f"folder       {figures['folder']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+import sys
+
+from ebes.cli import main
+
+sys.exit(main())

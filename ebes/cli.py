@@ -1,0 +1,51 @@
+import argparse
+import os
+import sys
+
+from ebes import kits, sized
+from ebes.errors import EbesError
+from ebes.mixer import views as mixer_views
+
+BLOCKS = ("mixer",)
+
+
+class Parser(argparse.ArgumentParser):
+    """Report a usage error in the same one line as any other failure."""
+
+    def error(self, message):
+        raise EbesError(message)
+
+
+def views(arguments):
+    if arguments.block not in BLOCKS:
+        raise EbesError(f"unknown block {arguments.block!r}, expected one of {', '.join(BLOCKS)}")
+    kits.load(arguments.kit)
+    cell = f"{arguments.block}_{arguments.kit}"
+    path = arguments.sized or os.path.join("build", "sized", f"{cell}.json")
+    design = sized.load(path)
+    for written in mixer_views.build(design, arguments.kit, arguments.out):
+        print(written)
+
+
+def parser():
+    top = Parser(prog="ebes", description="Sizing of receiver blocks on open process kits.")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    command = commands.add_parser("views", help="write the schematic, symbol and netlist of a sized block")
+    command.add_argument("block", help="block name, such as mixer")
+    command.add_argument("--kit", required=True, help="process kit, such as sg13g2")
+    command.add_argument("--sized", help="sized json (default build/sized/BLOCK_KIT.json)")
+    command.add_argument("--out", default=os.path.join("build", "views"), help="output folder (default build/views)")
+    command.set_defaults(run=views)
+    return top
+
+
+def main(argv=None):
+    try:
+        arguments = parser().parse_args(argv)
+        arguments.run(arguments)
+    except (EbesError, OSError) as error:
+        message = " ".join(str(error).split())
+        print(f"ebes: {message}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,2 @@
+class EbesError(Exception):
+    """A failure that the command reports in one line and exits on."""

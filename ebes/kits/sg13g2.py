@@ -1,0 +1,112 @@
+import os
+
+from ebes import kits
+
+name = "sg13g2"
+signoff_kit = "ihp-sg13g2"
+vdd_nominal = 1.2
+
+nmos = "sg13_lv_nmos"
+pmos = "sg13_lv_pmos"
+resistor = "rppd"
+capacitor = "cap_cmim"
+
+# layout and the gm/ID tables share one finger width
+finger_w_um = 2.0
+l_min_um = 0.13
+
+
+def pdk_dir():
+    return kits.pdk_path("ihp-sg13g2")
+
+
+def xschem_symbols():
+    return os.path.join(pdk_dir(), "libs.tech", "xschem")
+
+
+# drawn layers as (layer, datatype)
+layers = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "SalBlock": (28, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "Substrate": (40, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
+}
+
+# pin shapes and labels, by metal
+pins = {
+    "Metal1": ((8, 2), (8, 25)),
+    "Metal2": ((10, 2), (10, 25)),
+    "Metal3": ((30, 2), (30, 25)),
+    "Metal4": ((50, 2), (50, 25)),
+}
+
+# rule values in um, named after the kit's rule
+grid = 0.005
+rules = {
+    "Act.a": 0.15,     # activ width
+    "Act.b": 0.21,     # activ space
+    "Gat.a": 0.13,     # gatpoly width
+    "Gat.b": 0.18,     # gatpoly space
+    "Gat.c": 0.18,     # gatpoly end cap over activ
+    "Gat.d": 0.07,     # gatpoly space to activ
+    "Cnt.a": 0.16,     # contact size
+    "Cnt.b": 0.18,     # contact space
+    "Cnt.b1": 0.20,    # contact space in a large array
+    "Cnt.c": 0.07,     # activ enclosure of contact
+    "Cnt.d": 0.07,     # gatpoly enclosure of contact
+    "Cnt.e": 0.14,     # contact on gatpoly to activ
+    "Cnt.f": 0.11,     # contact on activ to gatpoly
+    "CntB.h1": 0.05,   # metal1 enclosure of a contact bar
+    "pSD.a": 0.31,     # psd width
+    "pSD.c1": 0.03,    # psd enclosure of p+ activ in pwell
+    "pSD.d": 0.18,     # psd to unrelated n+ activ
+    "pSD.j": 0.30,     # psd to nfet gate
+    "pSD.n": 0.18,     # psd enclosure of a p-type poly resistor
+    "Cnt.g2": 0.09,    # psd overlap of a contact on p+ activ
+    "EXT.c": 0.31,     # extblock to psd
+    "Sal.c": 0.20,     # salblock extension over gatpoly
+    "Sal.d": 0.20,     # salblock to unrelated activ or gatpoly
+    "Rppd.a": 0.50,    # rppd width
+    "Rppd.c": 0.20,    # salblock to contact
+    "Rppd.e": 0.50,    # salblock length
+    "M1.a": 0.16,
+    "M1.b": 0.18,
+    "M1.e": 0.22,      # wide metal1 space
+    "M1.c1": 0.05,     # metal1 end cap over contact
+    "M2.a": 0.20,
+    "M2.b": 0.21,
+    "M2.e": 0.24,      # wide metal2 space
+    "Mx.a": 0.20,      # metal3 and metal4 width
+    "Mx.b": 0.21,
+    "Mx.e": 0.24,
+    "V1.a": 0.19,      # via size, every level up to via3
+    "V1.b": 0.22,
+    "V1.b1": 0.29,     # via space in an array over 3 by 3
+    "V1.c": 0.01,      # metal1 enclosure of via1
+    "Vx.c": 0.005,     # lower metal enclosure of via2 and via3
+    "Vx.c1": 0.05,     # end cap enclosure of any via
+}
+
+# metal2 to metal5 minimum area, um2
+min_metal_area_um2 = 0.144
+
+# rppd head as the kit draws it: gatpoly beyond the body, contact bar inset
+rppd_head_um = 0.43
+rppd_bar_from_body_um = 0.20
+rppd_sheet_ohm = 260.0
+rppd_end_ohm_um = 35.0
+
+guard_ring_contact_pitch_max_um = 1.0

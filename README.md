@@ -1,0 +1,47 @@
+# ebes
+
+ebes sizes receiver blocks on open process kits. A specification goes in, and transistor sizes come out of gm/ID tables and closed-form design equations. Every answer is then simulated in ngspice on the same kit and corner. Two blocks of a direct-conversion front end are carried to signed-off layout: the tail-less double-balanced Gilbert mixer and the gm-C channel filter, on IHP SG13G2 and on SKY130.
+
+This release holds the mixer core on SG13G2. It is sized by hand, drawn from the project's own layout primitives, and checked by the sign-off command in CI. The sizer, the tables, the benches and the filter come in later releases. Every figure of the specification that is not met yet stands in `signoff/pending`, which CI prints at the end of each run.
+
+## Set-up
+
+| command | what it does |
+|---|---|
+| `make design` | the main job: builds the mixer core on SG13G2 from source and signs it off |
+| `make check` | the tests: builds every view and layout, runs pytest and the guard ring rule, runs `signoff run` on every configuration and prints the pending list |
+
+Both install what they need into a virtual environment in `.venv` on first use. `.ci/run` calls `make check` and passes on a fresh clone with an empty HOME.
+
+## Sign-off
+
+The block is judged by `signoff`, the machine's tested sign-off command. It runs the kit's DRC, Magic and Netgen for LVS, the extraction, the specification's benches, the rebuilt views and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and the block is not signed off.
+
+## Tools
+
+| tool | version used | role |
+|---|---|---|
+| signoff | 1.6c | sign-off of the block |
+| ngspice | 45 | simulation |
+| KLayout | 0.30.8, and the klayout Python module 0.30.12 | layout scripts and the guard ring rule |
+| xschem | 3.4.7 | schematics and their netlists |
+| Magic | 8.3.629 | extraction, called by signoff |
+| Netgen | 1.5.321 | LVS, called by signoff |
+| Python | 3.11 | ebes itself, with numpy, scipy, pandas, jinja2 and klayout from PyPI |
+| GNU make, patch, rsync | from Debian | the build and the planted faults |
+
+The process kits are read from `$PDK_ROOT` (ihp-sg13g2 and sky130A). `$PYTHON_EXE` runs the layout scripts, since it has the klayout module. Every package that pyproject.toml names is served by PyPI, so none is replaced.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| ebes/ | the package: kit modules, the sized design loader, view writers, the command line |
+| designs/ | specifications and the hand-sized design that stands in for the sizer |
+| layout/ | klayout.db primitives, the router and the mixer's layout script |
+| rules/ | the project's own layout rule for the guard ring |
+| benches/ | bench templates and their scripts |
+| xschem/, netlist/ | committed copies of the generated views, refreshed by `make views` |
+| signoff/ | configurations, the locked limits and the pending list |
+| tests/ | pytest, with own cases, fixtures and planted faults |
+| doc/ | design notes |
