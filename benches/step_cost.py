@@ -37,9 +37,6 @@ NODES = {
 }
 REQUIRED_PORTS = ("RFP", "RFN", "LOP", "LON", "IFP", "IFN", "VDD", "VSS")
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-PASSIVE_CORNERS = ("typ", "bcs", "wcs")
-
 FIGURES = {
     "marker": re.compile(r"^step_cost points (\S+) reached (\S+)\s*$"),
     "accepted": re.compile(r"^Accepted timepoints = (\S+)\s*$"),
@@ -71,11 +68,11 @@ def corner(name, limits=LIMITS):
     if len(found) != 1:
         raise EbesError(f"{limits} has {len(found)} corners named {name!r}, expected one")
     entry = found[0]
-    process = entry.get("process")
-    res = entry.get("res", "typ")
-    cap = entry.get("cap", "typ")
-    if process not in PROCESSES or res not in PASSIVE_CORNERS or cap not in PASSIVE_CORNERS:
-        raise EbesError(f"corner {name}: unknown process {process!r}, res {res!r} or cap {cap!r}")
+    try:
+        model_lines = kits.load("sg13g2").model_lines(entry.get("process"), entry.get("res", "typ"),
+                                                       entry.get("cap", "typ"))
+    except ValueError as error:
+        raise EbesError(f"corner {name}: {error}") from None
     for key in ("temp", "vdd"):
         value = entry.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -84,11 +81,7 @@ def corner(name, limits=LIMITS):
         "name": name,
         "temp": entry["temp"],
         "vdd": entry["vdd"],
-        "model_lines": [
-            f".lib cornerMOSlv.lib mos_{process}",
-            f".lib cornerRES.lib res_{res}",
-            f".lib cornerCAP.lib cap_{cap}",
-        ],
+        "model_lines": model_lines,
     }
 
 

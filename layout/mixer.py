@@ -18,8 +18,8 @@ ROW_GAP = 600
 RING_MARGIN = 1500
 
 # the degeneration is about 10 ohm, so its wiring gets many parallel vias and a wide trunk
-SOURCE_STUBS = {"M1": 6, "M2": 6}
-RESISTOR_STUBS = {"RS1": 12, "RS2": 12}
+SOURCE_STUBS = {"M1": 10, "M2": 10}
+RESISTOR_STUBS = {"RS1": 16, "RS2": 16, "RL1": 5, "RL2": 5}
 TRUNK_WIDTHS = {"SP": 1600, "SN": 1600, "XP": 800, "XN": 800, "IFP": 800, "IFN": 800,
                 "VDD": 800, "VSS": 800}
 
@@ -112,11 +112,13 @@ def build(design):
             snap_down(box.right + RING_MARGIN) + 5, snap_down(box.top + RING_MARGIN) + 5)
     inner = guard_ring(canvas, *ring)
 
-    # grounded heads drop straight onto the ring on metal1
+    # the degeneration current returns on a wide bus below the resistors, not on the ring
+    bus_top = min(terminal.y1 for terminal in grounded)
+    if bus_top - inner[1] > 2 * RING_MARGIN:
+        raise EbesError("a grounded resistor head lies too far from the ring")
+    via_stack(canvas, ring[0], ring[1], ring[2], bus_top, "Metal1", "Metal2")
     for terminal in grounded:
-        if terminal.y1 - inner[1] > 2 * RING_MARGIN:
-            raise EbesError("a grounded resistor head lies too far from the ring")
-        canvas.box("Metal1", terminal.x1, inner[1] - 200, terminal.x2, terminal.y2)
+        canvas.box("Metal1", terminal.x1, bus_top - 100, terminal.x2, terminal.y2)
     for net, width in TRUNK_WIDTHS.items():
         router.widen(net, width)
     trunks = router.run()
@@ -127,13 +129,15 @@ def build(design):
     for x1 in (ring[0], ring[2] - 400):
         via_stack(canvas, x1, vss.y1 - 50, x1 + 400, vss.y2 + 50, "Metal1", "Metal4")
 
-    # a pin on every port, on its trunk
+    # a pin on every port, on its trunk, and VSS on the middle of its bus
     for port in design["ports"]:
         trunk = trunks.get(port)
         if trunk is None:
             raise EbesError(f"port {port} joins no device")
-        canvas.pin("Metal4", port, trunk.x1, trunk.y1, trunk.x2, trunk.y2)
-    canvas.pin("Metal1", "VSS", ring[0], ring[1], ring[0] + 400, ring[3])
+        if port == "VSS":
+            canvas.pin("Metal2", port, -2000, ring[1], 2000, bus_top)
+        else:
+            canvas.pin("Metal4", port, trunk.x1, trunk.y1, trunk.x2, trunk.y2)
     return layout, placements
 
 
