@@ -115,7 +115,7 @@ Each device of the pair and of the quad is split into two units of equal fingers
      - RL1
      - RL2
 
-Rows 2 and 3 put the input pair in common centroid. Rows 4 and 5 are the quad's ABBA over BAAB, with M3 and M4 on the left and M5 and M6 on the right. M3 and M4 share one centroid, M5 and M6 share another, and each LO phase has its centroid on the block's axis. Nets are joined by Metal3 stubs, each on a track of its own, that drop onto a Metal4 trunk of their net. The trunks of the source, drain and supply nets are wider, and the source nets take ten stubs on each unit and sixteen on each degeneration resistor, because their wiring adds to a 10 ohm degeneration. The grounded heads of RS1 and RS2 join a bus of Metal1 and Metal2 that runs the width of the block below them and covers the bottom side of the ring, so the degeneration current does not return through the ring. The VSS trunk of the dummy gates joins the ring on both sides. Each port is a pin on its Metal4 trunk, except VSS, whose pin is on the middle of the bus.
+Rows 2 and 3 put the input pair in common centroid. Rows 4 and 5 are the quad's ABBA over BAAB, with M3 and M4 on the left and M5 and M6 on the right. M3 and M4 share one centroid, M5 and M6 share another, and each LO phase has its centroid on the block's axis. Nets are joined by Metal3 stubs, each on a track of its own, that drop onto a Metal4 trunk of their net. The trunks of the source, drain and supply nets are wider, and the source nets take ten stubs on each unit and sixteen on each degeneration resistor, because their wiring adds to a degeneration of about 10 ohm (0.025 squares at 260 ohm and two heads of 1.75 ohm, from the kit's rppd model). The grounded heads of RS1 and RS2 join a bus of Metal1 and Metal2 that runs the width of the block below them and covers the bottom side of the ring, so the degeneration current does not return through the ring. The VSS trunk of the dummy gates joins the ring on both sides. Each port is a pin on its Metal4 trunk, except VSS, whose pin is on the middle of the bus.
 
 ``rules/guard_ring.drc`` checks that the ring is closed, contacted at least every 1 um along its centre line, joined to VSS and around every device. ``python3 -m ebes.guard_ring GDS`` runs it and fails on any marker or on any run it cannot decide.
 
