@@ -17,7 +17,8 @@ HALF_GAP = 1200
 ROW_GAP = 600
 RING_MARGIN = 1500
 
-# the degeneration is about 10 ohm, so its wiring gets many parallel vias and a wide trunk
+# the degeneration is about 10 ohm, so its wiring gets many parallel vias and a wide trunk,
+# and the loads take more stubs than the default for the supply current
 SOURCE_STUBS = {"M1": 10, "M2": 10}
 RESISTOR_STUBS = {"RS1": 16, "RS2": 16, "RL1": 5, "RL2": 5}
 TRUNK_WIDTHS = {"SP": 1600, "SN": 1600, "XP": 800, "XN": 800, "IFP": 800, "IFN": 800,
@@ -113,9 +114,13 @@ def build(design):
     inner = guard_ring(canvas, *ring)
 
     # the degeneration current returns on a wide bus below the resistors, not on the ring
+    if not grounded:
+        raise EbesError("no resistor head is on VSS, so the VSS bus has nothing to carry")
+    for terminal in grounded:
+        # a strap from a head above the bottom row would cross the devices
+        if terminal.y1 - inner[1] > 2 * RING_MARGIN:
+            raise EbesError("a grounded resistor head lies too far from the ring")
     bus_top = min(terminal.y1 for terminal in grounded)
-    if bus_top - inner[1] > 2 * RING_MARGIN:
-        raise EbesError("a grounded resistor head lies too far from the ring")
     via_stack(canvas, ring[0], ring[1], ring[2], bus_top, "Metal1", "Metal2")
     for terminal in grounded:
         canvas.box("Metal1", terminal.x1, bus_top - 100, terminal.x2, terminal.y2)

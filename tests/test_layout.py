@@ -175,3 +175,14 @@ def test_layout_writes_the_block(tmp_path):
     layout = db.Layout()
     layout.read(str(out))
     assert layout.top_cell().name == "mixer_sg13g2"
+
+
+def test_layout_refuses_a_grounded_head_away_from_the_bottom_row(tmp_path):
+    def ground_a_load(design):
+        for device in design["devices"]:
+            if device["name"] == "RL1":
+                device["pins"]["b"] = "VSS"
+    result, out = run_layout(tmp_path, hand_with(ground_a_load))
+    assert result.returncode != 0
+    assert "too far from the ring" in result.stderr
+    assert not out.parent.exists()
