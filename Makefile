@@ -6,15 +6,16 @@ EBES := $(PYTHON) -m ebes
 SIZED := build/sized/mixer_sg13g2.json
 VIEWS := build/views/mixer_sg13g2.sch build/views/mixer_sg13g2.sym build/views/mixer_sg13g2.spice
 GDS := build/gds/mixer_sg13g2.gds
+TABLES := build/tables/built
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: design check install sized built-views views gds guard-ring test signoff pending clean
+.PHONY: design check install tables charts sized built-views views gds guard-ring test signoff pending clean
 
 design: install gds built-views guard-ring
 	signoff run signoff/mixer_sg13g2.toml
 
 # the pending list is printed after the verdicts, whatever they are
-check: install gds built-views
+check: install tables gds built-views
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory guard-ring || status=1; \
@@ -27,8 +28,19 @@ install: $(VENV)/installed
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -m pip install --quiet -e '.[test,charts]'
 	touch $@
+
+# every kit and corner in one pool of single-threaded ngspice runs
+tables: $(TABLES)
+
+$(TABLES): ebes/tables.py ebes/ngspice.py $(wildcard ebes/kits/*.py) $(wildcard signoff/*.limits.toml) | install
+	$(EBES) tables --kit sg13g2 --kit sky130
+	touch $@
+
+charts: tables
+	$(EBES) charts --kit sg13g2
+	$(EBES) charts --kit sky130
 
 # the sizer comes later, so the hand-sized design stands in for its output
 sized: $(SIZED)

@@ -1,9 +1,6 @@
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -12,7 +9,7 @@ from pathlib import Path
 
 import jinja2
 
-from ebes import kits, sized
+from ebes import kits, ngspice, sized
 from ebes.errors import EbesError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -213,35 +210,13 @@ def run(netlist, corner_name="tt", design_path=DESIGN, limits=LIMITS, work=WORK,
         raise EbesError(f"the deck holds SG13G2 model lines, the design is for {design['kit']}")
     kit = kits.load(design["kit"])
     deck = render(netlist, corner(corner_name, limits), design, stop)
-    try:
-        spiceinit = Path(kit.pdk_dir()) / "libs.tech" / "ngspice" / ".spiceinit"
-    except OSError as error:
-        raise EbesError(str(error)) from None
-    if not spiceinit.is_file():
-        raise EbesError(f"the kit has no ngspice start-up file at {spiceinit}")
 
     # fresh folder for each run
     Path(work).mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{corner_name}_", dir=work))
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "core_tran.sp").write_text(deck)
-
-    # the kit's start-up file finds its models through PDK
-    environment = dict(os.environ, PDK=kit.signoff_kit, OMP_NUM_THREADS="1")
-    log_path = folder / "ngspice.out"
     start = time.monotonic()
-    try:
-        with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", "core_tran.sp"], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
-    except FileNotFoundError:
-        raise EbesError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise EbesError(f"ngspice ran past {timeout} s in {folder}") from None
+    log = ngspice.run(deck, folder, kit, timeout)
     wall_s = time.monotonic() - start
-    log = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise EbesError(f"ngspice exited with {result.returncode}, log in {log_path}")
     figures = parse(log, stop)
     figures.update(wall_s=wall_s, folder=folder)
     return figures

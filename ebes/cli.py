@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from ebes import kits, sized
+from ebes import kits, sized, tables
 from ebes.errors import EbesError
 from ebes.mixer import views as mixer_views
 
@@ -27,6 +27,22 @@ def views(arguments):
         print(written)
 
 
+def build_tables(arguments):
+    for kit_name in arguments.kit:
+        kits.load(kit_name)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise EbesError(f"--jobs must be at least 1, got {arguments.jobs}")
+    tables.build_all(arguments.kit, arguments.corner, arguments.out, arguments.limits, arguments.jobs)
+
+
+def charts(arguments):
+    from ebes import charts as design_charts
+
+    kits.load(arguments.kit)
+    for written in design_charts.write(arguments.kit, arguments.tables, arguments.out):
+        print(written)
+
+
 def parser():
     top = Parser(prog="ebes", description="Sizing of receiver blocks on open process kits.")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -37,6 +53,20 @@ def parser():
     command.add_argument("--sized", help="sized json (default build/sized/BLOCK_KIT.json)")
     command.add_argument("--out", default=os.path.join("build", "views"), help="output folder (default build/views)")
     command.set_defaults(run=views)
+
+    command = commands.add_parser("tables", help="sweep the kit's devices into gm/ID tables, one for each corner")
+    command.add_argument("--kit", required=True, action="append", help="process kit, such as sg13g2; may repeat")
+    command.add_argument("--corner", action="append", help="corner of the locked limits files (default all); may repeat")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default the cores this process may use)")
+    command.add_argument("--limits", default="signoff", help="folder of the locked limits files (default signoff)")
+    command.add_argument("--out", default=os.path.join("build", "tables"), help="output folder (default build/tables)")
+    command.set_defaults(run=build_tables)
+
+    command = commands.add_parser("charts", help="draw design charts from the tt tables (needs the charts extra)")
+    command.add_argument("--kit", required=True, help="process kit, such as sg13g2")
+    command.add_argument("--tables", default=os.path.join("build", "tables"), help="table folder (default build/tables)")
+    command.add_argument("--out", default=os.path.join("build", "charts"), help="output folder (default build/charts)")
+    command.set_defaults(run=charts)
     return top
 
 

@@ -16,5 +16,5 @@ def pdk_path(folder):
     """The kit's folder under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise OSError("PDK_ROOT is not set")
+        raise EbesError("PDK_ROOT is not set")
     return os.path.join(root, folder)

@@ -15,6 +15,9 @@ capacitor = "cap_cmim"
 finger_w_um = 2.0
 l_min_um = 0.13
 
+# channel lengths of the gm/ID tables, from the minimum to 2 um
+table_l_um = (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 2.0)
+
 
 def pdk_dir():
     return kits.pdk_path("ihp-sg13g2")
@@ -22,6 +25,15 @@ def pdk_dir():
 
 def xschem_symbols():
     return os.path.join(pdk_dir(), "libs.tech", "xschem")
+
+
+def spiceinit():
+    return os.path.join(pdk_dir(), "libs.tech", "ngspice", ".spiceinit")
+
+
+def ngspice_environment():
+    # the kit's start-up file finds its models and OSDI libraries through PDK
+    return {"PDK": signoff_kit}
 
 
 processes = ("tt", "ss", "ff", "sf", "fs")
@@ -38,6 +50,37 @@ def model_lines(process, res="typ", cap="typ"):
         f".lib cornerCAP.lib cap_{cap}",
     ]
 
+
+def mos_model_lines(process):
+    if process not in processes:
+        raise ValueError(f"unknown process {process!r}")
+    return [f".lib cornerMOSlv.lib mos_{process}"]
+
+
+def mos_instance(name, device, drain, gate, source, bulk, w_um, l_um):
+    """One finger of a device as a subcircuit call, and the path of its model instance."""
+    model = {"nmos": nmos, "pmos": pmos}[device]
+    line = f"X{name} {drain} {gate} {source} {bulk} {model} w={w_um:g}u l={l_um:g}u ng=1"
+    return line, f"n.x{name}.n{model}".lower()
+
+
+# table quantities as sums of the model's operating-point outputs (PSP 103)
+# PSP keeps the overlap and junction capacitances apart from the intrinsic ones, and gives
+# every output in the device's own polarity. The tests hold these sums to an AC run.
+mos_outputs = {
+    "id": ((1, "ids"),),
+    "gm": ((1, "gm"),),
+    "gds": ((1, "gds"),),
+    "gmb": ((1, "gmb"),),
+    "vth": ((1, "vth"),),
+    "vdsat": ((1, "vdss"),),
+    "cgg": ((1, "cgg"), (1, "cgsol"), (1, "cgdol")),
+    "cgs": ((1, "cgs"), (1, "cgsol")),
+    "cgd": ((1, "cgd"), (1, "cgdol")),
+    "cdd": ((1, "cdd"), (1, "cgdol"), (1, "cjd")),
+    "vgs_internal": ((1, "vgs"),),
+    "vds_internal": ((1, "vds"),),
+}
 
 # drawn layers as (layer, datatype)
 layers = {

@@ -1,0 +1,188 @@
+import json
+import math
+import os
+import zipfile
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
+
+from ebes import kits
+from ebes.errors import EbesError
+from ebes.tables import DEVICES, QUANTITIES
+
+AXES = ("l_um", "vgs", "vds", "vsb")
+
+# quantities that span decades are interpolated on asinh(q / scale), which is logarithmic
+# above the scale and linear through zero
+SPANNING = {"id": 1e-15, "gm": 1e-15, "gds": 1e-15, "gmb": 1e-15}
+
+# a query may sit this far outside an axis through rounding
+EDGE_TOLERANCE = 1e-9
+
+# the inversion of gm/ID solves VGS to this
+VGS_TOLERANCE_V = 1e-7
+
+
+def table_path(kit_name, corner, folder=os.path.join("build", "tables")):
+    return Path(folder) / kit_name / f"{corner}.npz"
+
+
+class Lookup:
+    """Interpolation in the gm/ID table of one device at one kit and corner."""
+
+    def __init__(self, path, device):
+        if device not in DEVICES:
+            raise EbesError(f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
+        self.path = Path(path)
+        self.device = device
+        try:
+            with np.load(self.path, allow_pickle=False) as table:
+                columns = {key: table[key] for key in table.files}
+        except FileNotFoundError:
+            raise EbesError(f"no table at {self.path}; make tables builds it") from None
+        except (zipfile.BadZipFile, ValueError, OSError, EOFError, KeyError) as error:
+            raise EbesError(f"{self.path} is not a readable table: {error}") from None
+
+        missing = [key for key in (*AXES, "meta", *(f"{device}_{q}" for q in QUANTITIES)) if key not in columns]
+        if missing:
+            raise EbesError(f"{self.path} has no {', '.join(missing)}")
+        try:
+            self.meta = json.loads(str(columns["meta"]))
+        except json.JSONDecodeError:
+            raise EbesError(f"{self.path} has garbled metadata") from None
+        self.kit = self.meta.get("kit")
+        self.corner = self.meta.get("corner")
+        self.finger_w_um = self.meta.get("finger_w_um")
+        if not isinstance(self.finger_w_um, (int, float)) or self.finger_w_um <= 0:
+            raise EbesError(f"{self.path} gives no finger width")
+
+        self.axes = {axis: np.asarray(columns[axis], dtype=float) for axis in AXES}
+        shape = tuple(len(self.axes[axis]) for axis in AXES)
+        for axis, values in self.axes.items():
+            if values.ndim != 1 or len(values) < 2 or np.any(np.diff(values) <= 0):
+                raise EbesError(f"{self.path}: axis {axis} is not rising")
+        self.data = {}
+        for quantity in QUANTITIES:
+            values = np.asarray(columns[f"{device}_{quantity}"], dtype=float)
+            if values.shape != shape:
+                raise EbesError(f"{self.path}: {device} {quantity} has shape {values.shape}, expected {shape}")
+            if not np.all(np.isfinite(values)):
+                raise EbesError(f"{self.path}: {device} {quantity} holds a non-finite value")
+            self.data[quantity] = values
+        self._interpolators = {}
+
+    @classmethod
+    def open(cls, kit_name, corner, device, folder=os.path.join("build", "tables")):
+        kits.load(kit_name)
+        lookup = cls(table_path(kit_name, corner, folder), device)
+        if lookup.kit != kit_name or lookup.corner != corner:
+            raise EbesError(f"{lookup.path} holds {lookup.kit} {lookup.corner}, not {kit_name} {corner}")
+        return lookup
+
+    def _check(self, axis, value):
+        values = self.axes[axis]
+        low, high = values[0], values[-1]
+        outside = ~np.isfinite(value) | (value < low - EDGE_TOLERANCE) | (value > high + EDGE_TOLERANCE)
+        if np.any(outside):
+            raise EbesError(f"{axis} {value[outside][0]:g} is outside the table's {low:g} to {high:g} "
+                            f"({self.path})")
+        return np.clip(value, low, high)
+
+    def _interpolator(self, quantity):
+        """Interpolation over log L, VGS and VSB that returns a row over the VDS axis."""
+        if quantity not in self._interpolators:
+            values = self.data[quantity]
+            if quantity in SPANNING:
+                values = np.arcsinh(values / SPANNING[quantity])
+            # vds last, so each query returns the whole drain axis
+            rows = np.moveaxis(values, 2, 3)
+            self._interpolators[quantity] = RegularGridInterpolator(
+                (np.log(self.axes["l_um"]), self.axes["vgs"], self.axes["vsb"]), rows, method="linear")
+        return self._interpolators[quantity]
+
+    def value(self, quantity, l_um, vgs, vds, vsb=0.0):
+        """One quantity at the given bias, interpolated between table points."""
+        if quantity not in QUANTITIES:
+            raise EbesError(f"unknown quantity {quantity!r}, expected one of {', '.join(QUANTITIES)}")
+        l_um, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (l_um, vgs, vds, vsb)))
+        shape = l_um.shape
+        l_um = self._check("l_um", l_um.ravel())
+        vgs = self._check("vgs", vgs.ravel())
+        vds = self._check("vds", vds.ravel())
+        vsb = self._check("vsb", vsb.ravel())
+
+        rows = self._interpolator(quantity)(np.column_stack([np.log(l_um), vgs, vsb]))
+        if quantity in SPANNING:
+            rows = np.sinh(rows) * SPANNING[quantity]
+
+        # drain axis last and linear, because the current passes through zero at VDS = 0
+        drain = self.axes["vds"]
+        index = np.clip(np.searchsorted(drain, vds, side="right") - 1, 0, len(drain) - 2)
+        fraction = (vds - drain[index]) / (drain[index + 1] - drain[index])
+        points = np.arange(len(vds))
+        result = rows[points, index] * (1 - fraction) + rows[points, index + 1] * fraction
+        result = result.reshape(shape)
+        return float(result) if result.ndim == 0 else result
+
+    def gm_id(self, l_um, vgs, vds, vsb=0.0):
+        return self.value("gm", l_um, vgs, vds, vsb) / self.value("id", l_um, vgs, vds, vsb)
+
+    def gm_gds(self, l_um, vgs, vds, vsb=0.0):
+        return self.value("gm", l_um, vgs, vds, vsb) / self.value("gds", l_um, vgs, vds, vsb)
+
+    def ft(self, l_um, vgs, vds, vsb=0.0):
+        """Transit frequency gm / (2 pi Cgg) in Hz."""
+        return self.value("gm", l_um, vgs, vds, vsb) / (2 * math.pi * self.value("cgg", l_um, vgs, vds, vsb))
+
+    def branch(self, l_um, vds, vsb=0.0):
+        """VGS and gm/ID at the table's gate steps where gm/ID falls steadily up to the top of the axis."""
+        gates = self.axes["vgs"]
+        curve = self.gm_id(l_um, gates, vds, vsb)
+        if not np.all(np.isfinite(curve)):
+            raise EbesError(f"{self.device} carries no current somewhere along VGS at vds={vds:g} V")
+
+        # some models rise again below moderate inversion, so the branch stops where gm/ID does
+        start = len(curve) - 1
+        while start > 0 and curve[start - 1] > curve[start]:
+            start -= 1
+        if len(curve) - start < 3:
+            raise EbesError(f"gm/ID of {self.device} at L={l_um:g} um, vds={vds:g} V does not fall "
+                            f"towards the top of the table")
+        return gates[start:], curve[start:]
+
+    def vgs_for(self, gm_id, l_um, vds, vsb=0.0):
+        """The VGS at which the device reaches the given gm/ID on its falling branch."""
+        gates, falling = self.branch(l_um, vds, vsb)
+        if not falling[-1] <= gm_id <= falling[0]:
+            raise EbesError(f"gm/ID {gm_id:g} is outside the table's {falling[-1]:.3g} to {falling[0]:.3g} "
+                            f"for {self.device} at L={l_um:g} um, vds={vds:g} V")
+        above = int(np.searchsorted(-falling, -gm_id))
+        if above == 0:
+            return float(gates[0])
+        low, high = gates[above - 1], gates[above]
+        return brentq(lambda v: self.gm_id(l_um, v, vds, vsb) - gm_id, low, high, xtol=VGS_TOLERANCE_V)
+
+    def density(self, gm_id, l_um, vds, vsb=0.0):
+        """Drain current per um of width at the given gm/ID, in A/um."""
+        vgs = self.vgs_for(gm_id, l_um, vds, vsb)
+        return self.value("id", l_um, vgs, vds, vsb) / self.finger_w_um
+
+
+def _pick(lookups, quantity, point, larger):
+    if not lookups:
+        raise EbesError("no tables to compare")
+    values = {name: lookup.value(quantity, **point) for name, lookup in lookups.items()}
+    chosen = max(values, key=values.get) if larger else min(values, key=values.get)
+    return chosen, values[chosen]
+
+
+def least(lookups, quantity, **point):
+    """The corner whose table gives the least value at the point, and that value."""
+    return _pick(lookups, quantity, point, larger=False)
+
+
+def greatest(lookups, quantity, **point):
+    """The corner whose table gives the greatest value at the point, and that value."""
+    return _pick(lookups, quantity, point, larger=True)

@@ -1,0 +1,372 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ebes import kits, mos, ngspice, tables
+from ebes.errors import EbesError
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+FREQUENCY = 1e6
+
+# a point on the table grid and one between grid steps, in the device's own polarity:
+# (L um, VGS, VDS, VSB), with the bulk reverse-biased so that its sign is tested too
+POINTS = {
+    "sg13g2": {"on_grid": (0.18, 0.7, 0.6, 0.2), "between": (0.18, 0.7125, 0.6125, 0.3)},
+    "sky130": {"on_grid": (0.18, 1.0, 0.9, 0.2), "between": (0.18, 1.0125, 0.9125, 0.3)},
+}
+
+# the reference names its devices and writes its sizes without the kit module
+REFERENCE_DEVICES = {
+    "sg13g2": {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
+    "sky130": {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"},
+}
+
+# relative limits of table against reference; Cgg, Cgd and Cdd come from sums of model
+# outputs and are held to the AC currents, which also see the series resistances
+LIMITS = {
+    "on_grid": {"id": 0.01, "gm": 0.01, "gds": 0.01, "cgg": 0.03, "cgd": 0.03, "cdd": 0.03},
+    "between": {"id": 0.01, "gm": 0.01, "cgg": 0.03},
+}
+
+
+def table(kit_name, corner="tt", device="nmos"):
+    path = mos.table_path(kit_name, corner, TABLES)
+    if not path.is_file():
+        pytest.fail(f"no table at {path}; make tables builds it before the tests")
+    return mos.Lookup.open(kit_name, corner, device, TABLES)
+
+
+def reference_deck(kit_name, device, l_um, vgs, vds, vsb):
+    """A plain operating point and two AC runs of one finger at one bias."""
+    kit = kits.load(kit_name)
+    width = kit.finger_w_um
+    model = REFERENCE_DEVICES[kit_name][device]
+    if kit_name == "sg13g2":
+        size = f"w={width}u l={l_um}u ng=1"
+        library = [".lib cornerMOSlv.lib mos_tt"]
+    else:
+        size = f"w={width} l={l_um} nf=1"
+        library = kit.mos_model_lines("tt")
+
+    # the pmos sits below a 1.5 V source, unlike the table's deck
+    if device == "nmos":
+        source, gate, drain, bulk = 0.0, vgs, vds, -vsb
+    else:
+        top = 1.5
+        source, gate, drain, bulk = top, top - vgs, top - vds, top + vsb
+    omega = 2 * math.pi * FREQUENCY
+    return "\n".join([
+        f"* reference point of {model}",
+        *library,
+        ".temp 27",
+        f"VS s 0 {source} ac 0",
+        f"VG g 0 {gate} ac 0",
+        f"VD d 0 {drain} ac 0",
+        f"VB b 0 {bulk}",
+        f"XM d g s b {model} {size}",
+        ".control",
+        "op",
+        "let id = abs(i(vd))",
+        "echo reference id = $&id",
+        "alter vg ac = 1",
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        "let gm = -real(i(vd))",
+        f"let cgg = -imag(i(vg)) / {omega}",
+        "echo reference gm = $&gm",
+        "echo reference cgg = $&cgg",
+        "alter vg ac = 0",
+        "alter vd ac = 1",
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        "let gds = -real(i(vd))",
+        f"let cdd = -imag(i(vd)) / {omega}",
+        f"let cgd = imag(i(vg)) / {omega}",
+        "echo reference gds = $&gds",
+        "echo reference cdd = $&cdd",
+        "echo reference cgd = $&cgd",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+@pytest.fixture(scope="module")
+def references(tmp_path_factory):
+    found = {}
+    for kit_name, points in POINTS.items():
+        kit = kits.load(kit_name)
+        for device in tables.DEVICES:
+            for name, point in points.items():
+                folder = tmp_path_factory.mktemp(f"{kit_name}_{device}_{name}")
+                log = ngspice.run(reference_deck(kit_name, device, *point), folder, kit, 600)
+                values = {m.group(1): float(m.group(2))
+                          for m in re.finditer(r"^reference (\w+) = (\S+)\s*$", log, re.MULTILINE)}
+                assert sorted(values) == sorted(["id", "gm", "cgg", "gds", "cdd", "cgd"]), log
+                found[kit_name, device, name] = values
+    return found
+
+
+# second simulation
+
+@pytest.mark.parametrize("kit_name", sorted(POINTS))
+@pytest.mark.parametrize("device", tables.DEVICES)
+@pytest.mark.parametrize("point", sorted(LIMITS))
+def test_table_matches_a_plain_operating_point(references, kit_name, device, point):
+    lookup = table(kit_name, device=device)
+    reference = references[kit_name, device, point]
+    for quantity, limit in LIMITS[point].items():
+        value = lookup.value(quantity, *POINTS[kit_name][point])
+        assert value == pytest.approx(reference[quantity], rel=limit), quantity
+
+
+@pytest.mark.parametrize("kit_name", sorted(POINTS))
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_ft_against_a_hand_calculation(references, kit_name, device):
+    reference = references[kit_name, device, "on_grid"]
+    by_hand = reference["gm"] / (2 * math.pi * reference["cgg"])
+    lookup = table(kit_name, device=device)
+    assert lookup.ft(*POINTS[kit_name]["on_grid"]) == pytest.approx(by_hand, rel=0.03)
+
+
+def test_the_reference_tells_nmos_from_pmos(references):
+    # the same bias gives clearly different currents, so a swapped table would fail
+    for kit_name in POINTS:
+        nmos = references[kit_name, "nmos", "on_grid"]["id"]
+        pmos = references[kit_name, "pmos", "on_grid"]["id"]
+        assert max(nmos, pmos) / min(nmos, pmos) > 1.3
+
+
+# the shape of the tables
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_gm_id_falls_in_strong_inversion(kit_name, device):
+    lookup = table(kit_name, device=device)
+    vds = kits.load(kit_name).vdd_nominal / 2
+    gates = lookup.axes["vgs"]
+    for length in lookup.axes["l_um"]:
+        threshold = lookup.value("vth", length, gates, vds)
+        strong = gates >= threshold + 0.1
+        assert strong.sum() >= 5
+        curve = lookup.gm_id(length, gates[strong], vds)
+        assert np.all(np.diff(curve) < 0), length
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_grid_covers_the_highest_supply(kit_name, device):
+    lookup = table(kit_name, device=device)
+    _, highest = tables.corners(kit_name, ROOT / "signoff")
+    for axis in ("vgs", "vds"):
+        steps = np.diff(lookup.axes[axis])
+        assert lookup.axes[axis][0] == 0
+        assert lookup.axes[axis][-1] >= highest
+        assert lookup.axes[axis][-1] - tables.VOLTAGE_STEP < highest
+        assert np.allclose(steps, tables.VOLTAGE_STEP)
+    assert list(lookup.axes["l_um"]) == list(kits.load(kit_name).table_l_um)
+    assert list(lookup.axes["vsb"]) == [0.0, 0.2, 0.4]
+    assert lookup.finger_w_um == kits.load(kit_name).finger_w_um
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_every_corner_is_built_with_its_temperature(kit_name):
+    known, _ = tables.corners(kit_name, ROOT / "signoff")
+    assert sorted(known) == ["ff_cold", "ff_hot", "ss_cold", "ss_hot", "tt"]
+    for name, corner in known.items():
+        lookup = table(kit_name, name)
+        assert lookup.meta["temp"] == corner["temp"]
+        assert lookup.meta["process"] == corner["process"]
+        assert lookup.meta["ngspice"]
+
+
+def test_the_series_correction_acts_only_on_the_kit_with_series_resistance():
+    sg13g2 = table("sg13g2").meta["series_ohm"]
+    sky130 = table("sky130").meta["series_ohm"]
+    assert all(abs(r) < 1e-3 for pair in sg13g2.values() for r in pair)
+    assert all(10 < r < 1000 for pair in sky130.values() for r in pair)
+
+
+# corner helpers
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+@pytest.mark.parametrize("slow, fast", [("ss_cold", "ff_cold"), ("ss_hot", "ff_hot")])
+def test_slow_corner_gives_less_current_than_fast(kit_name, slow, fast):
+    point = {"l_um": kits.load(kit_name).l_min_um, "vgs": 0.8, "vds": 0.6, "vsb": 0.0}
+    lookups = {name: table(kit_name, name) for name in (slow, fast)}
+    assert lookups[slow].value("id", **point) < lookups[fast].value("id", **point)
+    for order in ((slow, fast), (fast, slow)):
+        ordered = {name: lookups[name] for name in order}
+        assert mos.least(ordered, "id", **point)[0] == slow
+        assert mos.greatest(ordered, "id", **point)[0] == fast
+
+
+# the command
+
+def run_ebes(arguments, cwd):
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
+    return subprocess.run([sys.executable, "-m", "ebes", *arguments], cwd=cwd, env=env,
+                          capture_output=True, text=True, timeout=600)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["tables", "--kit", "nokit"], "unknown kit 'nokit'"),
+    (["tables", "--kit", "sg13g2", "--corner", "nocorner"], "no corner nocorner"),
+    (["tables", "--kit", "sg13g2", "--jobs", "0"], "--jobs"),
+    (["tables", "--kit", "sg13g2", "--limits", "nowhere"], "no limits file in nowhere"),
+    (["charts", "--kit", "nokit"], "unknown kit 'nokit'"),
+    (["charts", "--kit", "sg13g2", "--tables", "nowhere"], "no table at"),
+])
+def test_command_refuses_bad_input_in_one_line(tmp_path, arguments, words):
+    done = run_ebes([*arguments, "--out", str(tmp_path / "out")], ROOT)
+    assert done.returncode != 0
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1, done.stderr
+    assert lines[0].startswith("ebes: ") and words in lines[0]
+    assert not (tmp_path / "out").exists() or not any((tmp_path / "out").rglob("*.npz"))
+
+
+def test_command_builds_one_corner_with_a_progress_line(tmp_path):
+    done = run_ebes(["tables", "--kit", "sg13g2", "--corner", "tt", "--jobs", "1",
+                     "--out", str(tmp_path)], ROOT)
+    assert done.returncode == 0, done.stderr
+    assert re.fullmatch(r"tables sg13g2 tt: \S+tt\.npz in [0-9.]+ s\n", done.stdout)
+    built = mos.Lookup.open("sg13g2", "tt", "nmos", tmp_path)
+    kept = table("sg13g2")
+    assert np.array_equal(built.data["gm"], kept.data["gm"])
+
+    # the run folder goes once its table is written
+    assert sorted(p.name for p in (tmp_path / "sg13g2").iterdir()) == ["tt.npz"]
+
+
+# limits files
+
+def write_limits(folder, name, kit, corners):
+    lines = [f'kind = "analog"', f'kit = "{kit}"']
+    for corner in corners:
+        lines += ["[[corner]]"] + [f"{key} = {value!r}".replace("'", '"') for key, value in corner.items()]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def test_corners_are_the_union_of_the_kit_files(tmp_path):
+    write_limits(tmp_path, "a.limits.toml", "ihp-sg13g2",
+                 [{"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27},
+                  {"name": "ss_hot", "process": "ss", "vdd": 1.08, "temp": 125}])
+    write_limits(tmp_path, "b.limits.toml", "ihp-sg13g2",
+                 [{"name": "ff_cold", "process": "ff", "vdd": 1.32, "temp": -40}])
+    write_limits(tmp_path, "c.limits.toml", "sky130",
+                 [{"name": "hot", "process": "ss", "vdd": 2.5, "temp": 150}])
+    found, highest = tables.corners("sg13g2", tmp_path)
+    assert sorted(found) == ["ff_cold", "ss_hot", "tt"]
+    assert found["ss_hot"] == {"process": "ss", "temp": 125}
+    assert highest == 1.32
+
+
+def test_grid_reaches_past_a_supply_off_the_step():
+    axes = tables.grid("sky130", 1.98)
+    assert axes["vgs"][-1] == pytest.approx(2.0)
+    assert len(axes["vgs"]) == 81
+    axes = tables.grid("sg13g2", 1.2)
+    assert axes["vgs"][-1] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("same name, two temperatures", "in another limits file"),
+    ("unknown process", "has process"),
+    ("no supply", "no numeric vdd"),
+    ("garbled", "is not valid toml"),
+    ("no file for the kit", "no limits file"),
+])
+def test_bad_limits_are_refused(tmp_path, case, words):
+    tt = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
+    if case == "same name, two temperatures":
+        write_limits(tmp_path, "a.limits.toml", "ihp-sg13g2", [tt])
+        write_limits(tmp_path, "b.limits.toml", "ihp-sg13g2", [dict(tt, temp=125)])
+    elif case == "unknown process":
+        write_limits(tmp_path, "a.limits.toml", "ihp-sg13g2", [dict(tt, process="nokit")])
+    elif case == "no supply":
+        write_limits(tmp_path, "a.limits.toml", "ihp-sg13g2", [{k: v for k, v in tt.items() if k != "vdd"}])
+    elif case == "garbled":
+        (tmp_path / "a.limits.toml").write_text('kit = "ihp-sg13g2"\n[[corner]\n')
+    else:
+        write_limits(tmp_path, "a.limits.toml", "sky130", [tt])
+    with pytest.raises(EbesError, match=words):
+        tables.corners("sg13g2", tmp_path)
+
+
+# series resistance
+
+def test_series_resistance_of_a_fixed_drop():
+    current = np.linspace(0, 1e-4, 50)
+    assert tables._series_resistance(75.0 * current, current, "case") == pytest.approx(75.0)
+    assert tables._series_resistance(np.zeros(50), current, "case") == 0
+
+
+def test_series_resistance_refuses_a_drop_that_no_resistor_gives():
+    current = np.linspace(0, 1e-4, 50)
+    drop = 75.0 * current
+    drop[-1] *= 1.05
+    with pytest.raises(EbesError, match="departs from a fixed series resistance"):
+        tables._series_resistance(drop, current, "case")
+    with pytest.raises(EbesError, match="carries no current"):
+        tables._series_resistance(np.zeros(50), np.zeros(50), "case")
+
+
+# rawfiles
+
+def raw_bytes(names, rows, flags="real"):
+    header = ["Title: case", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    return ("\n".join(header) + "\nBinary:\n").encode() + body
+
+
+def test_rawfile_is_read_by_name(tmp_path):
+    path = tmp_path / "case"
+    path.write_bytes(raw_bytes(["v(v-sweep)", "i(@m.x1.m1[id])", "v(g)"], [[0, 1e-6, 0], [0.5, 2e-6, 0.5]]))
+    vectors = ngspice.read_raw(path)
+    assert sorted(vectors) == ["@m.x1.m1[id]", "v(g)", "v(v-sweep)"]
+    assert list(vectors["@m.x1.m1[id]"]) == [1e-6, 2e-6]
+
+
+@pytest.mark.parametrize("case", ["truncated", "no binary marker", "count mismatch", "complex", "missing",
+                                  "unknown output"])
+def test_bad_rawfile_is_refused(tmp_path, case):
+    path = tmp_path / "case"
+    good = raw_bytes(["v(v-sweep)", "v(g)"], [[0, 0], [0.5, 0.5]])
+    if case == "truncated":
+        path.write_bytes(good[:-5])
+    elif case == "no binary marker":
+        path.write_bytes(good.replace(b"Binary:", b"Values:"))
+    elif case == "count mismatch":
+        path.write_bytes(good.replace(b"No. Variables: 2", b"No. Variables: 3"))
+    elif case == "unknown output":
+        path.write_bytes(good.replace(b"v(g)\tvoltage", b"v(@n.x1.n1[nosuchoutput])\tvoltage dims=0"))
+    elif case == "complex":
+        path.write_bytes(raw_bytes(["v(v-sweep)", "v(g)"], [[0, 0], [0.5, 0.5]], flags="complex"))
+    with pytest.raises(EbesError):
+        ngspice.read_raw(path)
+
+
+def test_a_failed_ngspice_run_is_refused(tmp_path):
+    deck = "* no such device\nX1 a 0 nosuchsubckt\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(EbesError, match="ngspice"):
+        ngspice.run(deck, tmp_path, kits.load("sg13g2"), 120)
+
+
+def test_a_table_is_not_written_when_its_sweep_cannot_be_read(tmp_path, monkeypatch):
+    kit = kits.load("sg13g2")
+    outputs = dict(kit.mos_outputs, gm=((1, "nosuchoutput"),))
+    monkeypatch.setattr(kit, "mos_outputs", outputs)
+    known, highest = tables.corners("sg13g2", ROOT / "signoff")
+    axes = tables.grid("sg13g2", highest)
+    with pytest.raises(EbesError, match="no values for"):
+        tables.build("sg13g2", "tt", known["tt"], axes, tmp_path, "45")
+    assert not list(tmp_path.rglob("*.npz"))
+    assert not list(tmp_path.rglob("*.partial"))

@@ -2,16 +2,26 @@
 
 ebes sizes receiver blocks on open process kits. A specification goes in, and transistor sizes come out of gm/ID tables and closed-form design equations. Every answer is then simulated in ngspice on the same kit and corner. Two blocks of a direct-conversion front end are carried to signed-off layout: the tail-less double-balanced Gilbert mixer and the gm-C channel filter, on IHP SG13G2 and on SKY130.
 
-This release holds the mixer core on SG13G2. It is sized by hand, drawn from the project's own layout primitives, and checked by the sign-off command in CI. The sizer, the tables, the benches and the filter come in later releases. Every figure of the specification that is not met yet stands in `signoff/pending`, which CI prints at the end of each run.
+This release holds the gm/ID tables of both kits at every corner, with their lookup, and the mixer core on SG13G2. The core is sized by hand, drawn from the project's own layout primitives, and checked by the sign-off command in CI. The sizer, the benches and the filter come in later releases. Every figure of the specification that is not met yet stands in `signoff/pending`, which CI prints at the end of each run.
 
 ## Set-up
 
 | command | what it does |
 |---|---|
 | `make design` | the main job: builds the mixer core on SG13G2 from source and signs it off |
-| `make check` | the tests: builds every view and layout, runs pytest and the guard ring rule, runs `signoff run` on every configuration and prints the pending list |
+| `make check` | the tests: builds every table, view and layout, runs pytest and the guard ring rule, runs `signoff run` on every configuration and prints the pending list |
 
 Both install what they need into a virtual environment in `.venv` on first use. `.ci/run` calls `make check` and passes on a fresh clone with an empty HOME.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `ebes tables --kit KIT [--corner NAME]` | sweeps the kit's NMOS and PMOS in ngspice into gm/ID tables under `build/tables/KIT`, one for each corner of the locked limits files; `--kit` may repeat, and `make tables` builds both kits |
+| `ebes charts --kit KIT` | draws ID/W, gm/gds and fT against gm/ID at tt into `build/charts`; it needs the optional `charts` extra (matplotlib), which `make install` installs |
+| `ebes views mixer --kit KIT` | writes the schematic, symbol and netlist of a sized block under `build/views` |
+
+`doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`.
 
 ## Sign-off
 
@@ -27,7 +37,7 @@ The block is judged by `signoff`, the machine's tested sign-off command. It runs
 | xschem | 3.4.7 | schematics and their netlists |
 | Magic | 8.3.629 | extraction, called by signoff |
 | Netgen | 1.5.321 | LVS, called by signoff |
-| Python | 3.11 | ebes itself, with numpy, scipy, pandas, jinja2 and klayout from PyPI |
+| Python | 3.11 | ebes itself, with numpy, scipy, pandas, jinja2 and klayout from PyPI, and matplotlib for the charts |
 | GNU make, patch, rsync | from Debian | the build and the planted faults |
 
 The process kits are read from `$PDK_ROOT` (ihp-sg13g2 and sky130A). `$PYTHON_EXE` runs the layout scripts, since it has the klayout module. Every package that pyproject.toml names is served by PyPI, so none is replaced.
@@ -36,11 +46,11 @@ The process kits are read from `$PDK_ROOT` (ihp-sg13g2 and sky130A). `$PYTHON_EX
 
 | path | holds |
 |---|---|
-| ebes/ | the package: kit modules, the sized design loader, view writers, the command line |
+| ebes/ | the package: kit modules, the gm/ID tables and their lookup, the sized design loader, view writers, the command line |
 | designs/ | specifications and the hand-sized design that stands in for the sizer |
 | layout/ | klayout.db primitives, the router and the mixer's layout script |
 | rules/ | the project's own layout rule for the guard ring |
-| benches/ | bench templates and their scripts |
+| benches/ | bench templates and their scripts, and the cost measurements of a simulation step and of the tables |
 | xschem/, netlist/ | committed copies of the generated views, refreshed by `make views` |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | pytest, with own cases, fixtures and planted faults |
