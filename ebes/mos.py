@@ -10,13 +10,16 @@ from scipy.optimize import brentq
 
 from ebes import kits
 from ebes.errors import EbesError
-from ebes.tables import DEVICES, QUANTITIES
+from ebes.tables import DEVICES, QUANTITIES, digest
 
 AXES = ("l_um", "vgs", "vds", "vsb")
 
 # quantities that span decades are interpolated on asinh(q / scale), which is logarithmic
 # above the scale and linear through zero
 SPANNING = {"id": 1e-15, "gm": 1e-15, "gds": 1e-15, "gmb": 1e-15}
+
+# capacitances grow with the gate area, so they are interpolated in L and not in log L
+LINEAR_IN_LENGTH = ("cgg", "cgs", "cgd", "cdd")
 
 # a query may sit this far outside an axis through rounding
 EDGE_TOLERANCE = 1e-9
@@ -52,6 +55,10 @@ class Lookup:
             self.meta = json.loads(str(columns["meta"]))
         except json.JSONDecodeError:
             raise EbesError(f"{self.path} has garbled metadata") from None
+        if not isinstance(self.meta, dict):
+            raise EbesError(f"{self.path} has garbled metadata")
+        if self.meta.get("digest") != digest(columns):
+            raise EbesError(f"{self.path} does not match the digest it was written with")
         self.kit = self.meta.get("kit")
         self.corner = self.meta.get("corner")
         self.finger_w_um = self.meta.get("finger_w_um")
@@ -63,6 +70,8 @@ class Lookup:
         for axis, values in self.axes.items():
             if values.ndim != 1 or len(values) < 2 or np.any(np.diff(values) <= 0):
                 raise EbesError(f"{self.path}: axis {axis} is not rising")
+        if self.axes["l_um"][0] <= 0:
+            raise EbesError(f"{self.path}: axis l_um does not start above zero")
         self.data = {}
         for quantity in QUANTITIES:
             values = np.asarray(columns[f"{device}_{quantity}"], dtype=float)
@@ -99,8 +108,13 @@ class Lookup:
             # vds last, so each query returns the whole drain axis
             rows = np.moveaxis(values, 2, 3)
             self._interpolators[quantity] = RegularGridInterpolator(
-                (np.log(self.axes["l_um"]), self.axes["vgs"], self.axes["vsb"]), rows, method="linear")
+                (self._length_axis(quantity, self.axes["l_um"]), self.axes["vgs"], self.axes["vsb"]),
+                rows, method="linear")
         return self._interpolators[quantity]
+
+    @staticmethod
+    def _length_axis(quantity, l_um):
+        return l_um if quantity in LINEAR_IN_LENGTH else np.log(l_um)
 
     def value(self, quantity, l_um, vgs, vds, vsb=0.0):
         """One quantity at the given bias, interpolated between table points."""
@@ -113,7 +127,7 @@ class Lookup:
         vds = self._check("vds", vds.ravel())
         vsb = self._check("vsb", vsb.ravel())
 
-        rows = self._interpolator(quantity)(np.column_stack([np.log(l_um), vgs, vsb]))
+        rows = self._interpolator(quantity)(np.column_stack([self._length_axis(quantity, l_um), vgs, vsb]))
         if quantity in SPANNING:
             rows = np.sinh(rows) * SPANNING[quantity]
 
@@ -137,31 +151,35 @@ class Lookup:
         return self.value("gm", l_um, vgs, vds, vsb) / (2 * math.pi * self.value("cgg", l_um, vgs, vds, vsb))
 
     def branch(self, l_um, vds, vsb=0.0):
-        """VGS and gm/ID at the table's gate steps where gm/ID falls steadily up to the top of the axis."""
+        """VGS and gm/ID at the table's gate steps from the peak of gm/ID to the top of the axis."""
         gates = self.axes["vgs"]
         curve = self.gm_id(l_um, gates, vds, vsb)
         if not np.all(np.isfinite(curve)):
             raise EbesError(f"{self.device} carries no current somewhere along VGS at vds={vds:g} V")
 
-        # some models rise again below moderate inversion, so the branch stops where gm/ID does
-        start = len(curve) - 1
-        while start > 0 and curve[start - 1] > curve[start]:
-            start -= 1
-        if len(curve) - start < 3:
+        # below the peak, leakage bends gm/ID down again
+        peak = int(np.argmax(curve))
+        if len(curve) - peak < 3:
             raise EbesError(f"gm/ID of {self.device} at L={l_um:g} um, vds={vds:g} V does not fall "
                             f"towards the top of the table")
-        return gates[start:], curve[start:]
+        return gates[peak:], curve[peak:]
 
     def vgs_for(self, gm_id, l_um, vds, vsb=0.0):
-        """The VGS at which the device reaches the given gm/ID on its falling branch."""
-        gates, falling = self.branch(l_um, vds, vsb)
-        if not falling[-1] <= gm_id <= falling[0]:
-            raise EbesError(f"gm/ID {gm_id:g} is outside the table's {falling[-1]:.3g} to {falling[0]:.3g} "
+        """The highest VGS above the peak of gm/ID at which the device reaches the given gm/ID.
+
+        Some models let gm/ID rise again for a while in moderate inversion, so a gm/ID can have
+        more than one VGS. The highest is the one furthest into strong inversion.
+        """
+        gates, curve = self.branch(l_um, vds, vsb)
+        if not curve.min() <= gm_id <= curve.max():
+            raise EbesError(f"gm/ID {gm_id:g} is outside the table's {curve.min():.3g} to {curve.max():.3g} "
                             f"for {self.device} at L={l_um:g} um, vds={vds:g} V")
-        above = int(np.searchsorted(-falling, -gm_id))
-        if above == 0:
-            return float(gates[0])
-        low, high = gates[above - 1], gates[above]
+        crossing = np.nonzero((curve[:-1] - gm_id) * (curve[1:] - gm_id) <= 0)[0][-1]
+        low, high = gates[crossing], gates[crossing + 1]
+        if curve[crossing + 1] == gm_id:
+            return float(high)
+        if curve[crossing] == gm_id:
+            return float(low)
         return brentq(lambda v: self.gm_id(l_um, v, vds, vsb) - gm_id, low, high, xtol=VGS_TOLERANCE_V)
 
     def density(self, gm_id, l_um, vds, vsb=0.0):

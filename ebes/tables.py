@@ -1,7 +1,9 @@
+import hashlib
 import json
 import math
 import os
 import shutil
+import tempfile
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -154,6 +156,27 @@ def _series_resistance(delta, current, label):
     return resistance
 
 
+def terminal(outputs, source_ohm, drain_ohm):
+    """Turn the intrinsic conductances and capacitances into those seen at the terminals.
+
+    The internal source and drain move with the current through the series resistances, so a
+    small change at one terminal reaches the intrinsic device divided, and the charges follow
+    the internal nodes. The capacitances hold at frequencies where the resistances are small
+    against their reactances.
+    """
+    gm, gds, gmb = outputs["gm"], outputs["gds"], outputs["gmb"]
+    divider = 1 + (gm + gmb + gds) * source_ohm + gds * drain_ohm
+    gm, gds, gmb = gm / divider, gds / divider, gmb / divider
+    every = gm + gds + gmb
+
+    cgg, cgs, cgd, cdd = (outputs[q] for q in ("cgg", "cgs", "cgd", "cdd"))
+    outputs["cgg"] = cgg - cgs * source_ohm * gm + cgd * drain_ohm * gm
+    outputs["cgs"] = cgs * (1 - source_ohm * every) + cgd * drain_ohm * every
+    outputs["cgd"] = cgd * (1 - drain_ohm * gds) + cgs * source_ohm * gds
+    outputs["cdd"] = cdd * (1 - drain_ohm * gds) + outputs["dqd_dvs"] * source_ohm * gds
+    outputs["gm"], outputs["gds"], outputs["gmb"] = gm, gds, gmb
+
+
 def assemble(raws, kit_name, axes, paths):
     """Table arrays (length, vgs, vds, vsb) of every device and quantity from the sweep rawfiles."""
     kit = kits.load(kit_name)
@@ -197,14 +220,22 @@ def assemble(raws, kit_name, axes, paths):
             drain_ohm = _series_resistance(drain_drop, current, label)
             series[device, index, bias_index] = (source_ohm, drain_ohm)
 
-            # conductances seen at the terminals, through the series resistances
-            gm, gds, gmb = outputs["gm"], outputs["gds"], outputs["gmb"]
-            divider = 1 + (gm + gmb + gds) * source_ohm + gds * drain_ohm
-            outputs["gm"], outputs["gds"], outputs["gmb"] = gm / divider, gds / divider, gmb / divider
+            terminal(outputs, source_ohm, drain_ohm)
 
             for quantity in QUANTITIES:
                 arrays[device, quantity][index, :, :, bias_index] = outputs[quantity]
     return arrays, series
+
+
+def digest(columns):
+    """SHA-256 of every array of a table but its metadata, in name order."""
+    hashed = hashlib.sha256()
+    for name in sorted(columns):
+        if name != "meta":
+            array = np.ascontiguousarray(columns[name])
+            hashed.update(f"{name} {array.dtype.str} {array.shape}".encode())
+            hashed.update(array.tobytes())
+    return hashed.hexdigest()
 
 
 def save(path, arrays, axes, meta):
@@ -214,19 +245,20 @@ def save(path, arrays, axes, meta):
     columns = {f"{device}_{q}": arrays[device, q].astype(np.float32) for device, q in arrays}
     for axis in ("l_um", "vgs", "vds", "vsb"):
         columns[axis] = np.asarray(axes[axis], dtype=np.float64)
-    columns["meta"] = np.array(json.dumps(meta, sort_keys=True))
-    partial = path.with_name(path.name + ".partial")
-    with open(partial, "wb") as handle:
-        np.savez(handle, **columns)
+    columns["meta"] = np.array(json.dumps(dict(meta, digest=digest(columns)), sort_keys=True))
+    handle, partial = tempfile.mkstemp(prefix=path.name + ".", suffix=".partial", dir=path.parent)
+    with os.fdopen(handle, "wb") as stream:
+        np.savez(stream, **columns)
     os.replace(partial, path)
 
 
 def build(kit_name, corner_name, corner, axes, out_folder, version):
     """Sweep one kit and corner in its own folder and write its table."""
     kit = kits.load(kit_name)
-    folder = Path(out_folder) / kit_name / f"run_{corner_name}"
-    if folder.exists():
-        shutil.rmtree(folder)
+
+    # a fresh run folder, so that two builds into one output folder cannot meet
+    (Path(out_folder) / kit_name).mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"run_{corner_name}_", dir=Path(out_folder) / kit_name))
     text, paths = deck(kit_name, corner_name, corner, axes)
     start = time.monotonic()
     log = ngspice.run(text, folder, kit, TIMEOUT_S)

@@ -46,7 +46,7 @@ def test_lookup_takes_arrays_and_keeps_their_shape():
     for row in range(7):
         for column in range(2):
             assert values[row, column] == pytest.approx(
-                lookup.value("gm", 0.25, float(gates[row, 0]), float(drains[column])))
+                lookup.value("gm", 0.25, float(gates[row, 0]), float(drains[column])), rel=1e-12, abs=0)
 
 
 def test_current_between_subthreshold_steps_follows_the_exponential():
@@ -55,13 +55,13 @@ def test_current_between_subthreshold_steps_follows_the_exponential():
     low, high = lookup.value("id", 0.5, 0.2, 0.6), lookup.value("id", 0.5, 0.225, 0.6)
     middle = lookup.value("id", 0.5, 0.2125, 0.6)
     assert high / low > 1.5
-    assert middle == pytest.approx(np.sqrt(low * high), rel=1e-6)
+    assert middle == pytest.approx(np.sqrt(low * high), rel=1e-6, abs=0)
 
 
 def test_current_near_zero_drain_voltage_is_linear():
     lookup = table()
     high = lookup.value("id", 0.5, 0.8, 0.025)
-    assert lookup.value("id", 0.5, 0.8, 0.0125) == pytest.approx(high / 2, rel=0.05)
+    assert lookup.value("id", 0.5, 0.8, 0.0125) == pytest.approx(high / 2, rel=0.05, abs=0)
 
 
 def test_ft_and_gain_are_ratios_of_the_table():
@@ -83,9 +83,10 @@ def test_gm_id_inversion_round_trips(kit_name, device, gm_id):
     vds = kits.load(kit_name).vdd_nominal / 2
     for length in (lookup.axes["l_um"][0], 0.5, 2.0):
         vgs = lookup.vgs_for(gm_id, length, vds, 0.2)
-        assert lookup.gm_id(length, vgs, vds, 0.2) == pytest.approx(gm_id, rel=1e-5)
+        assert lookup.gm_id(length, vgs, vds, 0.2) == pytest.approx(gm_id, rel=1e-5, abs=0)
         density = lookup.density(gm_id, length, vds, 0.2)
-        assert density == pytest.approx(lookup.value("id", length, vgs, vds, 0.2) / lookup.finger_w_um)
+        assert density == pytest.approx(lookup.value("id", length, vgs, vds, 0.2) / lookup.finger_w_um,
+                                        rel=1e-9, abs=0)
 
 
 def test_inversion_finds_a_table_gate_voltage_again():
@@ -99,10 +100,34 @@ def test_higher_gm_id_needs_less_current_density():
     assert lookup.density(20.0, 0.13, 0.6) < lookup.density(10.0, 0.13, 0.6) < lookup.density(5.0, 0.13, 0.6)
 
 
+def test_inversion_takes_the_highest_of_several_roots():
+    # the SKY130 PMOS rises again in moderate inversion, so some gm/ID values have three roots
+    lookup = table("sky130", "pmos")
+    gates, curve = lookup.branch(0.18, 0.9)
+    rising = np.nonzero(np.diff(curve) > 0)[0]
+    assert rising.size
+    dip = rising[0]
+    hump = rising[-1] + 1
+    assert curve[hump] > curve[dip]
+    target = (curve[dip] + curve[hump]) / 2
+    vgs = lookup.vgs_for(target, 0.18, 0.9)
+    assert lookup.gm_id(0.18, vgs, 0.9) == pytest.approx(target, rel=1e-5, abs=0)
+    assert np.all(curve[gates > vgs + 1e-6] < target)
+    assert np.any(curve[gates < vgs - 0.05] < target)
+
+
+def test_inversion_reaches_below_the_hump():
+    lookup = table("sky130", "pmos")
+    _, curve = lookup.branch(0.18, 0.9)
+    assert curve.max() > 20
+    vgs = lookup.vgs_for(20.0, 0.18, 0.9)
+    assert lookup.gm_id(0.18, vgs, 0.9) == pytest.approx(20.0, rel=1e-5, abs=0)
+
+
 def test_inversion_refuses_a_gm_id_beyond_the_branch():
     lookup = table()
     _, curve = lookup.branch(0.13, 0.6)
-    for gm_id in (curve[0] * 1.01, curve[-1] * 0.99, 60.0):
+    for gm_id in (curve.max() * 1.01, curve.min() * 0.99, 60.0):
         with pytest.raises(EbesError, match="outside the table") as error:
             lookup.vgs_for(gm_id, 0.13, 0.6)
         one_line(error)
@@ -171,11 +196,16 @@ def test_truncated_table_is_refused(tmp_path, cut):
     one_line(error)
 
 
-def copy_with(tmp_path, change):
+def copy_with(tmp_path, change, digest_again=False):
+    """A copy of the tt table with a change, and with its digest written anew if asked."""
     lookup = table()
     with np.load(lookup.path) as loaded:
         columns = {key: loaded[key] for key in loaded.files}
     change(columns)
+    if digest_again:
+        meta = json.loads(str(columns["meta"]))
+        meta["digest"] = tables.digest(columns)
+        columns["meta"] = np.array(json.dumps(meta))
     target = mos.table_path("sg13g2", "tt", tmp_path)
     target.parent.mkdir(parents=True, exist_ok=True)
     with open(target, "wb") as handle:
@@ -193,15 +223,20 @@ def test_table_of_another_corner_is_refused(tmp_path):
         mos.Lookup.open("sg13g2", "tt", "nmos", tmp_path)
 
 
-@pytest.mark.parametrize("change, words", [
-    (lambda c: c.pop("nmos_gm"), "has no nmos_gm"),
-    (lambda c: c.update(nmos_cgg=c["nmos_cgg"][:, :-1]), "has shape"),
-    (lambda c: c["nmos_id"].__setitem__((0, 0, 0, 0), np.nan), "non-finite"),
-    (lambda c: c.update(vgs=c["vgs"][::-1].copy()), "axis vgs is not rising"),
-    (lambda c: c.update(meta=np.array("{garbled")), "garbled metadata"),
+# a table written whole by a faulty builder carries a digest that matches it
+@pytest.mark.parametrize("change, words, digest_again", [
+    (lambda c: c.pop("nmos_gm"), "has no nmos_gm", False),
+    (lambda c: c.update(meta=np.array("{garbled")), "garbled metadata", False),
+    (lambda c: c.update(meta=np.array("[]")), "garbled metadata", False),
+    (lambda c: c.update(vgs=c["vgs"] + 0.1), "does not match the digest", False),
+    (lambda c: c["pmos_gm"].__setitem__((1, 2, 3, 0), 1.0), "does not match the digest", False),
+    (lambda c: c.update(nmos_cgg=c["nmos_cgg"][:, :-1]), "has shape", True),
+    (lambda c: c["nmos_id"].__setitem__((0, 0, 0, 0), np.nan), "non-finite", True),
+    (lambda c: c.update(vgs=c["vgs"][::-1].copy()), "axis vgs is not rising", True),
+    (lambda c: c.update(l_um=c["l_um"] - 1.0), "does not start above zero", True),
 ])
-def test_damaged_table_is_refused(tmp_path, change, words):
-    copy_with(tmp_path, change)
+def test_damaged_table_is_refused(tmp_path, change, words, digest_again):
+    copy_with(tmp_path, change, digest_again)
     with pytest.raises(EbesError, match=words) as error:
         mos.Lookup(mos.table_path("sg13g2", "tt", tmp_path), "nmos")
     one_line(error)
@@ -240,9 +275,11 @@ def test_charts_are_drawn_for_both_devices(tmp_path):
         assert Path(path).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
-def test_charts_keep_the_falling_branch_in_their_span():
+def test_charts_keep_the_strong_side_of_the_peak_in_their_span():
     from ebes import charts
-    for length, gm_id, figures in charts.curves(table("sky130", "pmos"), 0.9):
-        assert np.all(np.diff(gm_id) < 0)
+    lookup = table("sky130", "pmos")
+    for length, gm_id, figures in charts.curves(lookup, 0.9):
+        gates, curve = lookup.branch(length, 0.9)
         assert gm_id.min() >= charts.GM_ID_SPAN[0] and gm_id.max() <= charts.GM_ID_SPAN[1]
+        assert set(gm_id) <= set(curve)
         assert all(len(f) == len(gm_id) for f in figures)

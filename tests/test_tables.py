@@ -18,8 +18,10 @@ FREQUENCY = 1e6
 # a point on the table grid and one between grid steps, in the device's own polarity:
 # (L um, VGS, VDS, VSB), with the bulk reverse-biased so that its sign is tested too
 POINTS = {
-    "sg13g2": {"on_grid": (0.18, 0.7, 0.6, 0.2), "between": (0.18, 0.7125, 0.6125, 0.3)},
-    "sky130": {"on_grid": (0.18, 1.0, 0.9, 0.2), "between": (0.18, 1.0125, 0.9125, 0.3)},
+    "sg13g2": {"on_grid": (0.18, 0.7, 0.6, 0.2), "between": (0.18, 0.7125, 0.6125, 0.3),
+               "triode": (0.13, 1.2, 0.05, 0.0), "between_lengths": (0.15, 0.7, 0.6, 0.0)},
+    "sky130": {"on_grid": (0.18, 1.0, 0.9, 0.2), "between": (0.18, 1.0125, 0.9125, 0.3),
+               "triode": (0.15, 1.8, 0.1, 0.0), "between_lengths": (0.3, 1.0, 0.6, 0.0)},
 }
 
 # the reference names its devices and writes its sizes without the kit module
@@ -33,6 +35,7 @@ REFERENCE_DEVICES = {
 LIMITS = {
     "on_grid": {"id": 0.01, "gm": 0.01, "gds": 0.01, "cgg": 0.03, "cgd": 0.03, "cdd": 0.03},
     "between": {"id": 0.01, "gm": 0.01, "cgg": 0.03},
+    "triode": {"id": 0.01, "gm": 0.01, "gds": 0.01, "cgg": 0.03, "cgd": 0.03},
 }
 
 
@@ -52,7 +55,9 @@ def reference_deck(kit_name, device, l_um, vgs, vds, vsb):
         size = f"w={width}u l={l_um}u ng=1"
         library = [".lib cornerMOSlv.lib mos_tt"]
     else:
-        size = f"w={width} l={l_um} nf=1"
+        # one finger's diffusion from the expressions of the kit's xschem symbol
+        size = (f"w={width} l={l_um} nf=1 ad='{width}*0.29' as='{width}*0.29' pd='2*({width}+0.29)' "
+                f"ps='2*({width}+0.29)' nrd='0.29/{width}' nrs='0.29/{width}'")
         library = kit.mos_model_lines("tt")
 
     # the pmos sits below a 1.5 V source, unlike the table's deck
@@ -122,7 +127,28 @@ def test_table_matches_a_plain_operating_point(references, kit_name, device, poi
     reference = references[kit_name, device, point]
     for quantity, limit in LIMITS[point].items():
         value = lookup.value(quantity, *POINTS[kit_name][point])
-        assert value == pytest.approx(reference[quantity], rel=limit), quantity
+        assert value == pytest.approx(reference[quantity], rel=limit, abs=0), quantity
+
+
+# The table's Cdd is the charge of the drain node against its voltage, with the internal nodes
+# where the DC currents put them. An AC run also sees the capacitive currents that cross the
+# series resistances and shift the internal bias, which on SKY130 in deep triode adds about 10 %.
+@pytest.mark.xfail(strict=True, reason="listed miss: Cdd leaves out the series-resistance terms of an AC run")
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_cdd_in_deep_triode_matches_an_ac_run(references, device):
+    lookup = table("sky130", device=device)
+    reference = references["sky130", device, "triode"]
+    assert lookup.value("cdd", *POINTS["sky130"]["triode"]) == pytest.approx(reference["cdd"], rel=0.03, abs=0)
+
+
+# Between two table lengths the current follows a power law of L, which misses the bend of
+# the threshold with L in short channels. These points are 2.0 to 2.7 % off, other biases more.
+@pytest.mark.xfail(strict=True, reason="listed miss: the current between table lengths is off by over 2 %")
+@pytest.mark.parametrize("kit_name", sorted(POINTS))
+def test_current_between_table_lengths_matches_a_plain_run(references, kit_name):
+    lookup = table(kit_name)
+    reference = references[kit_name, "nmos", "between_lengths"]
+    assert lookup.value("id", *POINTS[kit_name]["between_lengths"]) == pytest.approx(reference["id"], rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("kit_name", sorted(POINTS))
@@ -131,7 +157,7 @@ def test_ft_against_a_hand_calculation(references, kit_name, device):
     reference = references[kit_name, device, "on_grid"]
     by_hand = reference["gm"] / (2 * math.pi * reference["cgg"])
     lookup = table(kit_name, device=device)
-    assert lookup.ft(*POINTS[kit_name]["on_grid"]) == pytest.approx(by_hand, rel=0.03)
+    assert lookup.ft(*POINTS[kit_name]["on_grid"]) == pytest.approx(by_hand, rel=0.03, abs=0)
 
 
 def test_the_reference_tells_nmos_from_pmos(references):

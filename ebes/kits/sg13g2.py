@@ -65,8 +65,9 @@ def mos_instance(name, device, drain, gate, source, bulk, w_um, l_um):
 
 
 # table quantities as sums of the model's operating-point outputs (PSP 103)
-# PSP keeps the overlap and junction capacitances apart from the intrinsic ones, and gives
-# every output in the device's own polarity. The tests hold these sums to an AC run.
+# PSP gives a capacitance between two terminals as -dQi/dVj, keeps the overlap and junction
+# capacitances apart from the intrinsic ones, and gives every output in the device's own
+# polarity. The tests hold these sums to an AC run.
 mos_outputs = {
     "id": ((1, "ids"),),
     "gm": ((1, "gm"),),
@@ -78,6 +79,7 @@ mos_outputs = {
     "cgs": ((1, "cgs"), (1, "cgsol")),
     "cgd": ((1, "cgd"), (1, "cgdol")),
     "cdd": ((1, "cdd"), (1, "cgdol"), (1, "cjd")),
+    "dqd_dvs": ((-1, "cds"),),
     "vgs_internal": ((1, "vgs"),),
     "vds_internal": ((1, "vds"),),
 }

@@ -14,6 +14,9 @@ capacitor = "sky130_fd_pr__cap_mim_m3_1"
 finger_w_um = 1.0
 l_min_um = 0.15
 
+# contacted diffusion beside a gate, as in the kit's xschem symbols
+diffusion_um = 0.29
+
 # channel lengths of the gm/ID tables, from the minimum to 2 um
 table_l_um = (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 2.0)
 
@@ -47,14 +50,21 @@ def mos_instance(name, device, drain, gate, source, bulk, w_um, l_um):
     """One finger of a device as a subcircuit call, and the path of its model instance."""
     model = {"nmos": nmos, "pmos": pmos}[device]
 
+    # the diffusion of one finger as the kit's xschem symbols default it; without it the
+    # models take no drain junction and a shorter diffusion than a schematic of the kit
+    area = diffusion_um * w_um
+    perimeter = 2 * (w_um + diffusion_um)
+    squares = diffusion_um / w_um
+
     # the kit's models set scale to 1e-6, so sizes are written in um without a unit
-    line = f"X{name} {drain} {gate} {source} {bulk} {model} w={w_um:g} l={l_um:g} nf=1"
+    line = (f"X{name} {drain} {gate} {source} {bulk} {model} w={w_um:g} l={l_um:g} nf=1 "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} nrd={squares:g} nrs={squares:g}")
     return line, f"m.x{name}.m{model}".lower()
 
 
 # table quantities as sums of the model's operating-point outputs (BSIM4)
-# BSIM4 gives cgs and cgd as dQg/dV, negative in normal operation, and keeps the overlap
-# and junction capacitances apart. The tests hold these sums to an AC run.
+# BSIM4 gives each capacitance as dQi/dVj, so cgs and cgd are negative in normal operation,
+# and it keeps the overlap and junction capacitances apart. The tests hold these sums to an AC run.
 mos_outputs = {
     "id": ((1, "id"),),
     "gm": ((1, "gm"),),
@@ -66,6 +76,7 @@ mos_outputs = {
     "cgs": ((-1, "cgs"), (1, "cgso")),
     "cgd": ((-1, "cgd"), (1, "cgdo")),
     "cdd": ((1, "cdd"), (1, "cgdo"), (1, "capbd")),
+    "dqd_dvs": ((1, "cds"),),
     "vgs_internal": ((1, "vgs"),),
     "vds_internal": ((1, "vds"),),
 }

@@ -1,0 +1,218 @@
+gm/ID tables
+============
+
+The sizer reads the devices of each kit from gm/ID tables, one for each kit and corner. ``ebes tables`` builds them in ngspice from the kit's own models, and ``ebes.mos.Lookup`` interpolates them. ``make tables`` builds them from source, and they are not committed.
+
+Sweep
+-----
+
+``ebes tables --kit KIT`` starts one ngspice process for each corner. The process loads the models once, holds one finger of every table length of the NMOS and of the PMOS side by side between ideal sources, and sweeps them all together. A control-language loop steps VSB, and for each VSB a nested DC sweep steps the gate in the inner loop and the drain in the outer one. The NMOS source is at ground. The PMOS sees the same bias magnitudes through inverting controlled sources, so every figure of the table is in the device's own polarity and positive in normal operation. The runs of a build share the cores, one single-threaded ngspice each in a run folder of its own, and each prints one line when its table is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - devices
+     - models
+     - finger width
+   * - SG13G2
+     - sg13_lv_nmos, sg13_lv_pmos
+     - PSP 103 through OSDI, ``cornerMOSlv.lib``
+     - 2 um
+   * - SKY130
+     - sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8
+     - BSIM4, ``libs.tech/combined/sky130.lib.spice``
+     - 1 um
+
+The finger width is the field ``finger_w_um`` of the kit module, which the layout reads too. SKY130's models are binned by width, so the table holds one finger at that width, and a device scales by its finger count. A SKY130 finger is given the diffusion that the kit's xschem symbols give it by default, 0.29 um beside the gate: the area and perimeter of drain and source, and 0.29/W squares of each. Without them the models take no drain junction and about half the diffusion resistance, and the table would not describe the device that a schematic of the kit simulates. SG13G2's subcircuit works out its own areas.
+
+The corners are those of the kit's locked limits files, the mixer's and the filter's together. A corner name that means a different process or temperature in the two files is refused. Resistor and capacitor corners do not change a MOS table, so each table is named after its corner and built at its process and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - temperature
+   * - tt
+     - tt
+     - 27 °C
+   * - ss_hot
+     - ss
+     - 125 °C
+   * - ff_cold
+     - ff
+     - -40 °C
+   * - ss_cold
+     - ss
+     - -40 °C
+   * - ff_hot
+     - ff
+     - 125 °C
+
+Grid
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - SG13G2
+     - SKY130
+   * - L (um)
+     - 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 2
+     - 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 2
+   * - VGS and VDS
+     - 0 to 1.325 V in 25 mV steps, 54 values
+     - 0 to 2 V in 25 mV steps, 81 values
+   * - VSB
+     - 0, 0.2 and 0.4 V
+     - 0, 0.2 and 0.4 V
+
+The voltage axes end at the first step at or above the highest supply of any corner of the kit (1.32 V and 1.98 V). The lengths are the field ``table_l_um`` of the kit module.
+
+Quantities
+----------
+
+Each table holds ten quantities at every grid point, for the NMOS and for the PMOS. Each starts as a sum of operating-point outputs of the model, given for each kit in ``mos_outputs`` of the kit module. Both models keep the overlap and junction capacitances apart from the intrinsic ones, so the capacitances below add them back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - unit
+     - meaning
+     - SG13G2 (PSP)
+     - SKY130 (BSIM4)
+   * - id
+     - A
+     - drain current
+     - ids
+     - id
+   * - gm, gds, gmb
+     - S
+     - transconductances
+     - gm, gds, gmb
+     - gm, gds, gmbs
+   * - vth
+     - V
+     - threshold voltage
+     - vth
+     - vth
+   * - vdsat
+     - V
+     - drain saturation voltage
+     - vdss
+     - vdsat
+   * - cgg
+     - F
+     - gate capacitance to all other terminals
+     - cgg + cgsol + cgdol
+     - cgg + cgso + cgdo + cgbo
+   * - cgs
+     - F
+     - gate to source
+     - cgs + cgsol
+     - cgso - cgs
+   * - cgd
+     - F
+     - gate to drain
+     - cgd + cgdol
+     - cgdo - cgd
+   * - cdd
+     - F
+     - drain capacitance to all other terminals
+     - cdd + cgdol + cjd
+     - cdd + cgdo + capbd
+
+The overlaps are not a small share. For one 2 um finger of sg13_lv_nmos at tt, L = 0.13 um, VGS = 0.7 V and VDS = 0.6 V, PSP's cgg is 0.87 fF and the two overlaps add 2.49 fF, so an fT taken from cgg alone would be 3.9 times too high. An AC run of the same finger gave 3.36 fF, the sum to three digits (a probe deck run during this work, not kept).
+
+SKY130's cards place a fixed source and a fixed drain resistance outside the intrinsic device, the sheet resistance times the diffusion squares. They come to 154.5 Ω for a 1 um NMOS finger and 536.5 Ω for a PMOS finger, at every corner. BSIM4's outputs belong to the intrinsic device between the internal nodes. The builder reads the drops across the two resistances from the difference between the terminal and the intrinsic voltages, and takes each resistance as the median ratio of drop to current over the points that carry at least a tenth of the largest current. A drop that departs from that resistance by more than 1 % anywhere stops the build. The table then holds the values at the terminals, which follow from the internal nodes moving with the DC current through the resistances.
+
+* Each conductance is divided by D = 1 + (gm + gmb + gds)·Rs + gds·Rd.
+* With the terminal conductances and g = gm + gds + gmb, Cgg becomes Cgg - Cgs·Rs·gm + Cgd·Rd·gm, Cgs becomes Cgs·(1 - Rs·g) + Cgd·Rd·g, Cgd becomes Cgd·(1 - Rd·gds) + Cgs·Rs·gds, and Cdd becomes Cdd·(1 - Rd·gds) + (dQd/dVs)·Rs·gds.
+
+The capacitances hold where the resistances are small against the reactances. At tt, L = 0.15 um, VDS = 0.9 V and VSB = 0, D - 1 is 5.5 % for an NMOS and 6.0 % for a PMOS at VGS = 0.9 V, and 11.4 % and 18.7 % at VGS = 1.8 V, in the tables of the commit that brought this page. PSP has no resistances outside its intrinsic model, so its drops are zero and nothing changes.
+
+Storage
+-------
+
+``build/tables/KIT/CORNER.npz`` holds one float32 array of shape (L, VGS, VDS, VSB) for each device and quantity, named as in ``nmos_gm``, the four axes in float64, and a json string ``meta`` with the kit, corner, process, temperature, model lines, ngspice version, finger width, device names, series resistances, units and a SHA-256 digest of every array. Each run sweeps in a fresh folder and writes its table under a temporary name, which it renames when the table is complete, so a failed build leaves no partial table and two builds into one folder do not meet.
+
+A build stops on any of these: ngspice missing or exiting with an error, an error line in its log, a log without the sweep's closing line, a rawfile that is cut short or whose counts disagree, a sweep whose voltages are not the grid, a non-finite value, an output name that the model does not have, and a series drop that no fixed resistance explains.
+
+Lookup
+------
+
+``ebes.mos.Lookup.open(KIT, CORNER, DEVICE)`` loads one device of one table and checks its digest, shape, axes and metadata. Its methods take L in um and voltages in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - method
+     - returns
+   * - ``value(quantity, l_um, vgs, vds, vsb=0)``
+     - one quantity, for scalars or arrays that broadcast together
+   * - ``gm_id``, ``gm_gds``, ``ft``
+     - gm/ID in 1/V, gm/gds, and fT = gm/(2π·Cgg) in Hz
+   * - ``branch(l_um, vds, vsb=0)``
+     - the gate steps and gm/ID from the peak of gm/ID to the top of the VGS axis
+   * - ``vgs_for(gm_id, l_um, vds, vsb=0)``
+     - the highest VGS on that branch that gives the gm/ID
+   * - ``density(gm_id, l_um, vds, vsb=0)``
+     - the drain current per um of width at that VGS, in A/um
+
+``ebes.mos.least`` and ``ebes.mos.greatest`` take several lookups by corner name and a bias, and return the corner with the least or greatest value of a quantity there, with the value.
+
+Interpolation is linear over VGS and VSB and over log L, except for the capacitances, which grow with the gate area and are interpolated over L. id, gm, gds and gmb are taken on the scale asinh(q/1 fA), which is logarithmic above a femtoampere and linear through zero, so a subthreshold current halfway between two gate steps is the geometric mean of the two. Along VDS the interpolation is linear in the quantity itself, because the current passes through zero at VDS = 0.
+
+Between table lengths the current follows a power law of L, which misses the bend of the threshold with L in short channels. The sizer therefore picks table lengths.
+
+Below the peak of gm/ID, leakage bends it down again, so the branch starts at the peak. Some models let gm/ID rise again for a while in moderate inversion (see Kit facts), and a gm/ID can then be reached at up to three gate voltages with current densities several times apart. ``vgs_for`` takes the highest, the one furthest into strong inversion. It finds the last grid interval of the branch that holds the target and solves for VGS in it with Brent's method to 0.1 uV, on the same interpolation that ``gm_id`` uses, so that the round trip closes. It refuses a gm/ID above the peak or below the value at the top of the axis.
+
+Every failure is an ``EbesError`` with a one-line message: an unknown kit, device or quantity, a missing or unreadable table, a table of another kit or corner, a table that does not match its digest, a damaged array, and any query outside the grid. The message names the axis, the value and the table's range. A query is never extrapolated.
+
+Accuracy
+--------
+
+``tests/test_tables.py`` holds each device of each kit at tt to a plain ngspice run of one finger at the same bias, written without the kit module. The reference takes ID from the drain source's current, and gm, gds, Cgg, Cgd and Cdd from the real and imaginary currents of an AC run at 1 MHz with the gate or the drain driven. Its PMOS hangs below a 1.5 V source, unlike the table's deck. The test also holds fT from the lookup to gm/(2π·Cgg) worked by hand from the reference's figures, within 3 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - bias (L, VGS, VDS, VSB) on SG13G2 and on SKY130
+     - limits
+   * - on the grid
+     - 0.18 um, 0.7, 0.6, 0.2 V and 0.18 um, 1.0, 0.9, 0.2 V
+     - id, gm and gds within 1 %, cgg, cgd and cdd within 3 %
+   * - between grid steps
+     - 0.18 um, 0.7125, 0.6125, 0.3 V and 0.18 um, 1.0125, 0.9125, 0.3 V
+     - id and gm within 1 %, cgg within 3 %
+   * - deep triode
+     - 0.13 um, 1.2, 0.05, 0 V and 0.15 um, 1.8, 0.1, 0 V
+     - id, gm and gds within 1 %, cgg and cgd within 3 %
+
+ACCURACY_TABLE
+
+Two cases are kept in the tests as listed misses, marked to fail.
+
+* Cdd is the charge of the drain node against its voltage, with the internal nodes where the DC currents put them. An AC run also sees the capacitive currents that cross the series resistances, and on SG13G2 PSP's gate resistance of about 50 Ω a finger, and shift the internal bias. On SKY130 in deep triode that puts the table's Cdd about 10 % above the measured one, and on SG13G2 in strong inversion the table is up to 6 % below it.
+* Between table lengths the current misses by more than 2 %, at L = 0.15 um on SG13G2 and at L = 0.3 um on SKY130.
+
+Kit facts
+---------
+
+SKY130's sky130_fd_pr__pfet_01v8 does not give a steadily falling gm/ID along VGS. At tt, L = 0.18 um, VDS = 0.9 V and VSB = 0, gm/ID falls from 27.3 at VGS = 0 to 14.6 at 0.475 V, rises to 15.5 at 0.675 V, and falls again from there. In the charts of ID/W against gm/ID the PMOS curves therefore fold back near gm/ID of 15, where the current density changes by a decade for a small change of gm/ID. Of the curves at every table length and at drain voltages from 0.1 V up in steps of 0.2 V, the SKY130 PMOS rises again in 24 of 80 at tt, 11 at ss_hot and 73 at ff_cold, while the NMOS of both kits and the SG13G2 PMOS fall steadily from their peak in all of them (a probe of the tables of the commit that brought this page).
+
+ngspice writes an operating-point output that the model does not have as a vector of zeros marked ``dims=0`` in the rawfile, and says nothing in its log. The rawfile reader refuses that mark.
+
+Cost
+----
+
+BUILD_TIME
+
+Charts
+------
+
+``ebes charts --kit KIT`` draws three PNG charts for each device from the tt table into ``build/charts``: ID/W, gm/gds and fT against gm/ID, one curve for each table length, at VDS of half the nominal supply and VSB = 0, over gm/ID from 3 to 28 on the branch above the peak. It needs matplotlib, the optional ``charts`` extra, which ``make install`` installs. ``make charts`` draws both kits.
