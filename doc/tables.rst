@@ -193,7 +193,164 @@ Accuracy
      - 0.13 um, 1.2, 0.05, 0 V and 0.15 um, 1.8, 0.1, 0 V
      - id, gm and gds within 1 %, cgg and cgd within 3 %
 
-ACCURACY_TABLE
+The deviations of the table from the reference, in per cent, were taken by running the reference decks of the test against the tables of commit a9f37b8, through a scratch script that was not kept. Between table lengths the points are L = 0.15 um, VGS = 0.7 V, VDS = 0.6 V on SG13G2 and L = 0.3 um, VGS = 1.0 V, VDS = 0.6 V on SKY130, both at VSB = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - device
+     - point
+     - id
+     - gm
+     - gds
+     - cgg
+     - cgd
+     - cdd
+   * - SG13G2
+     - NMOS
+     - on the grid
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - -1.69
+   * - SG13G2
+     - PMOS
+     - on the grid
+     - 0.00
+     - 0.00
+     - 0.00
+     - -0.09
+     - 0.00
+     - -0.03
+   * - SG13G2
+     - NMOS
+     - between grid steps
+     - -0.10
+     - -0.14
+     - +0.09
+     - 0.00
+     - +0.01
+     - -1.67
+   * - SG13G2
+     - PMOS
+     - between grid steps
+     - -0.17
+     - -0.13
+     - +0.05
+     - -0.10
+     - +0.03
+     - +0.02
+   * - SG13G2
+     - NMOS
+     - deep triode
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - -0.70
+   * - SG13G2
+     - PMOS
+     - deep triode
+     - 0.00
+     - 0.00
+     - 0.00
+     - -0.07
+     - 0.00
+     - -0.01
+   * - SG13G2
+     - NMOS
+     - between table lengths
+     - -2.02
+     - -1.60
+     - -0.47
+     - +0.12
+     - +0.04
+     - -2.11
+   * - SG13G2
+     - PMOS
+     - between table lengths
+     - +2.69
+     - +2.56
+     - +5.09
+     - -0.37
+     - -0.04
+     - -0.08
+   * - SKY130
+     - NMOS
+     - on the grid
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - +0.13
+   * - SKY130
+     - PMOS
+     - on the grid
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - +0.41
+   * - SKY130
+     - NMOS
+     - between grid steps
+     - -0.15
+     - -0.23
+     - -0.13
+     - -0.01
+     - 0.00
+     - +0.20
+   * - SKY130
+     - PMOS
+     - between grid steps
+     - -0.14
+     - -0.27
+     - -0.17
+     - -0.01
+     - +0.09
+     - +0.50
+   * - SKY130
+     - NMOS
+     - deep triode
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - +9.93
+   * - SKY130
+     - PMOS
+     - deep triode
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - +8.22
+   * - SKY130
+     - NMOS
+     - between table lengths
+     - -2.71
+     - -1.29
+     - +0.95
+     - -0.06
+     - +0.55
+     - +0.16
+   * - SKY130
+     - PMOS
+     - between table lengths
+     - +4.26
+     - +1.45
+     - +15.14
+     - 0.00
+     - +0.23
+     - +0.03
 
 Two cases are kept in the tests as listed misses, marked to fail.
 
@@ -210,7 +367,22 @@ ngspice writes an operating-point output that the model does not have as a vecto
 Cost
 ----
 
-BUILD_TIME
+``benches/table_cost.py`` builds every corner of both kits once with one worker and once with two, one after the other in the same run, and prints the time of each table and of each whole build. The figures below come from one run on commit a9f37b8, pinned to two cores with ``taskset -c 0,1`` on an 8-core host whose load average was 1.3 before the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - one table, one worker
+     - one table, two workers
+   * - SG13G2
+     - 3.0 to 3.1 s
+     - 3.1 to 3.4 s
+   * - SKY130
+     - 8.7 to 9.5 s
+     - 9.4 to 10.0 s
+
+The ten tables took 60.7 s with one worker and 35.5 s with two. Loading SKY130's model library takes about 4 s of a SKY130 table: a lone operating point of one finger took 4.2 s in a probe during this work. The time of ``make tables`` within a whole CI run is in ``doc/ci_budget.rst``.
 
 Charts
 ------

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -101,20 +102,23 @@ def reference_deck(kit_name, device, l_um, vgs, vds, vsb):
     ])
 
 
+def reference(kit_name, device, name, folder):
+    log = ngspice.run(reference_deck(kit_name, device, *POINTS[kit_name][name]), folder, kits.load(kit_name), 600)
+    values = {m.group(1): float(m.group(2))
+              for m in re.finditer(r"^reference (\w+) = (\S+)\s*$", log, re.MULTILINE)}
+    assert sorted(values) == sorted(["id", "gm", "cgg", "gds", "cdd", "cgd"]), log
+    return values
+
+
 @pytest.fixture(scope="module")
 def references(tmp_path_factory):
-    found = {}
-    for kit_name, points in POINTS.items():
-        kit = kits.load(kit_name)
-        for device in tables.DEVICES:
-            for name, point in points.items():
-                folder = tmp_path_factory.mktemp(f"{kit_name}_{device}_{name}")
-                log = ngspice.run(reference_deck(kit_name, device, *point), folder, kit, 600)
-                values = {m.group(1): float(m.group(2))
-                          for m in re.finditer(r"^reference (\w+) = (\S+)\s*$", log, re.MULTILINE)}
-                assert sorted(values) == sorted(["id", "gm", "cgg", "gds", "cdd", "cgd"]), log
-                found[kit_name, device, name] = values
-    return found
+    cases = [(kit_name, device, name) for kit_name, points in POINTS.items()
+             for device in tables.DEVICES for name in points]
+
+    # one single-threaded ngspice a core
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        runs = {case: pool.submit(reference, *case, tmp_path_factory.mktemp("_".join(case))) for case in cases}
+        return {case: run.result() for case, run in runs.items()}
 
 
 # second simulation

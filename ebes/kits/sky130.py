@@ -50,8 +50,8 @@ def mos_instance(name, device, drain, gate, source, bulk, w_um, l_um):
     """One finger of a device as a subcircuit call, and the path of its model instance."""
     model = {"nmos": nmos, "pmos": pmos}[device]
 
-    # the diffusion of one finger as the kit's xschem symbols default it; without it the
-    # models take no drain junction and a shorter diffusion than a schematic of the kit
+    # the diffusion of one finger as the kit's xschem symbols give it by default; without it
+    # the models take no drain junction and half the diffusion resistance of a schematic
     area = diffusion_um * w_um
     perimeter = 2 * (w_um + diffusion_um)
     squares = diffusion_um / w_um
