@@ -46,7 +46,7 @@ The 45 minutes on 2 cores hold 5,400 core-seconds. At 6.6 ms a step that is abou
 Time of each part of make check
 -------------------------------
 
-These times come from the parts of ``make check`` run one after another on a fresh clone of commit a9f37b8 with an empty HOME, pinned to two cores with ``taskset -c 0,1`` on an 8-core host whose load average was 1.3. The whole run is a separate run of ``.ci/run`` on another fresh clone of the same commit, pinned the same way. Signoff runs no bench yet, so its time is mostly the kit's DRC.
+These times come from the parts of ``make check`` run one after another on a fresh clone of commit 2b41140 with an empty HOME, pinned to two cores with ``taskset -c 0,1`` on an 8-core host whose load average was 0.9 before the run. The whole run is a separate run of ``.ci/run`` on another fresh clone of the same commit, pinned the same way, right after it. Signoff runs no bench yet, so its time is mostly the kit's DRC.
 
 .. list-table::
    :header-rows: 1
@@ -56,18 +56,18 @@ These times come from the parts of ``make check`` run one after another on a fre
    * - virtual environment and packages
      - 24 s
    * - gm/ID tables of both kits, ten runs on two workers
-     - 32 s
+     - 33 s
    * - layout of the core
      - 0.3 s
    * - views
      - 0.2 s
    * - pytest
-     - 87 s
+     - 83 s
    * - guard ring rule
-     - 1.9 s
+     - 2.1 s
    * - signoff on the four configurations
      - 15 s
    * - whole run of ``.ci/run``
-     - 169 s
+     - 154 s
 
-The plan allows five minutes on two cores for the packages and the tables together, and they took 56 s. ``doc/tables.rst`` gives the time of each table. Half of the pytest time is the ngspice reference runs of ``tests/test_tables.py`` and the one-corner build of the command test.
+The plan allows five minutes on two cores for the packages and the tables together, and they took 57 s. ``doc/tables.rst`` gives the time of each table. The sixteen ngspice reference runs of ``tests/test_tables.py`` took 18 s of pytest's time in a run of that file alone, pinned the same way, on the test code of the same commit.
