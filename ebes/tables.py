@@ -139,7 +139,7 @@ def _vector(vectors, name, path):
 
 
 def _series_resistance(delta, current, label):
-    """A fixed resistance that carries the current with the given drop, or none."""
+    """The fixed resistance that carries the current with the given drop, zero where there is none."""
     strong = current >= SERIES_SHARE * current.max()
     if current.max() <= 0 or not strong.any():
         raise EbesError(f"{label}: the sweep carries no current")

@@ -141,14 +141,18 @@ def test_query_just_outside_an_edge_is_refused(axis, edge):
     lookup = table()
     values = lookup.axes[axis]
     point = {"l_um": 0.5, "vgs": 0.6, "vds": 0.6, "vsb": 0.2}
-    point[axis] = values[0] - 1e-4 if edge == "low" else values[-1] + 1e-4
-    with pytest.raises(EbesError, match=f"{axis} .* is outside the table") as error:
-        lookup.value("id", **point)
-    one_line(error)
+    sign = -1 if edge == "low" else 1
+    end = values[0] if edge == "low" else values[-1]
+    for beyond in (1e-4, 2 * mos.EDGE_TOLERANCE):
+        point[axis] = end + sign * beyond
+        with pytest.raises(EbesError, match=f"{axis} .* is outside the table") as error:
+            lookup.value("id", **point)
+        one_line(error)
 
-    # the edge itself is inside
-    point[axis] = values[0] if edge == "low" else values[-1]
-    assert np.isfinite(lookup.value("id", **point))
+    # the edge and a rounding past it are inside
+    for beyond in (0.0, mos.EDGE_TOLERANCE / 2):
+        point[axis] = end + sign * beyond
+        assert np.isfinite(lookup.value("id", **point))
 
 
 def test_query_that_is_not_a_number_is_refused():

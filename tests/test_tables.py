@@ -340,7 +340,11 @@ def test_series_resistance_of_a_fixed_drop():
 def test_series_resistance_refuses_a_drop_that_no_resistor_gives():
     current = np.linspace(0, 1e-4, 50)
     drop = 75.0 * current
-    drop[-1] *= 1.05
+
+    # the spread allowed is 1 % of the drop and a microvolt
+    drop[-1] *= 1.005
+    assert tables._series_resistance(drop, current, "case") == pytest.approx(75.0)
+    drop[-1] *= 1.015 / 1.005
     with pytest.raises(EbesError, match="departs from a fixed series resistance"):
         tables._series_resistance(drop, current, "case")
     with pytest.raises(EbesError, match="carries no current"):
