@@ -40,7 +40,6 @@ FIGURES = {
     "rejected": re.compile(r"^Rejected timepoints = (\S+)\s*$"),
     "transient_s": re.compile(r"^Transient analysis time = (\S+)\s*$"),
 }
-FAILURES = re.compile(r"^\s*(error\b|.*\berror:)|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 # the run must end at the stop time to this fraction
 STOP_TOLERANCE = 1e-6
@@ -174,7 +173,7 @@ def parse(log, stop=STOP_S):
     """Accepted steps, rejected steps and the cost of a step from an ngspice log of the deck."""
     matches = {name: [] for name in FIGURES}
     for line in log.splitlines():
-        if FAILURES.search(line):
+        if ngspice.FAILURES.search(line):
             raise EbesError(f"ngspice reported a failure: {line.strip()}")
         for name, pattern in FIGURES.items():
             match = pattern.match(line)

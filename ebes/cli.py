@@ -28,10 +28,6 @@ def views(arguments):
 
 
 def build_tables(arguments):
-    for kit_name in arguments.kit:
-        kits.load(kit_name)
-    if arguments.jobs is not None and arguments.jobs < 1:
-        raise EbesError(f"--jobs must be at least 1, got {arguments.jobs}")
     tables.build_all(arguments.kit, arguments.corner, arguments.out, arguments.limits, arguments.jobs)
 
 

@@ -290,6 +290,9 @@ def build(kit_name, corner_name, corner, axes, out_folder, version):
 def build_all(kit_names, corner_names=None, out_folder=os.path.join("build", "tables"),
               limits_folder="signoff", jobs=None, report=lambda line: print(line, flush=True)):
     """Build the tables of the given kits and corners, one single-threaded ngspice a worker."""
+    if jobs is not None and jobs < 1:
+        raise EbesError(f"--jobs must be at least 1, got {jobs}")
+
     # a kit or corner named twice would put two sweeps into one run folder
     kit_names = list(dict.fromkeys(kit_names))
     corner_names = list(dict.fromkeys(corner_names or []))
@@ -306,7 +309,7 @@ def build_all(kit_names, corner_names=None, out_folder=os.path.join("build", "ta
         runs += [(kit_name, name, known[name], axes) for name in wanted]
 
     version = ngspice.version()
-    jobs = jobs or len(os.sched_getaffinity(0))
+    jobs = jobs if jobs is not None else len(os.sched_getaffinity(0))
     built = []
     failures = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:

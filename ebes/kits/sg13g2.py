@@ -44,11 +44,7 @@ def model_lines(process, res="typ", cap="typ"):
     """Library lines of one corner, found through the sourcepath of the kit's .spiceinit."""
     if process not in processes or res not in passive_corners or cap not in passive_corners:
         raise ValueError(f"unknown process {process!r}, res {res!r} or cap {cap!r}")
-    return [
-        f".lib cornerMOSlv.lib mos_{process}",
-        f".lib cornerRES.lib res_{res}",
-        f".lib cornerCAP.lib cap_{cap}",
-    ]
+    return [*mos_model_lines(process), f".lib cornerRES.lib res_{res}", f".lib cornerCAP.lib cap_{cap}"]
 
 
 def mos_model_lines(process):
