@@ -3,10 +3,16 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 EBES := $(PYTHON) -m ebes
 
-SIZED := build/sized/mixer_sg13g2.json
+# signoff judges the hand-sized core on SG13G2 until the sized block is drawn
+HAND := build/sized/mixer_sg13g2.hand.json
+SIZED := build/sized/mixer_sg13g2.json build/sized/mixer_sky130.json
 VIEWS := build/views/mixer_sg13g2.sch build/views/mixer_sg13g2.sym build/views/mixer_sg13g2.spice
+SIZED_VIEWS := build/views/sized/mixer_sg13g2.sch build/views/sized/mixer_sg13g2.sym build/views/sized/mixer_sg13g2.spice \
+	build/views/mixer_sky130.sch build/views/mixer_sky130.sym build/views/mixer_sky130.spice
 GDS := build/gds/mixer_sg13g2.gds
 TABLES := build/tables/built
+SIZER := $(wildcard ebes/mixer/*.py) ebes/mos.py ebes/passives.py ebes/sized.py $(wildcard ebes/kits/*.py) \
+	designs/mixer.toml $(wildcard signoff/mixer_*.limits.toml)
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: design check install tables charts sized built-views views gds guard-ring test signoff pending clean
@@ -15,7 +21,7 @@ design: install gds built-views guard-ring
 	signoff run signoff/mixer_sg13g2.toml
 
 # the pending list is printed after the verdicts, whatever they are
-check: install tables gds built-views
+check: install tables sized gds built-views
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory guard-ring || status=1; \
@@ -42,26 +48,40 @@ charts: tables
 	$(EBES) charts --kit sg13g2
 	$(EBES) charts --kit sky130
 
-# the sizer comes later, so the hand-sized design stands in for its output
+# both kits are sized from designs/mixer.toml; a predicted miss of a binding limit fails the step
 sized: $(SIZED)
 
-$(SIZED): designs/mixer_sg13g2.hand.json
+build/sized/mixer_%.json: $(TABLES) $(SIZER) | install
+	$(EBES) size mixer --kit $* --out $@
+
+$(HAND): designs/mixer_sg13g2.hand.json
 	mkdir -p $(dir $@)
 	cp $< $@
 
-built-views: $(VIEWS)
+built-views: $(VIEWS) $(SIZED_VIEWS)
 
-$(VIEWS) &: $(SIZED) $(wildcard ebes/*.py ebes/*/*.py) | install
-	$(EBES) views mixer --kit sg13g2 --sized $(SIZED) --out build/views
+$(VIEWS) &: $(HAND) $(wildcard ebes/*.py ebes/*/*.py) | install
+	$(EBES) views mixer --kit sg13g2 --sized $(HAND) --out build/views
+
+# the sized SG13G2 block is built and tested beside the hand core, and nothing signed off reads it
+build/views/sized/mixer_sg13g2.sch build/views/sized/mixer_sg13g2.sym build/views/sized/mixer_sg13g2.spice &: \
+		build/sized/mixer_sg13g2.json $(wildcard ebes/*.py ebes/*/*.py) | install
+	$(EBES) views mixer --kit sg13g2 --sized $< --out build/views/sized
+
+build/views/mixer_sky130.sch build/views/mixer_sky130.sym build/views/mixer_sky130.spice &: \
+		build/sized/mixer_sky130.json $(wildcard ebes/*.py ebes/*/*.py) | install
+	$(EBES) views mixer --kit sky130 --sized $< --out build/views
 
 views: built-views
 	cp build/views/mixer_sg13g2.sch build/views/mixer_sg13g2.sym xschem/
 	cp build/views/mixer_sg13g2.spice netlist/
+	cp build/views/mixer_sky130.sch build/views/mixer_sky130.sym xschem/
+	cp build/views/mixer_sky130.spice netlist/
 
 gds: $(GDS)
 
-$(GDS): $(SIZED) layout/mixer.py layout/primitives.py layout/route.py ebes/kits/sg13g2.py ebes/sized.py
-	$(PYTHON_EXE) layout/mixer.py --sized $(SIZED) --out $@
+$(GDS): $(HAND) layout/mixer.py layout/primitives.py layout/route.py ebes/kits/sg13g2.py ebes/sized.py
+	$(PYTHON_EXE) layout/mixer.py --sized $(HAND) --out $@
 
 guard-ring: $(GDS) | install
 	$(PYTHON) -m ebes.guard_ring $(GDS) --report build/rules/guard_ring.lyrdb

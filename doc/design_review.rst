@@ -44,17 +44,17 @@ First review
      - A supply divider on the switch gates cannot keep the input pair and the switches saturated from ss_cold to ff_hot at 1.08 V, and a single diode replica misses the input pair's current through its drain voltage.
      - high
      - Bias the input pair and the switch gates from a replica of one half stack fed by IBIAS, solved by the sizer at ss_cold and ff_hot.
-     - Nothing yet. The sizer brings the replica (``ebes:sizer:mixer``). In this release the bench holds the gate biases, and the hand-sized core loses its IF common mode at ff_hot in schematic runs, as the plan predicts.
+     - ``tests/test_mixer_bias.py`` on the schematic of the sized block of both kits at all five corners: M1's current against the replica ratio times IBIAS within 5 %, 50 mV of VDS less VDSAT on M1 to M6, MR1 and MR3, and the sizer's current and IF common mode with the LO held against .op and with the LO running against a transient, each within 5 %. The replica is the one of the third and fourth reviews below. The hand core that signoff judges on SG13G2 still has its biases held by the bench.
    * - R7
      - The mixer's IF common mode lies outside the input range of a directly connected OTA at 1.08 V.
      - medium
      - The filter's input range covers the mixer's IF common mode at every mixer corner, or the two blocks are AC coupled, and a joined bench runs at ss_cold and ff_hot.
-     - Nothing yet. The joined bench brings it (``ebes:bench:mixer_filter``). See also S2.
+     - The sizer writes ``if_cm_v`` of every corner into the sized json, with the LO running and with it held, and ``tests/test_mixer_bias.py`` holds both to a second simulation within 5 %. The joined bench is not written yet (``ebes:bench:mixer_filter``). See also S2.
    * - R8
      - The first slow hot corner paired slow transistors with high-resistance loads, which helps the conversion gain, so the lowest-gain case was missing.
      - high
      - The mixer's ss_hot takes low-resistance passives and ss_cold high-resistance ones, and RL is sized at ss_hot. The filter keeps its own corner set.
-     - The locked limits files, included unchanged and compared by ``signoff lock`` at every run. Sizing RL at ss_hot comes with the sizer.
+     - The locked limits files, included unchanged and compared by ``signoff lock`` at every run. The sizer sizes RL at ss_hot, and ``tests/test_mixer_size.py::test_least_predicted_gain_is_at_ss_hot`` holds the least predicted CG of both kits to ss_hot, with the corner picks checked in both orders. The CG prediction test of a later release holds the simulated CG to the prediction at every corner.
    * - R9
      - A balanced .ac run cannot see an unstable or latched common-mode loop, so a filter with a bad CMFB at ff_cold and code 15 would pass.
      - high
@@ -94,7 +94,7 @@ Three cases came from a second reading of the plan and the specification. Each h
      - The filter benches name no input common mode. A filter trimmed at half the supply can pass every row and still sit behind a mixer whose outputs leave its input pair nearly off.
      - high
      - The trim and cmfb benches drive the inputs at the lowest and the highest IF common mode that the mixer gives at the same process, temperature and supply over both resistor extremes, or include the coupling network when the blocks are AC coupled. An ``ebes`` step runs those mixer operating points and writes them for each filter corner, and the CI budget counts it.
-     - Nothing yet. The filter benches and the joined bench (``ebes:bench:mixer_filter``).
+     - The mixer's side is built: ``if_cm_v`` of every mixer corner in the sized json, held to a second simulation by ``tests/test_mixer_bias.py``. The filter benches and the joined bench are not written yet (``ebes:bench:mixer_filter``).
    * - S2.1
      - With AC coupling, a source at the mixer's common mode that is on before the supply charges the coupling capacitor, and the start-up row then fails a sound design. A first-order coupling network that holds dc_gain within 1 dB at 10 kHz needs a time constant of at least 1.97/(2π·10 kHz), about 31 us.
      - high
@@ -130,3 +130,173 @@ Three cases came from a second reading of the plan and the specification. Each h
      - medium
      - A test holds the reference step's gain to the cg bench's gain at the same -30 dBm within 0.1 dB at every corner.
      - Nothing yet. The compression bench.
+
+Review of the bench plan
+------------------------
+
+A reviewer read the revised bench conventions and budget of the plan from the requirements and the plan alone. The findings are those of the plan's own review. This page names what covers each of them in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - A layout half mirrored whole joins IFP to IFN on the axis, and a LO swap patched into the mirrored half is copied onto the other pair.
+     - high
+     - Mirror only the devices and their local straps, and draw the crossover and the four LO gate straps once over the whole cell.
+     - Nothing yet. The mirrored layout brings it.
+   * - B2
+     - The gates' common mode returns through the gate resistors to the replica's bias nodes, whose time constant reaches about 100 ns, so a rule of every bias time constant below 5 ns either refuses every design or checks only the differential path.
+     - medium
+     - Hold the differential time constant below 5 ns and report the common-mode one. A settle test runs at ss_cold against a 1 us reference.
+     - The sizer sizes the gate resistors for 80 % of 5 ns at the corner of most resistance, and ``tests/test_mixer_size.py::test_differential_time_constant_is_under_the_limit`` holds every corner of both kits below 5 ns. The common mode is reported as the slowest mode of the whole bias network (see D3 below), and ``tests/test_mixer_figures.py`` holds it to a step response on the schematic. The settle test comes with the benches.
+   * - B3
+     - Intermodulation and fundamental bins shared with other products of the frequency plan.
+     - medium
+     - Post scripts enumerate the products and refuse a plan whose measured bin is shared.
+     - Nothing yet. The benches bring it.
+   * - B4
+     - A static noise check with 25 bins fails a correct estimator about one time in four.
+     - medium
+     - The static case takes a 20 us record at a 1 ns step.
+     - Nothing yet. The noise bench brings it (``ebes:bench:nf_dsb``).
+   * - B5
+     - The step table left out several schematic runs.
+     - low
+     - The table lists them.
+     - Nothing yet. The CI time with the benches is recorded when they land.
+
+Review of the sizer's changes to the plan
+-----------------------------------------
+
+Before the sizer was built, a reviewer read the requirements of the sizer, the plan and a proposal of five changes to it, and worked failing cases from them with small schematic probes. The proposal biased the stack from a resistor-biased cascode replica (IBIAS into the LO bias node, a level-shift resistor down to the RF bias node, which fed the replica switch's drain and MR1's gate), widened the VSB axis of the tables, characterised the passives in ngspice at each corner, kept the hand core as the block signoff judges, and predicted the figures from the input pair alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - In that replica the stack from the RF bias node down has only VGS1 to share between MR1 and the replica switch. At ff_hot on SG13G2 that leaves 56 mV against the 100 mV that two 50 mV margins need, and no resistor value keeps all five corners.
+     - high
+     - The replica switch is diode-connected and a divider of equal units sets the RF bias between the LO bias and MR1's drain (see P1' in the fourth review).
+     - ``tests/test_mixer_bias.py``, margins of M1 to M6, MR1 and MR3 at all five corners of both kits.
+   * - C2
+     - VDSAT was not defined, and PSP's vdss lies 60 to 90 mV above VGS less VTH, so the 50 mV test passed or failed on the definition.
+     - high
+     - VDSAT is the model's own saturation voltage, which the tables store, and the test reads the same output.
+     - ``tests/test_mixer_bias.py`` reads vdss on SG13G2 and vdsat on SKY130, as the tables do.
+   * - C3
+     - M1's least margin was at ss_hot, a corner the planned operating-point test left out.
+     - high
+     - The operating-point test runs at all five corners.
+     - ``tests/test_mixer_bias.py``.
+   * - C4
+     - CG predicted without the headroom of the switches collapsed at ff_hot in probes, so the worst simulated CG moved away from ss_hot.
+     - high
+     - The half stack is solved over the LO period with the IF level that the LO-averaged current gives, and CG is the fundamental of the switch pair's steering times M1's transconductance at each phase.
+     - The CG prediction test of a later release at every corner. ``tests/test_mixer_figures.py`` holds CG at tt on both kits within 1.5 dB now.
+   * - C5
+     - P1dB and IIP3 from the input pair alone were 6 to 10 dB high at ff_hot, because the IF pins swing the switches out of saturation first.
+     - high
+     - P1dB is solved with the IF pins as unknowns (see D4), and IIP3 is the lesser of the pair's intercept and P1dB plus 9.6 dB.
+     - ``tests/test_mixer_figures.py`` at the corner of least predicted P1dB.
+   * - C6
+     - The models' Cgg leaves the overlap out, so coupling capacitors sized from it come out 3.3 times too small.
+     - medium
+     - The tables already add the overlap and hold Cgg to an AC run.
+     - ``tests/test_tables.py``.
+   * - C7
+     - The supply current and IF common mode with the LO running differ from the .op values by 5 to 7 %.
+     - medium
+     - The json gives both, the LO-running values as ``idd_ma`` and ``if_cm_v`` and the held values under ``held_lo``.
+     - ``tests/test_mixer_bias.py``, each against its own second simulation.
+   * - C8
+     - The IBIAS pin sits at the LO bias, about 60 mV below VDD at ss_cold on SG13G2, so a real current source cannot feed it.
+     - medium
+     - The compliance VDD less V(IBIAS) is a target of the specification file (200 mV) that the sizer ranks candidates by and reports.
+     - The SG13G2 design still misses it at ss_cold. It stands in the reason of ``ebes:sizer:mixer``.
+   * - C9
+     - Once the sizer writes build/sized/mixer_sg13g2.json, a step that still read that path would draw or judge the wrong block.
+     - medium
+     - The hand core's json is copied to its own path, from which the GDS and the judged views are built, and the layout script reads that path by default.
+     - ``tests/test_mixer_size.py::test_signoff_netlist_is_the_hand_core`` and ``test_layout_draws_the_hand_core_by_default``.
+   * - C10
+     - A ratio that does not divide the finger counts changes the current by up to 35 %.
+     - low
+     - The sizer chooses the replica's finger counts and derives the core's from the ratio, so the ratio is exact.
+     - ``tests/test_mixer_bias.py``, current of M1 against the ratio.
+   * - C11
+     - The common-mode time constants of the two bias nodes taken apart understate the joined network's slow tail.
+     - low
+     - Report the slowest mode of the joined network.
+     - See D3.
+
+Review of the revised replica and predictions
+---------------------------------------------
+
+A second reviewer read the requirements, the plan, the first proposal and its revision, which answered the third review, and probed the revision on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The divider share chosen from MR1's margin leaves M1 13 to 28 mV lower, because the main switches see the IF level and MR3 its own gate.
+     - high
+     - The share is chosen 15 mV above the margin on MR1, and the sizer then lowers it one unit at a time until M1 itself keeps 50 mV in the full solution.
+     - ``tests/test_mixer_bias.py``, margins of M1 and M2 at all five corners.
+   * - D2
+     - The IBIAS compliance at ss_cold on SG13G2 is 64 mV, and a plain PMOS mirror there gives 20 % less current.
+     - high
+     - A compliance target of 200 mV in the specification file, reported against every corner. Moving the pin off the LO bias needs a second branch or an internal mirror, which this release does not build.
+     - Open: the SG13G2 design misses the target at ss_cold, as ``ebes:sizer:mixer`` says.
+   * - D3
+     - The common mode of the gates rings through the two large gate capacitances and the divider, with a 1/e time of 200 to 600 ns, not the 60 to 80 ns of each node alone.
+     - medium
+     - The sizer reports the slowest mode of the small-signal network of the replica and both gate pairs, its time constant and its Q.
+     - ``tests/test_mixer_figures.py`` holds it to a common-mode step on the schematic.
+   * - D4
+     - P1dB taken where M1 would leave saturation was 5 to 7 dB high, since compression starts when the switches leave saturation at the LO crossing.
+     - high
+     - The compression is solved with the IF pins as unknowns, at each phase of the IF and of the LO, and the sweep follows the p1db bench. On the reviewer's probe size it gives -5.5 and -2.7 dBm at ss_cold and ff_hot against the probe's -5.8 and -3.4 dBm.
+     - ``tests/test_mixer_figures.py`` at the corner of least predicted P1dB.
+   * - D5
+     - A 5 % test of the LO-running figures against .op fails a correct prediction.
+     - medium
+     - Two sets of fields, each held to its own second simulation.
+     - ``tests/test_mixer_bias.py``.
+   * - D6
+     - MR1 is small, so the replica ratio under mismatch spreads by 6.2 % (one sigma over 30 seeds).
+     - medium
+     - A larger MR1 through an internal mirror.
+     - Open: not built in this release. The figures hold without mismatch, and the mismatch rows come with the iip2 bench.
+   * - D7
+     - A test of the predicted ordering of CG is a tautology when the sizer enforces it.
+     - low
+     - The sizer does not enforce it. The CG prediction test holds the simulated minimum.
+     - ``tests/test_mixer_size.py::test_least_predicted_gain_is_at_ss_hot`` now, and the CG prediction test later.
+   * - D8
+     - The sized and the hand SG13G2 blocks share a cell name and a path.
+     - high
+     - See C9. The sized SG13G2 views go to build/views/sized, which nothing signed off reads.
+     - See C9.
+   * - D9
+     - A discrete choice near its threshold could flip between machines and change the committed SKY130 views.
+     - low
+     - The tables and the sizer are deterministic on one ngspice and one set of models, and CI rebuilds the views on the same image.
+     - signoff's rebuilt check of ``mixer_sky130`` in every CI run.

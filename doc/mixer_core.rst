@@ -1,12 +1,12 @@
 Mixer core on SG13G2
 ====================
 
-The core is the tail-less, double-balanced Gilbert cell of the WCDMA direct-conversion front end in 0.13 um CMOS (section III), with resistors in place of its inductors. This release sizes it by hand. The bias replica, the coupling capacitors and the IBIAS port come with the sizer, so the benches hold the gate biases of the core for now.
+The core is the tail-less, double-balanced Gilbert cell of the WCDMA direct-conversion front end in 0.13 um CMOS (section III), with resistors in place of its inductors. It is sized by hand, and it is the block that signoff judges on SG13G2 until the sizer's design (``doc/mixer_sizer.rst``) is drawn. It has no bias replica, coupling capacitors or IBIAS port, so the benches hold its gate biases.
 
 Circuit
 -------
 
-The hand-sized design is ``designs/mixer_sg13g2.hand.json``. It has the format that the sizer will write, and its field ``sized_by`` says ``hand``. ``make sized`` copies it to ``build/sized/mixer_sg13g2.json``, from which the views and the layout are built. All transistors are sg13_lv_nmos with L = 0.13 um and 2 um fingers.
+The hand-sized design is ``designs/mixer_sg13g2.hand.json``. It has the format that the sizer writes, and its field ``sized_by`` says ``hand``. ``make`` copies it to ``build/sized/mixer_sg13g2.hand.json``, from which the judged views under ``build/views`` and the layout are built. The sizer's SG13G2 design is written to ``build/sized/mixer_sg13g2.json`` and its views to ``build/views/sized``, which nothing signed off reads. All transistors are sg13_lv_nmos with L = 0.13 um and 2 um fingers.
 
 .. list-table::
    :header-rows: 1

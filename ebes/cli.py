@@ -27,6 +27,22 @@ def views(arguments):
         print(written)
 
 
+def size(arguments):
+    from ebes.mixer import size as mixer_size
+
+    if arguments.block not in BLOCKS:
+        raise EbesError(f"unknown block {arguments.block!r}, expected one of {', '.join(BLOCKS)}")
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise EbesError(f"--jobs must be at least 1, got {arguments.jobs}")
+    kits.load(arguments.kit)
+    out = arguments.out or os.path.join("build", "sized", f"{arguments.block}_{arguments.kit}.json")
+    missed = mixer_size.run(arguments.kit, arguments.design, arguments.limits, arguments.tables, out,
+                            arguments.jobs)
+    if missed:
+        rows = ", ".join(sorted({f"{m['row']} at {m['corner']}" for m in missed}))
+        raise EbesError(f"the design written to {out} is predicted to miss binding limits: {rows}")
+
+
 def build_tables(arguments):
     tables.build_all(arguments.kit, arguments.corner, arguments.out, arguments.limits, arguments.jobs)
 
@@ -49,6 +65,17 @@ def parser():
     command.add_argument("--sized", help="sized json (default build/sized/BLOCK_KIT.json)")
     command.add_argument("--out", default=os.path.join("build", "views"), help="output folder (default build/views)")
     command.set_defaults(run=views)
+
+    command = commands.add_parser("size", help="size a block from the gm/ID tables and write its sized json")
+    command.add_argument("block", help="block name, such as mixer")
+    command.add_argument("--kit", required=True, help="process kit, such as sg13g2")
+    command.add_argument("--design", default=os.path.join("designs", "mixer.toml"),
+                         help="specification (default designs/mixer.toml)")
+    command.add_argument("--limits", default="signoff", help="folder of the locked limits files (default signoff)")
+    command.add_argument("--tables", default=os.path.join("build", "tables"), help="table folder (default build/tables)")
+    command.add_argument("--out", help="sized json (default build/sized/BLOCK_KIT.json)")
+    command.add_argument("--jobs", type=int, help="worker processes (default the cores this process may use)")
+    command.set_defaults(run=size)
 
     command = commands.add_parser("tables", help="sweep the kit's devices into gm/ID tables, one for each corner")
     command.add_argument("--kit", required=True, action="append", help="process kit, such as sg13g2; may repeat")

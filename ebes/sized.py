@@ -6,6 +6,7 @@ from ebes.errors import EbesError
 
 MOS_PINS = ("d", "g", "s", "b")
 RESISTOR_PINS = ("a", "b", "body")
+CAPACITOR_PINS = ("top", "bottom")
 
 
 def _positive(device, key):
@@ -24,6 +25,27 @@ def _count(device, key):
     return value
 
 
+def _kit_of_kind(kind):
+    """The kit whose resistor or capacitor kind this is, or None."""
+    for name in kits.KITS:
+        kit = kits.load(name)
+        if kind in (kit.resistor_kind, kit.capacitor_kind):
+            return name
+    return None
+
+
+def _resistor_width(device, kit):
+    """Refuse a width that the kit draws no resistor of."""
+    widths = getattr(kit, "resistor_widths_um", None)
+    if widths is None:
+        return
+    width = device["w_um"]
+    if not any(math.isclose(width, legal, rel_tol=0, abs_tol=1e-9) for legal in widths):
+        legal = ", ".join(f"{w:g}" for w in widths)
+        raise EbesError(f"device {device['name']}: w_um {width:g} is no {device['kind']} width "
+                        f"of kit {kit.name} ({legal})")
+
+
 def check(design):
     """Raise EbesError unless design is a complete sized block."""
     if not isinstance(design, dict):
@@ -31,7 +53,7 @@ def check(design):
     for key in ("block", "kit", "cell", "sized_by", "ports", "devices"):
         if key not in design:
             raise EbesError(f"sized design has no {key!r}")
-    kits.load(design["kit"])
+    kit = kits.load(design["kit"])
     ports = design["ports"]
     if not isinstance(ports, list) or not ports or not all(isinstance(p, str) for p in ports):
         raise EbesError("ports must be a list of names")
@@ -53,12 +75,21 @@ def check(design):
             _positive(device, "finger_w_um")
             _count(device, "fingers")
             wanted = MOS_PINS
-        elif kind == "rppd":
+        elif kind == kit.resistor_kind:
             _positive(device, "w_um")
             _positive(device, "l_um")
             _count(device, "segments")
+            _resistor_width(device, kit)
             wanted = RESISTOR_PINS
+        elif kind == kit.capacitor_kind:
+            _positive(device, "w_um")
+            _positive(device, "l_um")
+            _count(device, "units")
+            wanted = CAPACITOR_PINS
         else:
+            other = _kit_of_kind(kind) if isinstance(kind, str) else None
+            if other is not None:
+                raise EbesError(f"device {name}: kind {kind} belongs to kit {other}, not {kit.name}")
             raise EbesError(f"device {name}: unknown kind {kind!r}")
         pins = device.get("pins")
         if not isinstance(pins, dict) or sorted(pins) != sorted(wanted):

@@ -17,7 +17,7 @@ from ebes.errors import EbesError
 DEVICES = ("nmos", "pmos")
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
 VOLTAGE_STEP = 0.025
-VSB = (0.0, 0.2, 0.4)
+VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 TIMEOUT_S = 1800
 
 # the terminal voltages are solved to a few microvolts, far below a table step

@@ -148,7 +148,7 @@ def build(design):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="layout/mixer.py")
-    parser.add_argument("--sized", default="build/sized/mixer_sg13g2.json")
+    parser.add_argument("--sized", default="build/sized/mixer_sg13g2.hand.json")
     parser.add_argument("--out", default="build/gds/mixer_sg13g2.gds")
     args = parser.parse_args(argv)
     try:

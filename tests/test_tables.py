@@ -200,7 +200,7 @@ def test_grid_covers_the_highest_supply(kit_name, device):
         assert lookup.axes[axis][-1] - tables.VOLTAGE_STEP < highest
         assert np.allclose(steps, tables.VOLTAGE_STEP)
     assert list(lookup.axes["l_um"]) == list(kits.load(kit_name).table_l_um)
-    assert list(lookup.axes["vsb"]) == [0.0, 0.2, 0.4]
+    assert list(lookup.axes["vsb"]) == [0.0, 0.2, 0.4, 0.6, 0.8, 1.0]
     assert lookup.finger_w_um == kits.load(kit_name).finger_w_um
 
 

@@ -11,6 +11,14 @@ pmos = "sg13_lv_pmos"
 resistor = "rppd"
 capacitor = "cap_cmim"
 
+# excess noise factor of the channel that the sizer's noise prediction takes; it is not
+# read from the models, and the noise bench checks it
+noise_gamma = 1.0
+
+# device kinds of a sized json
+resistor_kind = "rppd"
+capacitor_kind = "cap_cmim"
+
 # layout and the gm/ID tables share one finger width
 finger_w_um = 2.0
 l_min_um = 0.13
@@ -51,6 +59,16 @@ def mos_model_lines(process):
     if process not in processes:
         raise ValueError(f"unknown process {process!r}")
     return [f".lib cornerMOSlv.lib mos_{process}"]
+
+
+def resistor_instance(name, plus, minus, body, w_um, l_um):
+    """One straight rppd segment, without bends."""
+    return f"X{name} {plus} {minus} {body} {resistor} w={w_um:g}u l={l_um:g}u b=0 m=1"
+
+
+def capacitor_instance(name, plus, minus, w_um, l_um):
+    """One MIM unit, on the PLUS and MINUS pins of the kit's model."""
+    return f"X{name} {plus} {minus} {capacitor} w={w_um:g}u l={l_um:g}u"
 
 
 def mos_instance(name, device, drain, gate, source, bulk, w_um, l_um):
@@ -164,5 +182,13 @@ rppd_head_um = 0.43
 rppd_bar_from_body_um = 0.20
 rppd_sheet_ohm = 260.0
 rppd_end_ohm_um = 35.0
+
+# limits of one resistor segment and one MIM unit for the sizer
+resistor_w_min_um = rules["Rppd.a"]  # Rppd.a of the DRC deck, rppd_minW of the PCell
+resistor_l_min_um = 0.50       # rppd_minL of the PCell technology file, sg13g2_tech_mod.json
+mim_side_min_um = 1.14         # MIM.a of the DRC deck, cmim_minLW of the PCell
+mim_side_max_um = 1000.0       # cmim_maxLW of the PCell
+mim_area_min_um2 = 1.30        # MIM.f, which a square at MIM.a misses (1.2996 um2)
+mim_area_max_um2 = 5625.0      # MIM.g, a square of 75 um
 
 guard_ring_contact_pitch_max_um = 1.0

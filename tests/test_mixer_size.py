@@ -1,0 +1,363 @@
+import copy
+import importlib.util
+import itertools
+import json
+import math
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ebes import kits, mos, sized
+from ebes.errors import EbesError
+from ebes.mixer import size, specification, views
+from ebes.mixer.specification import Row, Specification
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "mixer.toml"
+SIGNOFF = ROOT / "signoff"
+TABLES = ROOT / "build" / "tables"
+HAND = ROOT / "designs" / "mixer_sg13g2.hand.json"
+SENTINEL = b"sized json of an earlier run\n"
+
+
+def run(arguments, cwd):
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
+    return subprocess.run([sys.executable, "-m", "ebes", *arguments], cwd=cwd, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def require_tables(kit_name):
+    corners, _ = specification.read_limits(SIGNOFF / f"mixer_{kit_name}.limits.toml", kit_name)
+    for corner in corners:
+        path = mos.table_path(kit_name, corner, TABLES)
+        if not path.is_file():
+            pytest.fail(f"no table at {path}; make tables builds it before the tests")
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"no file at {path}; make check builds it before the tests")
+    return path
+
+
+def committed():
+    with open(DESIGN, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def toml_text(tables):
+    """The kit tables of designs/mixer.toml written back as toml."""
+    lines = []
+    for kit_name, table in tables.items():
+        lines.append(f"[{kit_name}]")
+        lines += [f"{key} = {json.dumps(value)}" for key, value in table.items() if key != "targets"]
+        if "targets" in table:
+            lines.append(f"[{kit_name}.targets]")
+            lines += [f"{key} = {json.dumps(value)}" for key, value in table["targets"].items()]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def design_file(change):
+    def write(path):
+        tables = committed()
+        change(tables)
+        path.write_text(toml_text(tables))
+    return write
+
+
+def sized_design(kit_name):
+    return json.loads(built(ROOT / "build" / "sized" / f"mixer_{kit_name}.json").read_text())
+
+
+# bad input on the command line
+
+# each case: how the design file is written (None leaves it missing), arguments after the
+# defaults, and a piece of the message that names the fault
+CASES = {
+    "nokit": (design_file(lambda t: None), ["--kit", "nokit"], "unknown kit 'nokit'"),
+    "missing_design": (None, [], "no specification at"),
+    "garbled_design": (lambda path: path.write_text("[sg13g2\nsupply_v = 1.2\n"), [], "is not valid toml"),
+    "no_table_of_the_kit": (design_file(lambda t: t.pop("sg13g2")), [], "has no table [sg13g2]"),
+    "missing_field": (design_file(lambda t: t["sg13g2"].pop("if_load_pf")), [], "has no if_load_pf"),
+    "unknown_key": (design_file(lambda t: t["sg13g2"].update(lo_frequency_ghz=2.14)), [],
+                    "unknown key lo_frequency_ghz"),
+    "text_for_a_number": (design_file(lambda t: t["sg13g2"].update(ibias_ua="50")), [],
+                          "ibias_ua is not a number"),
+    "target_looser_than_the_limit": (design_file(lambda t: t["sg13g2"]["targets"].update(cg_db=1)), [],
+                                     "looser than the limit 2 of row cg"),
+    "no_current_for_the_core": (design_file(lambda t: t["sg13g2"]["targets"].update(idd_ma=0.1)), [],
+                                "leaves no current for the core"),
+    "empty_table_folder": (design_file(lambda t: None), ["--tables", "empty"], "no table at empty/sg13g2/"),
+    "no_jobs": (design_file(lambda t: None), ["--jobs", "0"], "--jobs must be at least 1"),
+}
+
+# the refusal of choose_ratio comes after the tables are opened
+NEEDS_TABLES = {"no_current_for_the_core"}
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_bad_input_fails_in_one_line_and_keeps_the_earlier_json(name, tmp_path):
+    write, extra, message = CASES[name]
+    if name in NEEDS_TABLES:
+        require_tables("sg13g2")
+    work = tmp_path / "work"
+    (work / "empty").mkdir(parents=True)
+    design = tmp_path / "mixer.toml"
+    if write is not None:
+        write(design)
+    out = tmp_path / "sized" / "mixer_sg13g2.json"
+    out.parent.mkdir()
+    out.write_bytes(SENTINEL)
+
+    done = run(["size", "mixer", "--kit", "sg13g2", "--design", str(design), "--limits", str(SIGNOFF),
+                "--tables", str(TABLES), "--out", str(out), *extra], work)
+
+    assert done.returncode != 0
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1, done.stderr
+    assert lines[0].startswith("ebes: ")
+    assert message in lines[0]
+    assert os.listdir(out.parent) == [out.name]
+    assert out.read_bytes() == SENTINEL
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_committed_design_written_back_loads(kit_name, tmp_path):
+    # the bad files above differ from this one in their one fault only
+    design = tmp_path / "mixer.toml"
+    design_file(lambda t: None)(design)
+    assert specification.load(kit_name, design, SIGNOFF).design == specification.load(kit_name, DESIGN, SIGNOFF).design
+
+
+def test_target_looser_than_the_limit_is_refused_by_load(tmp_path):
+    design = tmp_path / "mixer.toml"
+    design_file(lambda t: t["sg13g2"]["targets"].update(cg_db=1))(design)
+    with pytest.raises(EbesError, match="target cg_db = 1 is looser than the limit 2 of row cg"):
+        specification.load("sg13g2", design, SIGNOFF)
+
+
+# R8: the loads are sized at ss_hot, where the gain is least
+
+GAINS = {"tt": 5.0, "ss_hot": 4.0, "ff_cold": 6.0}
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(GAINS)))
+def test_worst_corner_takes_the_least_and_the_greatest_in_any_order(order):
+    predicted = {name: {"cg_db": GAINS[name]} for name in order}
+    assert size.worst_corner(predicted, "cg_db") == ("ss_hot", 4.0)
+    assert size.worst_corner(predicted, "cg_db", lowest=False) == ("ff_cold", 6.0)
+
+
+def test_worst_corner_of_no_corners_is_refused():
+    with pytest.raises(EbesError):
+        size.worst_corner({}, "cg_db")
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_least_predicted_gain_is_at_ss_hot(kit_name):
+    corner, _ = size.worst_corner(sized_design(kit_name)["predicted"], "cg_db")
+    assert corner == "ss_hot"
+
+
+# misses and margins on a small specification
+
+TARGETS = {"cg_db": 6.0, "iip3_dbm": 5.0, "p1db_dbm": -3.0, "idd_ma": 6.0,
+           "saturation_margin_mv": 50.0, "ibias_compliance_mv": 200.0}
+ROWS = (
+    Row("cg", "cg.cg_db", 2.0, None, False),
+    Row("iip3", "iip3.iip3_dbm", 0.0, None, False),
+    Row("p1db", "p1db.p1db_dbm", -5.0, None, False),
+    Row("current", "idd.idd_ma", None, 10.0, False),
+    Row("nf_dsb", "nf.nf_dsb_db", None, 15.0, True),
+    Row("iip2", "iip2.iip2_dbm", 40.0, None, True),
+)
+
+
+def small_spec():
+    return Specification("sg13g2", {}, dict(TARGETS), {}, ROWS, "mixer_sg13g2.limits.toml")
+
+
+def comfortable():
+    """Figures of one corner well inside every target and limit above."""
+    return {"cg_db": 8.0, "iip3_dbm": 8.0, "p1db_dbm": 0.0, "idd_ma": 5.0, "nf_dsb_db": 5.0,
+            "margins_mv": {"M1": 100.0, "M3": 300.0}, "operating_point": {"ibias_compliance_v": 0.3}}
+
+
+def predicted_with(path, value):
+    """tt comfortable, and ss_hot with the one figure at path set to value."""
+    edited = comfortable()
+    *keys, last = path
+    holder = edited
+    for key in keys:
+        holder = holder[key]
+    holder[last] = value
+    return {"tt": comfortable(), "ss_hot": edited}
+
+
+# each case: the figure, a value just past, one just inside, and the (kind, row, binding)
+# reported for each; a limit lies beyond its target, so a value past a limit misses both
+TARGET_MISS = {
+    "cg_target": (("cg_db",), 5.99, 6.01, {("target", "cg_db", False)}, set()),
+    "iip3_target": (("iip3_dbm",), 4.99, 5.01, {("target", "iip3_dbm", False)}, set()),
+    "p1db_target": (("p1db_dbm",), -3.01, -2.99, {("target", "p1db_dbm", False)}, set()),
+    "idd_target": (("idd_ma",), 6.01, 5.99, {("target", "idd_ma", False)}, set()),
+    "input_margin": (("margins_mv", "M1"), 49.9, 50.1, {("target", "saturation_margin_mv M1", False)}, set()),
+    "switch_margin": (("margins_mv", "M3"), 49.9, 50.1, {("target", "saturation_margin_mv M3", False)}, set()),
+    "compliance": (("operating_point", "ibias_compliance_v"), 0.1999, 0.2001,
+                   {("target", "ibias_compliance_mv", False)}, set()),
+    "cg_limit": (("cg_db",), 1.99, 2.01, {("target", "cg_db", False), ("limit", "cg", True)},
+                 {("target", "cg_db", False)}),
+    "iip3_limit": (("iip3_dbm",), -0.01, 0.01, {("target", "iip3_dbm", False), ("limit", "iip3", True)},
+                   {("target", "iip3_dbm", False)}),
+    "p1db_limit": (("p1db_dbm",), -5.01, -4.99, {("target", "p1db_dbm", False), ("limit", "p1db", True)},
+                   {("target", "p1db_dbm", False)}),
+    "current_limit": (("idd_ma",), 10.01, 9.99, {("target", "idd_ma", False), ("limit", "current", True)},
+                      {("target", "idd_ma", False)}),
+    "stretch_limit": (("nf_dsb_db",), 15.01, 14.99, {("limit", "nf_dsb", False)}, set()),
+}
+
+
+def reported(found):
+    assert all(miss["corner"] == "ss_hot" for miss in found), found
+    return {(miss["kind"], miss["row"], miss["binding"]) for miss in found}
+
+
+def test_comfortable_figures_miss_nothing():
+    assert size.misses(small_spec(), {"tt": comfortable(), "ss_hot": comfortable()}) == []
+
+
+@pytest.mark.parametrize("name", sorted(TARGET_MISS))
+def test_value_just_past_is_reported_and_just_inside_is_not(name):
+    path, past, inside, past_found, inside_found = TARGET_MISS[name]
+    assert reported(size.misses(small_spec(), predicted_with(path, past))) == past_found
+    assert reported(size.misses(small_spec(), predicted_with(path, inside))) == inside_found
+
+
+def test_reported_miss_names_corner_value_and_limit():
+    found = size.misses(small_spec(), predicted_with(("cg_db",), 1.99))
+    assert {"kind": "limit", "row": "cg", "corner": "ss_hot", "value": 1.99, "limit": 2.0, "binding": True} in found
+
+    # the compliance is predicted in V and judged in mV
+    found = size.misses(small_spec(), predicted_with(("operating_point", "ibias_compliance_v"), 0.1999))
+    assert found == [{"kind": "target", "row": "ibias_compliance_mv", "corner": "ss_hot", "value": 199.9,
+                      "limit": 200.0, "binding": False}]
+
+
+# each corner is worst in some row, and two rows miss their limit
+MARGIN_FIGURES = {
+    "tt": {"cg_db": 8.0, "iip3_dbm": 8.0, "p1db_dbm": -5.5, "idd_ma": 5.0, "nf_dsb_db": 5.0},
+    "ss_hot": {"cg_db": 2.5, "iip3_dbm": 7.0, "p1db_dbm": -1.0, "idd_ma": 4.8, "nf_dsb_db": 16.0},
+    "ff_cold": {"cg_db": 7.0, "iip3_dbm": 1.5, "p1db_dbm": 0.0, "idd_ma": 9.0, "nf_dsb_db": 4.0},
+}
+WORST_MARGINS = {
+    "cg": {"figure": "cg_db", "corner": "ss_hot", "value": 2.5, "limit": 2.0, "margin": 0.5, "stretch": False},
+    "iip3": {"figure": "iip3_dbm", "corner": "ff_cold", "value": 1.5, "limit": 0.0, "margin": 1.5,
+             "stretch": False},
+    "p1db": {"figure": "p1db_dbm", "corner": "tt", "value": -5.5, "limit": -5.0, "margin": -0.5,
+             "stretch": False},
+    "current": {"figure": "idd_ma", "corner": "ff_cold", "value": 9.0, "limit": 10.0, "margin": 1.0,
+                "stretch": False},
+    "nf_dsb": {"figure": "nf_dsb_db", "corner": "ss_hot", "value": 16.0, "limit": 15.0, "margin": -1.0,
+               "stretch": True},
+}
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(MARGIN_FIGURES)))
+def test_limit_margins_take_the_worst_corner_in_any_order(order):
+    predicted = {name: dict(MARGIN_FIGURES[name]) for name in order}
+    assert size.limit_margins(small_spec(), predicted) == WORST_MARGINS
+
+
+# the sized json files
+
+PORTS = ["RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS", "VDD", "VSS"]
+FIGURES = ("cg_db", "iip3_dbm", "p1db_dbm", "idd_ma", "if_cm_v", "nf_dsb_db")
+# the common mode of each gate node alone, and the slowest mode of the joined bias network
+TIME_CONSTANTS = ("rf_differential", "lo_differential", "rf_common_mode_node", "lo_common_mode_node",
+                  "common_mode_slowest_ns")
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_sized_json_is_complete(kit_name):
+    design = sized_design(kit_name)
+    sized.check(copy.deepcopy(design))
+    assert design["kit"] == kit_name
+    assert design["sized_by"] == "ebes size mixer"
+    assert design["ports"] == PORTS
+
+    corners, _ = specification.read_limits(SIGNOFF / f"mixer_{kit_name}.limits.toml", kit_name)
+    assert sorted(design["predicted"]) == sorted(corners)
+    for corner in corners:
+        figures = design["predicted"][corner]
+        for key in FIGURES:
+            assert number(figures.get(key)), (corner, key)
+        for device in ("M1", "M3"):
+            assert number(figures["margins_mv"].get(device)), (corner, device)
+        for key in TIME_CONSTANTS:
+            assert number(figures["time_constants_ns"].get(key)), (corner, key)
+            assert figures["time_constants_ns"][key] > 0, (corner, key)
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_differential_time_constant_is_under_the_limit(kit_name):
+    limit = tomllib.loads(DESIGN.read_text())[kit_name]["differential_time_constant_ns"]
+    for corner, figures in sized_design(kit_name)["predicted"].items():
+        for key in ("rf_differential", "lo_differential"):
+            assert figures["time_constants_ns"][key] < limit, (corner, key)
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_sized_json_keeps_the_ratio_of_the_committed_design(kit_name):
+    spec = specification.load(kit_name, DESIGN, SIGNOFF)
+    assert sized_design(kit_name)["bias"]["replica_ratio"] == size.choose_ratio(spec)
+
+
+# signoff on SG13G2 still judges the hand core
+
+def test_signoff_netlist_is_the_hand_core():
+    text = built(ROOT / "build" / "views" / "mixer_sg13g2.spice").read_text()
+    _, ports, _ = views.parse_netlist(text)
+    assert "IBIAS" not in ports
+    views.compare(text, json.loads(HAND.read_text()), kits.load("sg13g2"))
+
+
+def test_layout_draws_the_hand_core_by_default(monkeypatch):
+    loader = importlib.util.spec_from_file_location("layout_mixer", ROOT / "layout" / "mixer.py")
+    layout = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(layout)
+    asked = []
+
+    def refuse(path):
+        asked.append(path)
+        raise EbesError("not drawn in a test")
+
+    monkeypatch.setattr(layout.sized, "load", refuse)
+    assert layout.main([]) == 1
+    assert asked == ["build/sized/mixer_sg13g2.hand.json"]
+
+
+# the replica ratio against the current budget
+
+def budget_spec(idd_ma):
+    return Specification("sg13g2", {"ibias_ua": 50.0}, {"idd_ma": idd_ma}, {}, (), "mixer_sg13g2.limits.toml")
+
+
+# a ratio r plans IBIAS (1 + 2 r) against 0.9 of the target: at 50 uA, ratio 2 needs
+# 0.2778 mA and ratio 4 needs 0.5 mA
+@pytest.mark.parametrize("idd_ma, ratio", [(0.2780, 2), (0.4999, 2), (0.5001, 4), (6.0, 52)])
+def test_choose_ratio_takes_the_largest_even_ratio_inside_the_budget(idd_ma, ratio):
+    assert size.choose_ratio(budget_spec(idd_ma)) == ratio
+
+
+def test_choose_ratio_refuses_a_budget_just_short_of_ratio_two():
+    with pytest.raises(EbesError, match="leaves no current for the core"):
+        size.choose_ratio(budget_spec(0.2775))
