@@ -361,3 +361,45 @@ def test_choose_ratio_takes_the_largest_even_ratio_inside_the_budget(idd_ma, rat
 def test_choose_ratio_refuses_a_budget_just_short_of_ratio_two():
     with pytest.raises(EbesError, match="leaves no current for the core"):
         size.choose_ratio(budget_spec(0.2775))
+
+
+# a predicted miss of a binding limit fails the command after the json is written
+
+def predicted_figures(cg_db):
+    figures = {"cg_db": cg_db, "iip3_dbm": 8.0, "p1db_dbm": -1.0, "idd_ma": 5.5, "if_cm_v": 0.7, "nf_dsb_db": 4.0,
+               "margins_mv": {"M1": 80.0, "M3": 200.0, "MR1": 90.0, "MR3": 300.0},
+               "operating_point": {"ibias_compliance_v": 0.3}}
+    return figures
+
+
+def hand_sizes():
+    from ebes.mixer import solve
+
+    return solve.Sizes(ratio=52, input_l_um=0.13, input_replica_fingers=2, switch_l_um=0.13,
+                       switch_replica_fingers=3, source=solve.Resistor(40.0, 0.92),
+                       replica_source=solve.Resistor(0.5, 0.52), divider_unit=solve.Resistor(0.5, 5.17),
+                       divider_upper=23, divider_lower=17, load=solve.Resistor(4.0, 1.83),
+                       rf_gate=solve.Resistor(2.0, 1.23), lo_gate=solve.Resistor(2.0, 0.74),
+                       rf_coupling=solve.Capacitor(61.39, 61.39, 3), lo_coupling=solve.Capacitor(74.64, 74.64, 3))
+
+
+@pytest.mark.parametrize("cg_db, fails", [(1.99, True), (2.01, False)])
+def test_binding_miss_fails_after_the_json_is_written(monkeypatch, tmp_path, capsys, cg_db, fails):
+    from ebes import cli
+
+    corners, _ = specification.read_limits(SIGNOFF / "mixer_sg13g2.limits.toml", "sg13g2")
+    predicted = {name: predicted_figures(cg_db if name == "ss_hot" else 6.0) for name in corners}
+    monkeypatch.setattr(size, "open_corners", lambda spec, tables, jobs=None: {})
+    monkeypatch.setattr(size, "search", lambda spec, corners, gamma, jobs=None: (hand_sizes(), predicted))
+    out = tmp_path / "mixer_sg13g2.json"
+    monkeypatch.chdir(ROOT)
+    status = cli.main(["size", "mixer", "--kit", "sg13g2", "--out", str(out)])
+    error = capsys.readouterr().err
+    assert out.is_file()
+    written = json.loads(out.read_text())
+    assert written["predicted"]["ss_hot"]["cg_db"] == pytest.approx(cg_db, rel=1e-6, abs=0)
+    if fails:
+        assert status == 1
+        assert error.count("\n") == 1 and "binding limits: cg at ss_hot" in error
+    else:
+        assert status == 0 and error == ""
