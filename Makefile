@@ -3,28 +3,28 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 EBES := $(PYTHON) -m ebes
 
-# signoff judges the hand-sized core on SG13G2 until the sized block is drawn
-HAND := build/sized/mixer_sg13g2.hand.json
 SIZED := build/sized/mixer_sg13g2.json build/sized/mixer_sky130.json
-VIEWS := build/views/mixer_sg13g2.sch build/views/mixer_sg13g2.sym build/views/mixer_sg13g2.spice
-SIZED_VIEWS := build/views/sized/mixer_sg13g2.sch build/views/sized/mixer_sg13g2.sym build/views/sized/mixer_sg13g2.spice \
+VIEWS := build/views/mixer_sg13g2.sch build/views/mixer_sg13g2.sym build/views/mixer_sg13g2.spice \
 	build/views/mixer_sky130.sch build/views/mixer_sky130.sym build/views/mixer_sky130.spice
 GDS := build/gds/mixer_sg13g2.gds
+LAYOUT := layout/mixer.py layout/primitives.py layout/route.py ebes/kits/sg13g2.py ebes/sized.py
 TABLES := build/tables/built
 SIZER := $(wildcard ebes/mixer/*.py) ebes/mos.py ebes/passives.py ebes/sized.py $(wildcard ebes/kits/*.py) \
 	designs/mixer.toml $(wildcard signoff/mixer_*.limits.toml)
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: design check install tables charts sized built-views views gds guard-ring test signoff pending clean
+.PHONY: design check install tables charts sized built-views views gds edges guard-ring test signoff pending clean
 
-design: install gds built-views guard-ring
+design: install sized built-views gds guard-ring
 	signoff run signoff/mixer_sg13g2.toml
 
-# the pending list is printed after the verdicts, whatever they are
-check: install tables sized gds built-views
+# tables, sizes, views and layout in that order; the pending list is printed after the
+# verdicts, whatever they are
+check: install tables sized built-views gds
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory guard-ring || status=1; \
+	$(MAKE) --no-print-directory edges || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -54,23 +54,11 @@ sized: $(SIZED)
 build/sized/mixer_%.json: $(TABLES) $(SIZER) | install
 	$(EBES) size mixer --kit $* --out $@
 
-$(HAND): designs/mixer_sg13g2.hand.json
-	mkdir -p $(dir $@)
-	cp $< $@
+built-views: $(VIEWS)
 
-built-views: $(VIEWS) $(SIZED_VIEWS)
-
-$(VIEWS) &: $(HAND) $(wildcard ebes/*.py ebes/*/*.py) | install
-	$(EBES) views mixer --kit sg13g2 --sized $(HAND) --out build/views
-
-# the sized SG13G2 block is built and tested beside the hand core, and nothing signed off reads it
-build/views/sized/mixer_sg13g2.sch build/views/sized/mixer_sg13g2.sym build/views/sized/mixer_sg13g2.spice &: \
-		build/sized/mixer_sg13g2.json $(wildcard ebes/*.py ebes/*/*.py) | install
-	$(EBES) views mixer --kit sg13g2 --sized $< --out build/views/sized
-
-build/views/mixer_sky130.sch build/views/mixer_sky130.sym build/views/mixer_sky130.spice &: \
-		build/sized/mixer_sky130.json $(wildcard ebes/*.py ebes/*/*.py) | install
-	$(EBES) views mixer --kit sky130 --sized $< --out build/views
+build/views/mixer_%.sch build/views/mixer_%.sym build/views/mixer_%.spice &: \
+		build/sized/mixer_%.json $(wildcard ebes/*.py ebes/*/*.py) | install
+	$(EBES) views mixer --kit $* --sized $< --out build/views
 
 views: built-views
 	cp build/views/mixer_sg13g2.sch build/views/mixer_sg13g2.sym xschem/
@@ -80,8 +68,25 @@ views: built-views
 
 gds: $(GDS)
 
-$(GDS): $(HAND) layout/mixer.py layout/primitives.py layout/route.py ebes/kits/sg13g2.py ebes/sized.py
-	$(PYTHON_EXE) layout/mixer.py --sized $(HAND) --out $@
+$(GDS): build/sized/mixer_sg13g2.json $(LAYOUT)
+	$(PYTHON_EXE) layout/mixer.py --sized $< --out $@
+
+# the layout at the edges of the kit module's ranges, held to drc and lvs, each edge in a
+# folder of its own under the block's cell name
+EDGES := low high
+edges: $(foreach edge,$(EDGES),build/edges/$(edge)/gds/mixer_sg13g2.gds build/edges/$(edge)/views/mixer_sg13g2.spice)
+	@status=0; for edge in $(EDGES); do \
+		signoff run signoff/edges/mixer_edge_$$edge.toml --only drc,lvs || status=1; \
+	done; exit $$status
+
+build/edges/%/mixer_sg13g2.json: tests/cases/mixer_edges.py build/sized/mixer_sg13g2.json ebes/kits/sg13g2.py | install
+	$(PYTHON) tests/cases/mixer_edges.py $* build/sized/mixer_sg13g2.json --out $@
+
+build/edges/%/gds/mixer_sg13g2.gds: build/edges/%/mixer_sg13g2.json $(LAYOUT)
+	$(PYTHON_EXE) layout/mixer.py --sized $< --out $@
+
+build/edges/%/views/mixer_sg13g2.spice: build/edges/%/mixer_sg13g2.json $(wildcard ebes/*.py ebes/*/*.py) | install
+	$(EBES) views mixer --kit sg13g2 --sized $< --out build/edges/$*/views
 
 guard-ring: $(GDS) | install
 	$(PYTHON) -m ebes.guard_ring $(GDS) --report build/rules/guard_ring.lyrdb

@@ -14,7 +14,7 @@ from ebes.errors import EbesError
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = "core_tran.sp.j2"
-DESIGN = ROOT / "designs" / "mixer_sg13g2.hand.json"
+DESIGN = ROOT / "tests" / "cases" / "mixer_sg13g2.hand.json"
 LIMITS = ROOT / "signoff" / "mixer_sg13g2.limits.toml"
 WORK = ROOT / "build" / "step_cost"
 
@@ -118,10 +118,20 @@ def subckt_ports(netlist, cell):
     return ports
 
 
-def render(netlist, corner_values, design, stop=STOP_S):
+def common_modes(design):
+    """RF and LO common modes: the design's bias, or 0 V where a capacitor couples every input."""
     bias = design.get("bias") or {}
-    if not all(isinstance(bias.get(k), (int, float)) for k in ("rf_cm_v", "lo_cm_v")):
-        raise EbesError("the design gives no rf_cm_v and lo_cm_v bias")
+    if all(isinstance(bias.get(k), (int, float)) for k in ("rf_cm_v", "lo_cm_v")):
+        return bias["rf_cm_v"], bias["lo_cm_v"]
+    coupled = {device["pins"].get("bottom") for device in design.get("devices", [])
+               if isinstance(device.get("pins"), dict) and "bottom" in device["pins"]}
+    if {"RFP", "RFN", "LOP", "LON"} <= coupled:
+        return 0.0, 0.0
+    raise EbesError("the design gives no rf_cm_v and lo_cm_v bias and does not couple every input")
+
+
+def render(netlist, corner_values, design, stop=STOP_S):
+    rf_cm, lo_cm = common_modes(design)
     cell = design["cell"]
     ports = subckt_ports(netlist, cell)
     environment = jinja2.Environment(
@@ -140,10 +150,10 @@ def render(netlist, corner_values, design, stop=STOP_S):
         vdd=corner_values["vdd"],
         nodes=[NODES[p] for p in ports],
         ibias=IBIAS_A,
-        lo_cm=bias["lo_cm_v"],
+        lo_cm=lo_cm,
         lo_half=peak_differential(LO_DBM) / 2,
         lo_hz=LO_HZ,
-        rf_cm=bias["rf_cm_v"],
+        rf_cm=rf_cm,
         rf_half=peak_differential(RF_DBM) / 2,
         rf_hz=RF_HZ,
         print_step=MAX_STEP_S,

@@ -3,7 +3,7 @@ Mixer sizer
 
 ``ebes size mixer --kit KIT`` sizes the tail-less double-balanced Gilbert cell of the WCDMA direct-conversion front end in 0.13 um CMOS (section III) on SG13G2 or SKY130. It reads the kit's table of ``designs/mixer.toml``, the corners and rows of the locked ``signoff/mixer_KIT.limits.toml`` and the gm/ID tables of every corner, and writes ``build/sized/mixer_KIT.json``. The json holds every device with its nets, the predicted figures of every corner, the worst predicted margin against each row of the specification and every target or limit that a prediction misses. The command prints each miss. It exits non-zero after it has written the json when a prediction misses a binding limit, and a stretch limit or a target is reported only. ``make check`` sizes both kits from source and builds their views.
 
-On SG13G2 signoff still judges the hand-sized core of ``doc/mixer_core.rst``. The sizer's SG13G2 design is built and tested beside it, with its views under ``build/views/sized``, and its layout comes in the next release. The SKY130 design's schematic, symbol and netlist are committed in ``xschem/`` and ``netlist/`` by ``make views`` and held by signoff's rebuilt check of ``mixer_sky130``.
+On SG13G2 the sized design is the block that signoff judges. ``doc/mixer_layout.rst`` describes its layout. The schematic, symbol and netlist of both kits' designs are committed in ``xschem/`` and ``netlist/`` by ``make views`` and held by signoff's rebuilt checks.
 
 Circuit
 -------
@@ -21,19 +21,19 @@ Circuit
      - LO switch quad
      - IFN, LP, XP and IFP, LN, XP and IFP, LP, XN and IFN, LN, XN
    * - RS1, RS2
-     - degeneration, one string or several in parallel (RS1A, RS1B and so on)
+     - degeneration, an even number of strings in parallel (RS1A, RS1B and so on), half under each layout unit of the transistor
      - SP to VSS and SN to VSS
    * - RL1, RL2
      - loads
      - VDD to IFP and VDD to IFN
    * - MR1
-     - replica of M1, with 1/ratio of its fingers
+     - replica of M1, in fingers of the replica's width
      - XR, RFBIAS, SR
    * - MR3
      - replica of a switch, diode-connected
      - IBIAS, IBIAS, XR
    * - RSR
-     - replica degeneration, ratio times RS1
+     - replica degeneration, dropping at IBIAS what RS1 drops at M1's current at tt
      - SR to VSS
    * - RD1, RD2
      - divider of equal units, upper and lower
@@ -48,9 +48,9 @@ Circuit
      - dummy fingers of M1 to M6, MR1 and MR3
      - gate on VSS, drain and source on the source net of their device
 
-Every transistor is the kit's low-voltage NMOS at the kit's finger width. Resistors are rppd on SG13G2 and res_high_po on SKY130, at one of its five drawn widths. Capacitors are cap_cmim and sky130_fd_pr__cap_mim_m3_1.
+Every transistor is the kit's low-voltage NMOS. The core devices and their dummies take the kit's finger width, ``finger_w_um``, and MR1, MR3 and their dummies the kit's ``replica_finger_w_um``, 2 um on SG13G2 beside a core of 10 um fingers and 1 um on SKY130 as the core. Resistors are rppd on SG13G2 and res_high_po on SKY130, at one of its five drawn widths. Capacitors are cap_cmim and sky130_fd_pr__cap_mim_m3_1.
 
-IBIAS flows into the block at the pin IBIAS, which is also the LO bias. The divider's current, about a tenth of IBIAS at tt, leaves the pin through RD1 and RD2 and joins MR3's current at XR, so all of IBIAS flows through MR1 and RSR. M1 has ratio times the fingers of MR1 and RS1 is 1/ratio of RSR, so M1 carries ratio times IBIAS. The divider puts the RF bias at V(XR) plus beta times VGS of MR3, where beta is the share of lower units. M1's VDS less VDSAT is then VGS1 less beta times VGS3 less VDSAT1, which follows the threshold over the corners. MR3 is diode-connected and so always saturated, and it holds XR, and so M1's drain, one switch VGS below the LO bias, as the switches hold XP and XN. The resistors of the divider are units of one size, so beta holds at every corner.
+IBIAS flows into the block at the pin IBIAS, which is also the LO bias. The divider's current, about a tenth of IBIAS at tt, leaves the pin through RD1 and RD2 and joins MR3's current at XR, so all of IBIAS flows through MR1 and RSR. M1 is about ratio times as wide as MR1, and RS1 drops at M1's current what RSR drops at IBIAS, so M1 carries about ratio times IBIAS. Where both devices take fingers of one width, its current is IBIAS times the ratio of their widths at every corner. Where they do not, it is what the core's table gives at the replica's bias. The divider puts the RF bias at V(XR) plus beta times VGS of MR3, where beta is the share of lower units. M1's VDS less VDSAT is then VGS1 less beta times VGS3 less VDSAT1, which follows the threshold over the corners. MR3 is diode-connected and so always saturated, and it holds XR, and so M1's drain, one switch VGS below the LO bias, as the switches hold XP and XN. The resistors of the divider are units of one size, so beta holds at every corner.
 
 Ports
 -----
@@ -117,10 +117,16 @@ Both kits take the same values: a 2140 MHz LO at 5 dBm, RF from 2110 to 2170 MHz
 Procedure
 ---------
 
+The replica is solved on a table of its own fingers. SG13G2's core takes 10 um fingers, so that its extracted layout has few devices, and a replica that carries IBIAS at the core's current density then takes fingers of about 1.5 to 5 um. Such fingers carry 16 to 33 % less current per um than a 10 um finger at the same bias (see gm/ID tables), so a replica taken as the core's table scaled to its width would set M1's current that far off. MR1 and MR3 are therefore drawn in fingers of exactly the kit's ``replica_finger_w_um`` and solved on the table of that width, and M1 and the switches on the core's table. Where the two widths agree, as on SKY130, both read one table. The sizer then gives the design it gave when the replica was drawn to any width in narrower fingers, except that MR3 takes an even count of whole fingers: sized with 2 um core fingers, SG13G2 keeps M1 at 104 fingers, each switch at 80 and MR1 at 2, and MR3 takes 4 fingers of 2 um where it had 4 of 1.535 um.
+
+The ratio chosen in step 1 stays the nominal current ratio of the budget, and M1's fingers are matched to it at tt on both tables (step 2). M1's current at each corner, over IBIAS, is the realised ratio, which the rounding of M1's fingers moves off the nominal one at tt, and the two tables' different spread over the corners moves further at the other corners. The sizer writes it at every corner as ``current_ratio`` in the operating point, beside M1's current, ``input_current_ma``.
+
+M1's fingers are matched on the two tables because they set the block's current. At the tt bias of the sized SG13G2 design, MR1's 2 um fingers carry 39 % less current per um than M1's 10 um fingers, so M1 drawn ratio times as wide as MR1 would carry about 60 % more than ratio times IBIAS. A switch's fingers set only its current density when the LO crosses, so the switches keep the density of the grid, and MR3 is rounded to whole fingers of its own. The VGS by which MR3 and the switches then differ moves M1's drain off MR1's, and the finalists' half stack solves that.
+
 The sizer follows the plan's steps in this order.
 
 1. **Current.** The replica ratio is the largest even number whose planned current, IBIAS times one plus twice the ratio, stays within 90 % of the current target. The replica holds the current over the corners, so the rest of the target covers what it does not hold.
-2. **Input pair and replica.** Every combination of M1's length (the three shortest table lengths), MR1's and MR3's finger counts (1 to 5, which set the current density of M1 and of the switches, since each replica finger carries IBIAS over its count) and the degeneration drop I1 times Rs (20 to 200 mV) is solved on its replica at every corner, over a sweep of MR1's drain voltage. The divider share is the largest that keeps MR1 65 mV above VDSAT at every corner, on a grid of 1/40.
+2. **Input pair and replica.** The current densities come from a grid of replica widths, 1 to 5 times the kit's ``replica_unit_um``, since the replica carries IBIAS over its width. MR1 and MR3 take each width in fingers of the kit's ``replica_finger_w_um``, rounded to the nearest even count and at least 2. A switch takes half the ratio times the width in fingers of the kit's ``finger_w_um``, rounded to the nearest multiple of 4 and at least 4, because the layout draws a core device as two units of an even finger count. A count halfway between two steps rounds up. Every combination of M1's length (the three shortest table lengths), MR1's fingers, the fingers of a switch and of MR3, and the degeneration drop I1 times Rs (20 to 200 mV) is solved on its replica at every corner, over a sweep of MR1's drain voltage, with MR1 and MR3 on the replica's table. The divider share is the largest that keeps MR1 65 mV above VDSAT at every corner, on a grid of 1/40. Where the sweep point below the first that keeps the margin has no solution, the share is taken at that first point and not interpolated. M1 then takes the fingers that carry ratio times MR1's current with MR1's bias at tt, from the core's table against the replica's, rounded as a switch's are. Where the two widths agree, that is ratio times MR1's fingers. M1's current at each corner is taken from the core's table at the replica's gate and drain voltages. RS1 is drawn for the current at tt, where M1's source therefore sits at MR1's, and at the other corners M1's current is solved with RS1 spread as the resistor spreads from tt. RS1 and the screen's gain and linearity take these currents.
 3. **Loads.** For each combination the load that gives the CG target at ss_hot is set against the largest load that keeps the switches 50 mV above VDSAT at every corner. A quick switching efficiency at ss_hot, from the switch pair's steering over the LO period, enters the gain.
 4. **Shortlist.** Combinations that reach the gain come first, the one with the least gate capacitance first. The linearity of each input pair is solved until three of them also beat the IIP3 target by 0.5 dB.
 5. **Finalists.** Each of the three is drawn (resistors, capacitors and gate resistors below) and solved in full at every corner. If M1 itself falls short of 50 mV, the divider gives way by one unit at a time. The loads are then scanned over a factor of 2 either side at six points, and the sizer interpolates the load at which the least CG margin equals the least margin of P1dB and IIP3 against the targets. Where that balance misses the targets, it balances the same margins against the binding limits instead. Only loads that keep every transistor saturated take part. The loads are sized at ss_hot, the corner of least resistance and least gm.
@@ -137,7 +143,7 @@ Predictions
 
 The figures of a corner come from that corner's table and passive values, with the IBIAS of the specification file.
 
-- **Bias.** The replica is solved for XR and the LO and RF bias, and the half stack for M1's current, its drain and the IF level with the LO held at its bias. These are the ``held_lo`` values and the margins of the operating point.
+- **Bias.** The replica is solved on its table for XR and the LO and RF bias, and the half stack on the core's table for M1's current, its drain and the IF level with the LO held at its bias. These are the ``held_lo`` values and the margins of the operating point. The margins of MR1 and MR3, the IBIAS compliance and the replica's part of the bias network come from the replica's table.
 - **LO running.** The half stack is solved at 64 phases of the LO, with the gates of the switch pair at the LO bias plus and minus half the LO amplitude that reaches them through CC, and the IF pins at the level that the LO-averaged current gives through RL. ``idd_ma`` and ``if_cm_v`` are those averages.
 - **CG.** At each LO phase, the switch pair steers (gA - gB) / (gA + gB + go1 + jwCx) of M1's signal current, where g is the conductance a switch's source shows (gm + gmb + gds), go1 is M1's degenerated output conductance and Cx the capacitance of M1's drain. The switching efficiency is the fundamental of the steering times M1's degenerated transconductance, over 4/pi times Gm,eff at the crossing. CG = 2/pi Gm,eff RL times that efficiency, times the RF coupling loss.
 - **P1dB.** The IF moves slowly against the LO, so the pins are solved as unknowns at six phases of the IF, each over twelve phases of the LO, with both halves of the cell and the RF at the gates. The pins' DC level and swing come from the LO-averaged current through RL, iterated until they settle. The sweep follows the p1db bench: a reference at -30 dBm, then steps of 1 dB from 6 dB below a first guess, and P1dB interpolated between the steps that straddle 1 dB. The compression of the degenerated pair alone, from a single tone on its table transfer, caps it.
@@ -211,19 +217,20 @@ Tests
    * - ``tests/test_mixer_equations.py``
      - each equation against a hand calculation at one point: CG with its 2/pi, the odd-harmonic sum, Gm,eff, the IIP3 of the degenerated pair at a small and a large gm Rs, the compression point, the coupling capacitor, the time constants and the noise expression
    * - ``tests/test_mixer_bias.py``
-     - the replica against M1 at every corner of both kits on the schematic (R6): current, margins, and the current and IF common mode with the LO held and running
+     - the replica against M1 at every corner of both kits on the schematic (R6): M1's current against the sizer's at every corner and against the nominal ratio times IBIAS at tt, the margins, and the current and IF common mode with the LO held and running
    * - ``tests/test_mixer_figures.py``
      - CG at tt on both kits, P1dB and IIP3 at the corner of least predicted P1dB, the slowest common-mode mode and the IBIAS compliance, against transients and operating points of the schematic
    * - ``tests/test_mixer_size.py``
-     - bad input, the worst predicted CG at ss_hot (R8), the reported misses and margins, the differential time constant, and that signoff on SG13G2 still reads the hand core
+     - bad input, the worst predicted CG at ss_hot (R8), the reported misses and margins, the differential time constant, the core and replica finger counts, the core and replica tables that the sizer opens, M1's current at the replica's nodes, the divider share where a sweep point has no solution, and that signoff on SG13G2 reads the sized block
    * - ``tests/test_passives.py``
      - the passive values at each corner against the kits' models
 
 Limits of this release
 ----------------------
 
-- The SG13G2 design misses its CG target at every corner but ss_cold, and its IBIAS compliance target at ss_hot and ss_cold. The supply of 1.08 V at the low corners leaves too little room for a CG of 6 dB together with a P1dB of -3 dBm, so the sizer balances the two against the binding limits instead. The SKY130 design misses its CG target at ss_hot and its P1dB target at ff_hot. The predicted margins are in the tables above.
-- The coupling capacitors are large: each is three units of up to 75 um on SG13G2, since they are 43 times a gate capacitance of several hundred femtofarads. The layout of the next release has to place them.
+- The SG13G2 design misses its CG target at every corner but ss_cold, and its IBIAS compliance target at ss_cold. The supply of 1.08 V at the low corners leaves too little room for a CG of 6 dB together with a P1dB of -3 dBm, so the sizer balances the two against the binding limits instead. The SKY130 design misses its CG target at ss_hot and its P1dB target at ff_hot. The predicted margins are in the tables above.
+- The coupling capacitors are large: each is three or four units of about 65 um on SG13G2, since they are 43 times a gate capacitance of several hundred femtofarads, and they take most of the block's area.
+- On SG13G2 the replica's 2 um fingers and the core's 10 um fingers spread differently over the corners, so M1's current follows IBIAS less closely than it did with one finger width. In the sized design its ratio to IBIAS runs from 46.8 at ff_hot to 51.7 at ss_cold, where the design sized with 2 um core fingers held it between 50.7 and 51.8.
 - The IBIAS pin sits at the LO bias. Moving it off that node takes a second replica branch or an internal mirror, which this release does not build.
-- Under mismatch, the replica ratio spreads by about 6 % (one sigma), because MR1 has two fingers. The mismatch rows come with the iip2 bench.
+- Under mismatch, the replica ratio spread by about 6 % (one sigma) in a probe of an earlier design whose MR1 was two fingers of 2 um (review D6), and by 2.4 % in the probe of review E7, whose replica was 6.9 um of 2 um fingers. MR1 is now four fingers of 2 um. The mismatch rows come with the iip2 bench.
 - The predictions are for the schematic. The CG prediction test at every corner of both kits comes with the cg bench.

@@ -1,12 +1,12 @@
 gm/ID tables
 ============
 
-The sizer reads the devices of each kit from gm/ID tables, one for each kit and corner. ``ebes tables`` builds them in ngspice from the kit's own models, and ``ebes.mos.Lookup`` interpolates them. ``make tables`` builds them from source, and they are not committed.
+The sizer reads the devices of each kit from gm/ID tables, one for each kit and corner, and a second one for each corner where the mixer's replica takes narrower fingers than the core. ``ebes tables`` builds them in ngspice from the kit's own models, and ``ebes.mos.Lookup`` interpolates them. ``make tables`` builds them from source, and they are not committed.
 
 Sweep
 -----
 
-``ebes tables --kit KIT`` starts one ngspice process for each corner. The process loads the models once, holds one finger of every table length of the NMOS and of the PMOS side by side between ideal sources, and sweeps them all together. A control-language loop steps VSB, and for each VSB a nested DC sweep steps the gate in the inner loop and the drain in the outer one. The NMOS source is at ground. The PMOS sees the same bias magnitudes through inverting controlled sources, so every figure of the table is in the device's own polarity and positive in normal operation. The runs of a build share the cores, one single-threaded ngspice each in a run folder of its own, and each prints one line when its table is written.
+``ebes tables --kit KIT`` starts one ngspice process for each corner and table. The process loads the models once, holds one finger of every table length of the NMOS and of the PMOS side by side between ideal sources, and sweeps them all together. A control-language loop steps VSB, and for each VSB a nested DC sweep steps the gate in the inner loop and the drain in the outer one. The NMOS source is at ground. The PMOS sees the same bias magnitudes through inverting controlled sources, so every figure of the table is in the device's own polarity and positive in normal operation. The runs of a build share the cores, one single-threaded ngspice each in a run folder of its own, and each prints one line when its table is written.
 
 .. list-table::
    :header-rows: 1
@@ -15,16 +15,21 @@ Sweep
      - devices
      - models
      - finger width
+     - replica finger width
    * - SG13G2
      - sg13_lv_nmos, sg13_lv_pmos
      - PSP 103 through OSDI, ``cornerMOSlv.lib``
+     - 10 um
      - 2 um
    * - SKY130
      - sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8
      - BSIM4, ``libs.tech/combined/sky130.lib.spice``
      - 1 um
+     - 1 um
 
 The finger width is the field ``finger_w_um`` of the kit module, which the layout reads too. SKY130's models are binned by width, so the table holds one finger at that width, and a device scales by its finger count. The sizer's SKY130 schematics therefore write each device as one finger repeated by ``mult`` (see Kit facts). A SKY130 finger is given the diffusion that the kit's xschem symbols give it by default, 0.29 um beside the gate: the area and perimeter of drain and source, and 0.29/W squares of each. Without them the models take no drain junction and about half the diffusion resistance, and the table would not describe the device that a schematic of the kit simulates. SG13G2's subcircuit works out its own areas.
+
+The mixer's replica carries IBIAS at the current density of the core, so it is a small device. With the core in 10 um fingers, it would take fingers of about 1.5 to 5 um, and a finger's current does not scale with its width: in single-finger ngspice runs, SG13G2 fingers of 1.9 to 5 um carried 16 to 33 % less current per um than 10 um fingers at the same bias. The replica is therefore drawn in fingers of the field ``replica_finger_w_um`` of the kit module, and where that differs from ``finger_w_um`` each corner has a second table at the replica's width. Both tables of a corner have the same grid and quantities, and their sweeps are runs of their own in the one pool of the build. Where the two widths agree, as on SKY130, the replica reads the core's table.
 
 The corners are those of the kit's locked limits files, the mixer's and the filter's together. A corner name that means a different process or temperature in the two files is refused. Resistor and capacitor corners do not change a MOS table, so each table is named after its corner and built at its process and temperature.
 
@@ -137,14 +142,14 @@ The capacitances hold where the resistances are small against the reactances. At
 Storage
 -------
 
-``build/tables/KIT/CORNER.npz`` holds one float32 array of shape (L, VGS, VDS, VSB) for each device and quantity, named as in ``nmos_gm``, the four axes in float64, and a json string ``meta`` with the kit, corner, process, temperature, model lines, ngspice version, finger width, device names, series resistances, units and a SHA-256 digest of every array. Each run sweeps in a fresh folder and writes its table under a temporary name, which it renames when the table is complete, so a failed build leaves no partial table and two builds into one folder do not meet.
+``build/tables/KIT/CORNER.npz`` holds the table of the core's fingers, and ``build/tables/KIT/replica/CORNER.npz`` that of the replica's where the kit has one. Each holds one float32 array of shape (L, VGS, VDS, VSB) for each device and quantity, named as in ``nmos_gm``, the four axes in float64, and a json string ``meta`` with the kit, corner, process, temperature, model lines, ngspice version, finger width, device names, series resistances, units and a SHA-256 digest of every array. Each run sweeps in a fresh folder and writes its table under a temporary name, which it renames when the table is complete, so a failed build leaves no partial table and two builds into one folder do not meet.
 
 A build stops on any of these: ngspice missing or exiting with an error, an error line in its log, a log without the sweep's closing line, a rawfile that is cut short or whose counts disagree, a sweep whose voltages are not the grid, a non-finite value, an output name that the model does not have, and a series drop that no fixed resistance explains.
 
 Lookup
 ------
 
-``ebes.mos.Lookup.open(KIT, CORNER, DEVICE)`` loads one device of one table and checks its digest, shape, axes and metadata. Its methods take L in um and voltages in V.
+``ebes.mos.Lookup.open(KIT, CORNER, DEVICE)`` loads one device of one table and checks its digest, shape, axes and metadata. With ``replica=True`` it loads the replica's table, which is the core's where the kit draws both at one finger width. The lookup's ``finger_w_um`` is the width that the table's metadata records, and the sizer refuses a core or replica table whose width is not the kit's, so a table left from an earlier width is never read. Its methods take L in um and voltages in V.
 
 .. list-table::
    :header-rows: 1
@@ -170,12 +175,12 @@ Between table lengths the current follows a power law of L, which misses the ben
 
 Below the peak of gm/ID, leakage bends it down again, so the branch starts at the peak. Some models let gm/ID rise again for a while in moderate inversion (see Kit facts), and a gm/ID can then be reached at up to three gate voltages with current densities several times apart. ``vgs_for`` takes the highest, the one furthest into strong inversion. It finds the last grid interval of the branch that holds the target and solves for VGS in it with Brent's method to 0.1 uV, on the same interpolation that ``gm_id`` uses, so that the round trip closes. It refuses a gm/ID above the peak or below the value at the top of the axis.
 
-Every failure is an ``EbesError`` with a one-line message: an unknown kit, device or quantity, a missing or unreadable table, a table of another kit or corner, a table that does not match its digest, a damaged array, and any query outside the grid. The message names the axis, the value and the table's range. A query is never extrapolated.
+Every failure is an ``EbesError`` with a one-line message: an unknown kit, device or quantity, a missing or unreadable table, the replica's as well as the core's, a table of another kit or corner, a table that does not match its digest, a damaged array, and any query outside the grid. The message names the axis, the value and the table's range. A query is never extrapolated.
 
 Accuracy
 --------
 
-``tests/test_tables.py`` holds each device of each kit at tt to a plain ngspice run of one finger at the same bias, written without the kit module. The reference takes ID from the drain source's current, and gm, gds, Cgg, Cgd and Cdd from the real and imaginary currents of an AC run at 1 MHz with the gate or the drain driven. Its PMOS hangs below a 1.5 V source, unlike the table's deck. The test also holds fT from the lookup to gm/(2π·Cgg) worked by hand from the reference's figures, within 3 %.
+``tests/test_tables.py`` holds each device of each kit at tt to a plain ngspice run of one finger at the same bias, written without the kit module. The reference takes ID from the drain source's current, and gm, gds, Cgg, Cgd and Cdd from the real and imaginary currents of an AC run at 1 MHz with the gate or the drain driven. Its PMOS hangs below a 1.5 V source, unlike the table's deck. The test also holds fT from the lookup to gm/(2π·Cgg) worked by hand from the reference's figures, within 3 %. A replica table is held the same way at the point on the grid, for the NMOS, against a run of one finger of the replica's width. Its current per um there must also differ from the core table's by more than 5 %, so that a replica table swept at the core's width would fail.
 
 .. list-table::
    :header-rows: 1
@@ -361,6 +366,8 @@ Kit facts
 ---------
 
 SKY130's corner models move the current of a finger with the width of the whole device when its fingers are written as ``nf``. In an operating point of an NMOS at L = 0.15 um, VGS = 0.9 V and VDS = 0.5 V, a device of W = 104 um and nf = 104 with the symbol's default diffusion carried 1.452 mA at ss and -40 °C, while one 1 um finger with ``mult=104`` carried 1.196 mA, which is 104 times a lone finger. At ff and 125 °C the two were 3.799 mA and 4.209 mA, and at tt both 2.686 mA (a probe deck run during this work, not kept). The tables hold one finger, so the view writer gives each SKY130 device W of one finger, nf = 1 and ``mult`` equal to its finger count. SG13G2's PSP devices agree with their tables at every corner as written with ``ng``.
+
+SG13G2's narrow fingers carry less current per um than wide ones, and by a share that changes with the bias and the corner. At L = 0.13 um, VDS = 0.3 V and VSB = 0.1 V, a 2 um finger carries 48 % less current per um than a 10 um finger at VGS = 0.45 V and 19 % less at 0.9 V at tt, and 70 % and 24 % less at ss_cold (a probe of the tables built with the 10 um core fingers). A replica is therefore never taken as the core's table scaled to its width.
 
 SKY130's sky130_fd_pr__pfet_01v8 does not give a steadily falling gm/ID along VGS. At tt, L = 0.18 um, VDS = 0.9 V and VSB = 0, gm/ID falls from 27.3 at VGS = 0 to 14.6 at 0.475 V, rises to 15.5 at 0.675 V, and falls again from there. In the charts of ID/W against gm/ID the PMOS curves therefore fold back near gm/ID of 15, where the current density changes by a decade for a small change of gm/ID. Of the curves at every table length and at drain voltages from 0.1 V up in steps of 0.2 V, the SKY130 PMOS rises again in 24 of 80 at tt, 11 at ss_hot and 73 at ff_cold, while the NMOS of both kits and the SG13G2 PMOS fall steadily from their peak in all of them (a probe of the tables of the commit that brought this page).
 

@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from ebes import kits
 from ebes.errors import EbesError
-from ebes.tables import DEVICES, QUANTITIES, digest
+from ebes.tables import DEVICES, QUANTITIES, digest, separate_replica, table_file
 
 AXES = ("l_um", "vgs", "vds", "vsb")
 
@@ -28,8 +28,9 @@ EDGE_TOLERANCE = 1e-9
 VGS_TOLERANCE_V = 1e-7
 
 
-def table_path(kit_name, corner, folder=os.path.join("build", "tables")):
-    return Path(folder) / kit_name / f"{corner}.npz"
+def table_path(kit_name, corner, folder=os.path.join("build", "tables"), replica=False):
+    """The table of a kit and corner, or of its replica, which is the core's where both share a finger width."""
+    return table_file(folder, kit_name, corner, replica and separate_replica(kit_name))
 
 
 class Lookup:
@@ -83,9 +84,10 @@ class Lookup:
         self._interpolators = {}
 
     @classmethod
-    def open(cls, kit_name, corner, device, folder=os.path.join("build", "tables")):
+    def open(cls, kit_name, corner, device, folder=os.path.join("build", "tables"), replica=False):
+        """One device of the table of a kit and corner, or of the replica's table."""
         kits.load(kit_name)
-        lookup = cls(table_path(kit_name, corner, folder), device)
+        lookup = cls(table_path(kit_name, corner, folder, replica), device)
         if lookup.kit != kit_name or lookup.corner != corner:
             raise EbesError(f"{lookup.path} holds {lookup.kit} {lookup.corner}, not {kit_name} {corner}")
         return lookup

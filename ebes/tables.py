@@ -27,6 +27,9 @@ GRID_TOLERANCE_V = 1e-6
 SERIES_SHARE = 0.1
 SERIES_SPREAD = 0.01
 
+# a replica table sits in a folder of its own beside the core's tables of the kit
+REPLICA_FOLDER = "replica"
+
 
 def corners(kit_name, limits_folder="signoff"):
     """Process and temperature of every corner of the kit's locked limits files, by name."""
@@ -62,7 +65,21 @@ def corners(kit_name, limits_folder="signoff"):
     return {name: {"process": p, "temp": t} for name, (p, t) in found.items()}, max(supplies)
 
 
-def grid(kit_name, highest_vdd):
+def separate_replica(kit_name):
+    """Whether the kit's replica fingers differ from its core fingers and so need tables of their own."""
+    kit = kits.load(kit_name)
+    return not math.isclose(kit.replica_finger_w_um, kit.finger_w_um)
+
+
+def table_file(folder, kit_name, corner_name, replica=False):
+    """The file of one table: the core's, or the replica's in its own folder."""
+    kit_folder = Path(folder) / kit_name
+    if replica:
+        kit_folder = kit_folder / REPLICA_FOLDER
+    return kit_folder / f"{corner_name}.npz"
+
+
+def grid(kit_name, highest_vdd, replica=False):
     kit = kits.load(kit_name)
 
     # the voltage axes reach the highest supply of any corner
@@ -73,7 +90,7 @@ def grid(kit_name, highest_vdd):
         "vgs": volts,
         "vds": volts.copy(),
         "vsb": np.array(VSB),
-        "finger_w_um": kit.finger_w_um,
+        "finger_w_um": kit.replica_finger_w_um if replica else kit.finger_w_um,
     }
 
 
@@ -101,7 +118,7 @@ def deck(kit_name, corner_name, corner, axes):
     step = VOLTAGE_STEP
     vsb = " ".join(f"{v:g}" for v in axes["vsb"])
     text = [
-        f"* gm/ID tables of {kit_name} at {corner_name}",
+        f"* gm/ID tables of {kit_name} at {corner_name}, fingers {axes['finger_w_um']:g} um wide",
         *kit.mos_model_lines(corner["process"]),
         f".temp {corner['temp']}",
         ".option num_threads=1",
@@ -252,13 +269,14 @@ def save(path, arrays, axes, meta):
     os.replace(partial, path)
 
 
-def build(kit_name, corner_name, corner, axes, out_folder, version):
-    """Sweep one kit and corner in its own folder and write its table."""
+def build(kit_name, corner_name, corner, axes, out_folder, version, replica=False):
+    """Sweep one kit and corner in its own folder and write its table, the replica's if asked."""
     kit = kits.load(kit_name)
+    target = table_file(out_folder, kit_name, corner_name, replica)
 
     # a fresh run folder, so that two builds into one output folder cannot meet
-    (Path(out_folder) / kit_name).mkdir(parents=True, exist_ok=True)
-    folder = Path(tempfile.mkdtemp(prefix=f"run_{corner_name}_", dir=Path(out_folder) / kit_name))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"run_{corner_name}_", dir=target.parent))
     text, paths = deck(kit_name, corner_name, corner, axes)
     start = time.monotonic()
     log = ngspice.run(text, folder, kit, TIMEOUT_S)
@@ -281,7 +299,6 @@ def build(kit_name, corner_name, corner, axes, out_folder, version):
                   "cgg": "F", "cgs": "F", "cgd": "F", "cdd": "F", "l_um": "um",
                   "vgs": "V", "vds": "V", "vsb": "V"},
     }
-    target = Path(out_folder) / kit_name / f"{corner_name}.npz"
     save(target, arrays, axes, meta)
     shutil.rmtree(folder)
     return target, time.monotonic() - start
@@ -289,7 +306,11 @@ def build(kit_name, corner_name, corner, axes, out_folder, version):
 
 def build_all(kit_names, corner_names=None, out_folder=os.path.join("build", "tables"),
               limits_folder="signoff", jobs=None, report=lambda line: print(line, flush=True)):
-    """Build the tables of the given kits and corners, one single-threaded ngspice a worker."""
+    """Build the tables of the given kits and corners, one single-threaded ngspice a worker.
+
+    Each corner has the table of the core's finger width, and a second one of the replica's
+    where the kit draws the replica with other fingers.
+    """
     if jobs is not None and jobs < 1:
         raise EbesError(f"--jobs must be at least 1, got {jobs}")
 
@@ -305,16 +326,18 @@ def build_all(kit_names, corner_names=None, out_folder=os.path.join("build", "ta
         if unknown:
             raise EbesError(f"{kit_name} has no corner {', '.join(unknown)}; "
                             f"its corners are {', '.join(sorted(known))}")
-        axes = grid(kit_name, highest_vdd)
-        runs += [(kit_name, name, known[name], axes) for name in wanted]
+        for replica in ([False, True] if separate_replica(kit_name) else [False]):
+            axes = grid(kit_name, highest_vdd, replica)
+            runs += [(kit_name, name, known[name], axes, replica) for name in wanted]
 
     version = ngspice.version()
     jobs = jobs if jobs is not None else len(os.sched_getaffinity(0))
     built = []
     failures = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(build, kit_name, name, corner, axes, out_folder, version): (kit_name, name)
-                   for kit_name, name, corner, axes in runs}
+        futures = {pool.submit(build, kit_name, name, corner, axes, out_folder, version, replica):
+                   (kit_name, name + (" replica" if replica else ""))
+                   for kit_name, name, corner, axes, replica in runs}
         for future in as_completed(futures):
             kit_name, name = futures[future]
             try:

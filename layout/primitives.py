@@ -87,31 +87,36 @@ VIAS = {
     ("Metal1", "Metal2"): "Via1",
     ("Metal2", "Metal3"): "Via2",
     ("Metal3", "Metal4"): "Via3",
+    ("Metal4", "Metal5"): "Via4",
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+# cut size, space, and space in an array over 3 by 3, of each via level
+VIA_RULES = {
+    "Via1": ("V1.a", "V1.b", "V1.b1"),
+    "Via2": ("V1.a", "V1.b", "V1.b1"),
+    "Via3": ("V1.a", "V1.b", "V1.b1"),
+    "Via4": ("V4.a", "V4.b", "V4.b1"),
+}
 
 
 def via_array(canvas, via, x1, y1, x2, y2):
     """Fill a box with cuts of one via level, spaced for a large array where needed."""
-    size = R["V1.a"]
+    size_rule, space_rule, array_rule = VIA_RULES[via]
+    size = R[size_rule]
     enclosure = R["Vx.c1"]
-    space = R["V1.b"]
+    space = R[space_rule]
     xs = _array(x2 - x1, size, space, enclosure)
     ys = _array(y2 - y1, size, space, enclosure)
     if len(xs) > 3 and len(ys) > 3:
-        space = R["V1.b1"]
+        space = R[array_rule]
         xs = _array(x2 - x1, size, space, enclosure)
         ys = _array(y2 - y1, size, space, enclosure)
     if not xs or not ys:
         # a narrow strip keeps its end caps along its length only
         xs = xs or _array(x2 - x1, size, space, R["V1.c"])
         ys = ys or _array(y2 - y1, size, space, R["V1.c"])
-    if not xs or not ys:
-        raise ValueError(f"no {via} fits in {x2 - x1} x {y2 - y1} nm")
-    for dx in xs:
-        for dy in ys:
-            canvas.box(via, x1 + dx, y1 + dy, x1 + dx + size, y1 + dy + size)
-    return len(xs) * len(ys)
+    return _place(canvas, via, x1, y1, x2, y2, xs, ys, size)
 
 
 def via_stack(canvas, x1, y1, x2, y2, bottom, top):
@@ -144,7 +149,8 @@ class MosArray:
         self.width = 2 * self.end + self.gates * self.l + (self.gates - 1) * self.column
         # straps keep wide-metal space to each other and to the gate and dummy bars
         self.strap_margin = 150
-        self.strap = snap_down(min(660, (self.w - 2 * self.strap_margin - R["M2.e"]) // 2))
+        # straps as tall as a wide finger allows, for more vias on the stubs that land on them
+        self.strap = snap_down(min(1400, (self.w - 2 * self.strap_margin - R["M2.e"]) // 2))
         if self.strap < R["V1.a"] + 2 * R["Vx.c1"]:
             raise ValueError("finger too narrow for separate source and drain straps")
         self.metal1_column = R["V1.a"] + 2 * R["V1.c"]
@@ -235,10 +241,9 @@ class MosArray:
             metal_y1 = metal_y2 - (R["Cnt.a"] + 2 * R["M1.c1"])
             left = x + self.gate_x(0) + l // 2 - pad // 2
             right = x + self.gate_x(self.gates - 1) + l // 2 + pad // 2
+            # metal1 only, so that the caller ties it down and keeps metal2 free below the array
             canvas.box("Metal1", left, metal_y1, right, metal_y2)
-            canvas.box("Metal2", left, metal_y1, right, metal_y2)
-            via_array(canvas, "Via1", left, metal_y1, right, metal_y2)
-            bars["dummy"] = Bar("Metal2", left, metal_y1, right, metal_y2)
+            bars["dummy"] = Bar("Metal1", left, metal_y1, right, metal_y2)
         self.bars = bars
         return bars
 
@@ -306,6 +311,125 @@ def rppd(canvas, x, y, w_um, l_um, segments=1):
     resistor = Rppd(w_um, l_um, segments)
     resistor.draw(canvas, x, y)
     return resistor
+
+
+def _cuts(canvas, layer, x1, y1, x2, y2, size, space, enclosure):
+    """Fill a box with square cuts kept an enclosure from its edges; return their count."""
+    xs = _array(x2 - x1, size, space, enclosure)
+    ys = _array(y2 - y1, size, space, enclosure)
+    return _place(canvas, layer, x1, y1, x2, y2, xs, ys, size)
+
+
+def _place(canvas, layer, x1, y1, x2, y2, xs, ys, size):
+    """Square cuts at the offsets given, refusing a box that holds none; return their count."""
+    if not xs or not ys:
+        raise ValueError(f"no {layer} fits in {x2 - x1} x {y2 - y1} nm")
+    for dx in xs:
+        for dy in ys:
+            canvas.box(layer, x1 + dx, y1 + dy, x1 + dx + size, y1 + dy + size)
+    return len(xs) * len(ys)
+
+
+def _moved(box, x, y):
+    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+
+
+class Mim:
+    """Equal cap_cmim units in a row, or a column, over one Metal5 bottom plate and under one
+    TopMetal1 top plate, with a strip below the plates where both terminals come down to Metal2.
+
+    The origin of draw is the lower left of the outline, which width and height span, strip included.
+    """
+
+    # each terminal stack holds two TopVia1 cuts and is a metal2 bar wide enough for two stubs
+    terminal_width = 2100
+    terminal_height = 1260
+    terminal_gap = 600
+
+    def __init__(self, w_um, l_um, units=1, column=False):
+        for name, side in (("width", w_um), ("length", l_um)):
+            if side < kit.mim_side_min_um:
+                raise ValueError(f"mim {name} {side:.10g} um is under the kit's least side, "
+                                 f"{kit.mim_side_min_um:g} um")
+            if side > kit.mim_side_max_um:
+                raise ValueError(f"mim {name} {side:.10g} um is over the kit's largest side, "
+                                 f"{kit.mim_side_max_um:g} um")
+        self.w = nm(w_um)
+        self.l = nm(l_um)
+        if self.w * self.l < round(kit.mim_area_min_um2 * 1e6):
+            raise ValueError(f"mim unit of {w_um:.10g} by {l_um:.10g} um is under the kit's least area, "
+                             f"{kit.mim_area_min_um2:g} um2")
+        if self.w * self.l > round(kit.mim_area_max_um2 * 1e6):
+            raise ValueError(f"mim unit of {w_um:.10g} by {l_um:.10g} um is over the kit's largest area, "
+                             f"{kit.mim_area_max_um2:g} um2")
+        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+            raise ValueError(f"a mim needs a whole number of units, got {units!r}")
+        self.units = units
+        self.column = column
+
+        # units side by side, in local coordinates from the first unit's lower left
+        gap = R["MIM.b"]
+        across, along = (1, units) if column else (units, 1)
+        span_x = across * self.w + (across - 1) * gap
+        span_y = along * self.l + (along - 1) * gap
+        units_local = [(0, i * (self.l + gap)) if column else (i * (self.w + gap), 0) for i in range(units)]
+
+        # top plate: over the gaps too, enclosing the vmim cuts by TV1.d and at least TM1.a across
+        grow = R["TV1.d"] - R["MIM.d"]
+        over_x = max(grow, snap_up(-(-(R["TM1.a"] - span_x) // 2)))
+        over_y = max(grow, snap_up(-(-(R["TM1.a"] - span_y) // 2)))
+        sheet = (-over_x, -over_y, span_x + over_x, span_y + over_y)
+
+        # The top terminal comes down under the right end of the top plate and the bottom
+        # terminal at the left end of the bottom plate, which grows to the left when the two
+        # stacks do not fit side by side under a narrow plate.
+        enclosure = R["MIM.c"]
+        top_width = min(self.terminal_width, sheet[2] - sheet[0])
+        left = min(-enclosure, sheet[2] - top_width - self.terminal_gap - self.terminal_width)
+        strip = self.terminal_height + R["M5.e"]
+        dx, dy = -left, strip + enclosure
+
+        self.unit_boxes = [(dx + ux, dy + uy, dx + ux + self.w, dy + uy + self.l) for ux, uy in units_local]
+        self.plate = (0, strip, dx + span_x + enclosure, dy + span_y + enclosure)
+        self.sheet = _moved(sheet, dx, dy)
+        self.stacks = {
+            "bottom": (0, 0, self.terminal_width, self.terminal_height),
+            "top": (self.sheet[2] - top_width, 0, self.sheet[2], self.terminal_height),
+        }
+        self.width = self.plate[2]
+        self.height = self.plate[3]
+        self.origin = None
+
+    def draw(self, canvas, x, y):
+        """Draw the plates with the outline's lower left at (x, y); return the top and bottom plate bars."""
+        for box in self.unit_boxes:
+            box = _moved(box, x, y)
+            canvas.box("MIM", *box)
+            _cuts(canvas, "Vmim", *box, R["TV1.a"], nm(kit.vmim_space_um), R["MIM.d"])
+        plate = _moved(self.plate, x, y)
+        sheet = _moved(self.sheet, x, y)
+        canvas.box("Metal5", *plate)
+        canvas.box("TopMetal1", *sheet)
+        self.origin = (x, y)
+        self.terminals = {"top": Bar("TopMetal1", *sheet), "bottom": Bar("Metal5", *plate)}
+        return self.terminals
+
+    def to_metal2(self, canvas, terminal):
+        """Bring the top or the bottom plate down to a metal2 bar in the strip below the plates."""
+        if terminal not in self.stacks:
+            raise ValueError(f"a mim has a top and a bottom terminal, not {terminal!r}")
+        if self.origin is None:
+            raise ValueError("draw the mim before bringing its terminals down")
+        x, y = self.origin
+        x1, y1, x2, y2 = _moved(self.stacks[terminal], x, y)
+        via_stack(canvas, x1, y1, x2, y2, "Metal2", "Metal5")
+        if terminal == "bottom":
+            canvas.box("Metal5", x1, y2, x2, self.terminals["bottom"].y1)
+        else:
+            # this metal5 stays apart from the bottom plate; topvia1 joins it to the top plate
+            canvas.box("TopMetal1", x1, y1, x2, self.terminals["top"].y1)
+            _cuts(canvas, "TopVia1", x1, y1, x2, y2, R["TV1.a"], R["TV1.b"], R["TV1.d"])
+        return Bar("Metal2", x1, y1, x2, y2)
 
 
 def _spread(start, stop, pitch):

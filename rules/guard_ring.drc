@@ -21,6 +21,8 @@ LAYERS = {
   "MIM" => [36, 0],
   "Via3" => [49, 0],
   "Metal4" => [50, 0],
+  "Via4" => [66, 0],
+  "Metal5" => [67, 0],
   "PolyRes" => [128, 0],
 }
 
@@ -30,6 +32,7 @@ LABELS = {
   "Metal2" => [[10, 2], [10, 25]],
   "Metal3" => [[30, 2], [30, 25]],
   "Metal4" => [[50, 2], [50, 25]],
+  "Metal5" => [[67, 2], [67, 25]],
 }
 
 # A gap narrower than twice this is bridged to find rings that are open by a
@@ -229,6 +232,8 @@ connect(drawn["Metal2"], drawn["Via2"])
 connect(drawn["Via2"], drawn["Metal3"])
 connect(drawn["Metal3"], drawn["Via3"])
 connect(drawn["Via3"], drawn["Metal4"])
+connect(drawn["Metal4"], drawn["Via4"])
+connect(drawn["Via4"], drawn["Metal5"])
 label_layers = {}
 LABELS.each do |metal, pairs|
   label_layers[metal] = pairs.map { |layer, datatype| labels(layer, datatype) }

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-HAND = ROOT / "designs" / "mixer_sg13g2.hand.json"
+HAND = ROOT / "tests" / "cases" / "mixer_sg13g2.hand.json"
 
 
 def hand_design():
@@ -50,7 +50,7 @@ CASES = {
     "nokit_on_command_line": (edited(lambda d: None), "mixer", "nokit"),
     "nokit_in_json": (edited(lambda d: d.update(kit="nokit")), "mixer", "sg13g2"),
     "negative_width": (edited(lambda d: device(d, "M1").update(finger_w_um=-2.0)), "mixer", "sg13g2"),
-    "zero_width": (edited(lambda d: device(d, "RS1").update(w_um=0.0)), "mixer", "sg13g2"),
+    "zero_width": (edited(lambda d: device(d, "RS1A").update(w_um=0.0)), "mixer", "sg13g2"),
     "unknown_block": (edited(lambda d: None), "nosuchblock", "sg13g2"),
     "json_of_another_kit": (edited(lambda d: d.update(kit="sky130")), "mixer", "sg13g2"),
     "port_of_unknown_direction": (edited(lambda d: d["ports"].append("TEST")), "mixer", "sg13g2"),
@@ -58,7 +58,7 @@ CASES = {
     "net_clashing_with_a_segment": (
         edited(lambda d: (device(d, "RL1").update(segments=2), device(d, "M1")["pins"].update(s="RL1_N1"))),
         "mixer", "sg13g2"),
-    "open_net": (edited(lambda d: device(d, "RS1")["pins"].update(a="SPX")), "mixer", "sg13g2"),
+    "open_net": (edited(lambda d: device(d, "RS1A")["pins"].update(a="SPX")), "mixer", "sg13g2"),
 }
 
 

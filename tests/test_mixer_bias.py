@@ -16,11 +16,7 @@ SIZED = {kit: ROOT / "build" / "sized" / f"mixer_{kit}.json" for kit in KITS}
 LIMITS = {kit: ROOT / "signoff" / f"mixer_{kit}.limits.toml" for kit in KITS}
 DESIGN = ROOT / "designs" / "mixer.toml"
 
-# build/views/mixer_sg13g2.spice is the hand-sized core, which has no IBIAS pin
-NETLISTS = {
-    "sg13g2": ROOT / "build" / "views" / "sized" / "mixer_sg13g2.spice",
-    "sky130": ROOT / "build" / "views" / "mixer_sky130.spice",
-}
+NETLISTS = {kit: ROOT / "build" / "views" / f"mixer_{kit}.spice" for kit in KITS}
 
 PORTS = ("RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS", "VDD", "VSS")
 STACK = ("M1", "M2", "M3", "M4", "M5", "M6", "MR1", "MR3")
@@ -41,6 +37,10 @@ LO_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 MARGIN_MIN_V = 0.050
 CURRENT_TOLERANCE = 0.05
+
+# the sizer solves M1 on its own table at the replica's nodes, so its prediction is held
+# tighter, which a replica source resistor 5 % low already breaks
+PREDICTED_CURRENT_TOLERANCE = 0.02
 FIGURE_TOLERANCE = 0.05
 SIZER_MARGIN_TOLERANCE_MV = 15.0
 
@@ -257,7 +257,17 @@ def predicted(kit_name, corner):
 # operating point with the LO held
 
 @pytest.mark.parametrize("kit_name, corner", cases("current", HELD_CASES))
-def test_input_pair_carries_the_replica_current(runs, kit_name, corner):
+def test_input_pair_carries_the_predicted_current(runs, kit_name, corner):
+    """M1's current against the sizer's, which the core table gives at the replica's nodes."""
+    point = runs["op", kit_name, corner].result()
+    wanted = predicted(kit_name, corner)["operating_point"]["input_current_ma"] * 1e-3
+    for name in ("M1", "M2"):
+        assert point["current_a"][name] == pytest.approx(wanted, rel=PREDICTED_CURRENT_TOLERANCE, abs=0), name
+
+
+@pytest.mark.parametrize("kit_name, corner", cases("ratio", [(kit, "tt") for kit in KITS]))
+def test_input_pair_carries_the_nominal_ratio_at_tt(runs, kit_name, corner):
+    """M1's current against the replica ratio of the budget times IBIAS."""
     point = runs["op", kit_name, corner].result()
     wanted = sized(kit_name)["bias"]["replica_ratio"] * ibias_a(kit_name)
     for name in ("M1", "M2"):

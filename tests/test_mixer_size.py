@@ -9,18 +9,20 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ebes import kits, mos, sized
 from ebes.errors import EbesError
 from ebes.mixer import size, specification, views
 from ebes.mixer.specification import Row, Specification
+from ebes.tables import separate_replica
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "mixer.toml"
 SIGNOFF = ROOT / "signoff"
 TABLES = ROOT / "build" / "tables"
-HAND = ROOT / "designs" / "mixer_sg13g2.hand.json"
+SIZED = {kit: ROOT / "build" / "sized" / f"mixer_{kit}.json" for kit in ("sg13g2", "sky130")}
 SENTINEL = b"sized json of an earlier run\n"
 
 
@@ -30,12 +32,14 @@ def run(arguments, cwd):
                           capture_output=True, text=True, timeout=120)
 
 
-def require_tables(kit_name):
+def require_tables(kit_name, replica=False):
     corners, _ = specification.read_limits(SIGNOFF / f"mixer_{kit_name}.limits.toml", kit_name)
+    if replica and not separate_replica(kit_name):
+        pytest.fail(f"{kit_name} draws its replica at the core's finger width and has no replica tables")
     for corner in corners:
-        path = mos.table_path(kit_name, corner, TABLES)
-        if not path.is_file():
-            pytest.fail(f"no table at {path}; make tables builds it before the tests")
+        for path in {mos.table_path(kit_name, corner, TABLES), mos.table_path(kit_name, corner, TABLES, True)}:
+            if not path.is_file():
+                pytest.fail(f"no table at {path}; make tables builds it before the tests")
 
 
 def built(path):
@@ -321,16 +325,237 @@ def test_sized_json_keeps_the_ratio_of_the_committed_design(kit_name):
     assert sized_design(kit_name)["bias"]["replica_ratio"] == size.choose_ratio(spec)
 
 
-# signoff on SG13G2 still judges the hand core
+# core devices and their replicas
 
-def test_signoff_netlist_is_the_hand_core():
+CORE = ("M1", "M2", "M3", "M4", "M5", "M6")
+
+
+def device_of(design, name):
+    return next(device for device in design["devices"] if device["name"] == name)
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_core_fingers_are_multiples_of_four_and_replica_fingers_even(kit_name):
+    kit = kits.load(kit_name)
+    design = sized_design(kit_name)
+    for name in CORE:
+        device = device_of(design, name)
+        assert device["fingers"] % 4 == 0, name
+        assert device["finger_w_um"] == kit.finger_w_um, name
+    for replica, dummy in (("MR1", "MDR1"), ("MR3", "MDR3")):
+        device = device_of(design, replica)
+        assert device["fingers"] % 2 == 0 and device["fingers"] >= 2, replica
+        assert device["finger_w_um"] == kit.replica_finger_w_um, replica
+        assert device_of(design, dummy)["finger_w_um"] == kit.replica_finger_w_um, dummy
+        assert device_of(design, dummy)["fingers"] == 2, dummy
+    for core, replica in size.replica_options(kit, 26):
+        assert core % 4 == 0 and core >= 4
+        assert replica % 2 == 0 and replica >= 2
+    assert all(replica % 2 == 0 and replica >= 2 for replica in size.input_replica_options(kit))
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_replica_fingers_are_drawable(kit_name):
+    kit = kits.load(kit_name)
+    assert kit.finger_w_min_um <= kit.replica_finger_w_um <= kit.finger_w_max_um
+    steps = kit.replica_finger_w_um / kit.grid
+    assert steps == pytest.approx(round(steps), rel=0, abs=1e-6)
+
+
+def test_ten_micron_switches_take_few_fingers_over_two_micron_replicas(monkeypatch):
+    kit = kits.load("sg13g2")
+    monkeypatch.setattr(kit, "finger_w_um", 10.0)
+    monkeypatch.setattr(kit, "replica_finger_w_um", 2.0)
+
+    # the grid of 2 um replica widths sets the densities: a switch takes half the ratio times
+    # each width in 10 um fingers, and MR3 the width itself in an even count of 2 um fingers
+    assert size.replica_options(kit, 26) == [(4, 2), (12, 2), (16, 4), (20, 4), (28, 6)]
+    assert size.input_replica_options(kit) == [2, 4, 6]
+
+
+def test_one_micron_switches_and_replicas_of_sky130():
+    # the switches take the fingers of the grid as they did when MR3 was drawn to its width
+    kit = kits.load("sky130")
+    assert size.replica_options(kit, 26) == [(28, 2), (52, 2), (80, 4), (104, 4), (132, 6)]
+    assert size.input_replica_options(kit) == [2, 4, 6]
+
+
+# each case: kit, replica width in um, and its fingers of replica_finger_w_um
+REPLICA_FINGERS = [
+    ("sg13g2", 1.0, 2),
+    ("sg13g2", 4.0, 2),
+    ("sg13g2", 6.0, 4),
+    ("sg13g2", 6.15, 4),
+    ("sg13g2", 10.0, 6),
+    ("sky130", 2.9, 2),
+    ("sky130", 3.0, 4),
+    ("sky130", 5.2, 6),
+]
+
+
+@pytest.mark.parametrize("kit_name, width_um, fingers", REPLICA_FINGERS)
+def test_replica_takes_the_nearest_even_count_halfway_up(monkeypatch, kit_name, width_um, fingers):
+    kit = kits.load(kit_name)
+    monkeypatch.setattr(kit, "replica_finger_w_um", {"sg13g2": 2.0, "sky130": 1.0}[kit_name])
+    assert size.replica_fingers(kit, width_um) == fingers
+
+
+# the tables that the sizer opens
+
+def linked_tables(tmp_path, kit_name, replica):
+    """A table folder holding links to the core tables of the kit, and to its replica tables if asked."""
+    source = TABLES / kit_name
+    target = tmp_path / kit_name
+    target.mkdir(parents=True)
+    for table in source.glob("*.npz"):
+        (target / table.name).symlink_to(table)
+    if replica:
+        (target / "replica").symlink_to(source / "replica")
+    return tmp_path
+
+
+def test_core_table_of_another_finger_width_is_refused(monkeypatch):
+    require_tables("sg13g2")
+    monkeypatch.setattr(kits.load("sg13g2"), "finger_w_um", 3.0)
+    spec = specification.load("sg13g2", DESIGN, SIGNOFF)
+    with pytest.raises(EbesError, match=r"holds fingers \S+ um wide and the kit's fingers are 3 um; make tables"):
+        size.open_corners(spec, TABLES)
+
+
+def test_replica_table_of_another_finger_width_is_refused(monkeypatch):
+    require_tables("sg13g2", replica=True)
+    monkeypatch.setattr(kits.load("sg13g2"), "replica_finger_w_um", 1.5)
+    spec = specification.load("sg13g2", DESIGN, SIGNOFF)
+    with pytest.raises(EbesError, match=r"replica/\w+\.npz holds fingers 2 um wide and the kit's replica fingers "
+                                        r"are 1.5 um; make tables"):
+        size.open_corners(spec, TABLES)
+
+
+def test_missing_replica_table_is_refused_in_one_line(monkeypatch, tmp_path):
+    require_tables("sg13g2")
+    monkeypatch.setattr(kits.load("sg13g2"), "replica_finger_w_um", 1.5)
+    spec = specification.load("sg13g2", DESIGN, SIGNOFF)
+    with pytest.raises(EbesError, match=r"no table at \S+/sg13g2/replica/\w+\.npz; make tables") as error:
+        size.open_corners(spec, linked_tables(tmp_path, "sg13g2", replica=False))
+    assert "\n" not in str(error.value)
+
+
+def test_equal_finger_widths_open_one_table_for_core_and_replica(monkeypatch):
+    require_tables("sky130")
+    monkeypatch.setattr(size.passives, "characterise_all", lambda kit_name, corners, jobs=None: dict.fromkeys(corners))
+    spec = specification.load("sky130", DESIGN, SIGNOFF)
+    for corner in size.open_corners(spec, TABLES).values():
+        assert corner.replica_nmos is corner.nmos
+
+
+# M1's fingers and current at the replica's nodes
+
+RATIO = 52
+
+# resistance of each corner against tt
+SPREAD = {"tt": 1.0, "ss_hot": 1.08, "ff_cold": 0.93, "ss_cold": 1.1, "ff_hot": 0.95}
+
+
+def sweep_candidates(kit_name):
+    """Candidates of the screen's shape at every corner's table, with the replica's nodes solved."""
+    from ebes.mixer import solve
+
+    spec = specification.load(kit_name, DESIGN, SIGNOFF)
+    corners = {name: solve.Corner(name, c["process"], c["temp"], c["vdd"],
+                                  mos.Lookup.open(kit_name, name, "nmos", TABLES),
+                                  mos.Lookup.open(kit_name, name, "nmos", TABLES, replica=True), None)
+               for name, c in spec.corners.items()}
+    kit = kits.load(kit_name)
+    ibias = spec.design["ibias_ua"] * 1e-6
+    candidates = []
+    for replica in size.input_replica_options(kit):
+        candidate = {"input_l_um": kit.l_min_um, "input_replica_fingers": replica, "drop_v": 0.1, "nodes": {}}
+        for name, corner in corners.items():
+            drop = 0.1 * SPREAD[name]
+            vx = drop + 0.25
+            vgs = solve.gate_voltage(corner.replica_nmos, kit.l_min_um, ibias / replica, 0.25, drop)
+            candidate["nodes"][name] = {"vx": vx, "bias_rf": float(vgs + drop)}
+        candidates.append(candidate)
+    size.match_input_fingers(corners["tt"], candidates, RATIO)
+    return corners, candidates, ibias
+
+
+def test_equal_finger_widths_give_the_current_of_the_width_ratio():
+    require_tables("sky130")
+    corners, candidates, ibias = sweep_candidates("sky130")
+    size.core_currents(corners, candidates, ibias, SPREAD)
+    for candidate in candidates:
+        assert candidate["input_fingers"] == RATIO * candidate["input_replica_fingers"]
+        assert candidate["current"] == pytest.approx(RATIO * ibias, rel=1e-12, abs=0)
+        for name, nodes in candidate["nodes"].items():
+            assert nodes["current"] == pytest.approx(RATIO * ibias, rel=1e-6, abs=0), name
+            assert nodes["source"] == pytest.approx(0.1 * SPREAD[name], rel=1e-6, abs=0), name
+
+
+def test_matched_input_fingers_carry_the_nominal_ratio_at_tt_within_their_rounding():
+    require_tables("sg13g2", replica=True)
+    corners, candidates, ibias = sweep_candidates("sg13g2")
+    size.core_currents(corners, candidates, ibias, SPREAD)
+    kit = kits.load("sg13g2")
+    for candidate in candidates:
+        fingers = candidate["input_fingers"]
+        assert fingers % 4 == 0
+        realised = candidate["current"] / ibias
+
+        # the tables differ, so the widths alone would miss the ratio by far more than the rounding
+        assert abs(realised / RATIO - 1) <= 2 / (fingers - 2)
+        widths = fingers * kit.finger_w_um / (candidate["input_replica_fingers"] * kit.replica_finger_w_um)
+        assert abs(widths / RATIO - 1) > 0.1
+
+
+def test_core_current_is_solved_with_its_own_degeneration():
+    require_tables("sg13g2", replica=True)
+    corners, candidates, ibias = sweep_candidates("sg13g2")
+    size.core_currents(corners, candidates, ibias, SPREAD)
+    for candidate in candidates:
+        rs_tt = candidate["drop_v"] / candidate["current"]
+        for name, corner in corners.items():
+            nodes = candidate["nodes"][name]
+            source = nodes["current"] * rs_tt * SPREAD[name]
+            assert nodes["source"] == pytest.approx(source, rel=1e-9, abs=0), name
+            carried = candidate["input_fingers"] * corner.nmos.value(
+                "id", candidate["input_l_um"], nodes["bias_rf"] - source, nodes["vx"] - source, source)
+            assert carried == pytest.approx(nodes["current"], rel=1e-6, abs=0), name
+
+
+# the divider share at which MR1's margin is reached
+
+def test_margin_share_interpolates_between_solved_points():
+    row = np.array([0.02, 0.04, 0.10])
+    shares = np.array([0.6, 0.5, 0.3])
+    assert size._margin_share(row, shares, 0.065) == pytest.approx(0.5 - 0.025 / 0.06 * 0.2)
+
+
+def test_margin_share_takes_the_solved_point_when_the_one_below_has_no_solution():
+    # the stack below point 1 has no solution: its margin is -inf and its share NaN
+    row = np.array([-np.inf, 0.08, 0.12])
+    shares = np.array([np.nan, 0.45, 0.35])
+    with np.errstate(all="raise"):
+        assert size._margin_share(row, shares, 0.065) == 0.45
+
+    # nor is a share beside a margin of -inf interpolated
+    assert size._margin_share(row, np.array([0.9, 0.45, 0.35]), 0.065) == 0.45
+
+
+def test_margin_share_refuses_a_sweep_that_never_keeps_the_margin():
+    assert size._margin_share(np.array([-np.inf, 0.01, 0.03]), np.array([np.nan, 0.5, 0.4]), 0.065) == -np.inf
+
+
+# signoff on SG13G2 judges the sized block
+
+def test_signoff_netlist_is_the_sized_block():
     text = built(ROOT / "build" / "views" / "mixer_sg13g2.spice").read_text()
     _, ports, _ = views.parse_netlist(text)
-    assert "IBIAS" not in ports
-    views.compare(text, json.loads(HAND.read_text()), kits.load("sg13g2"))
+    assert "IBIAS" in ports
+    views.compare(text, json.loads(built(SIZED["sg13g2"]).read_text()), kits.load("sg13g2"))
 
 
-def test_layout_draws_the_hand_core_by_default(monkeypatch):
+def test_layout_draws_the_sized_block_by_default(monkeypatch):
     loader = importlib.util.spec_from_file_location("layout_mixer", ROOT / "layout" / "mixer.py")
     layout = importlib.util.module_from_spec(loader)
     loader.loader.exec_module(layout)
@@ -342,7 +567,7 @@ def test_layout_draws_the_hand_core_by_default(monkeypatch):
 
     monkeypatch.setattr(layout.sized, "load", refuse)
     assert layout.main([]) == 1
-    assert asked == ["build/sized/mixer_sg13g2.hand.json"]
+    assert asked == ["build/sized/mixer_sg13g2.json"]
 
 
 # the replica ratio against the current budget
@@ -375,8 +600,8 @@ def predicted_figures(cg_db):
 def hand_sizes():
     from ebes.mixer import solve
 
-    return solve.Sizes(ratio=52, input_l_um=0.13, input_replica_fingers=2, switch_l_um=0.13,
-                       switch_replica_fingers=3, source=solve.Resistor(40.0, 0.92),
+    return solve.Sizes(ratio=52, input_l_um=0.13, input_fingers=104, input_replica_fingers=2, switch_l_um=0.13,
+                       switch_fingers=80, switch_replica_fingers=4, source=solve.Resistor(40.0, 0.92),
                        replica_source=solve.Resistor(0.5, 0.52), divider_unit=solve.Resistor(0.5, 5.17),
                        divider_upper=23, divider_lower=17, load=solve.Resistor(4.0, 1.83),
                        rf_gate=solve.Resistor(2.0, 1.23), lo_gate=solve.Resistor(2.0, 0.74),

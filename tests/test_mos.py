@@ -175,6 +175,14 @@ def test_missing_table_is_refused(tmp_path):
     one_line(error)
 
 
+def test_missing_replica_table_is_refused(monkeypatch, tmp_path):
+    # a replica of other fingers than the core's reads a table of its own
+    monkeypatch.setattr(kits.load("sg13g2"), "replica_finger_w_um", 1.5)
+    with pytest.raises(EbesError, match=r"no table at \S+/sg13g2/replica/tt\.npz") as error:
+        mos.Lookup.open("sg13g2", "tt", "nmos", tmp_path, replica=True)
+    one_line(error)
+
+
 def test_table_of_nokit_is_refused():
     with pytest.raises(EbesError, match="unknown kit 'nokit'") as error:
         mos.Lookup.open("nokit", "tt", "nmos", TABLES)

@@ -8,7 +8,7 @@ from ebes import sized
 from ebes.errors import EbesError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-HAND = json.load(open(os.path.join(ROOT, "designs", "mixer_sg13g2.hand.json")))
+HAND = json.load(open(os.path.join(ROOT, "tests", "cases", "mixer_sg13g2.hand.json")))
 
 
 def changed(change):

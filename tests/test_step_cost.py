@@ -284,7 +284,7 @@ def test_time_out_exits_non_zero(tmp_path):
 
 def test_design_of_another_kit_fails(tmp_path):
     design = tmp_path / "design.json"
-    design.write_text(swap((ROOT / "designs" / "mixer_sg13g2.hand.json").read_text(), '"kit": "sg13g2"', '"kit": "sky130"'))
+    design.write_text(swap((ROOT / "tests" / "cases" / "mixer_sg13g2.hand.json").read_text(), '"kit": "sg13g2"', '"kit": "sky130"'))
     netlist = tmp_path / "stand_in.spice"
     netlist.write_text(STAND_IN)
     with pytest.raises(EbesError):
@@ -298,3 +298,24 @@ def test_each_run_gets_a_fresh_folder(tmp_path):
     second = step_cost.run(netlist, work=tmp_path / "work", stop=1e-10)
     assert first["folder"] != second["folder"]
     assert first["steps"] == second["steps"]
+
+
+def coupled_design(inputs=("RFP", "RFN", "LOP", "LON")):
+    devices = [{"name": f"CC{index}", "kind": "cap_cmim", "pins": {"top": f"G{index}", "bottom": pin}}
+               for index, pin in enumerate(inputs, start=1)]
+    return {"cell": "mixer_sg13g2", "bias": {"ibias_ua": 50.0}, "devices": devices}
+
+
+def test_render_drives_coupled_inputs_about_ground(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(".subckt mixer_sg13g2 RFP RFN LOP LON IFP IFN IBIAS VDD VSS\n.ends\n")
+    deck = step_cost.render(netlist, step_cost.corner("tt"), coupled_design())
+    assert "VRFP rfp 0 SIN(0.0 " in deck
+    assert "VLON lon 0 SIN(0.0 -" in deck
+
+
+def test_render_refuses_an_input_that_no_capacitor_couples(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(".subckt mixer_sg13g2 RFP RFN LOP LON IFP IFN IBIAS VDD VSS\n.ends\n")
+    with pytest.raises(EbesError):
+        step_cost.render(netlist, step_cost.corner("tt"), coupled_design(("RFP", "RFN", "LOP")))

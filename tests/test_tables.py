@@ -33,6 +33,9 @@ REFERENCE_DEVICES = {
 
 # relative limits of table against reference; Cgg, Cgd and Cdd come from sums of model
 # outputs and are held to the AC currents, which also see the series resistances
+# kits whose replica fingers have tables of their own
+REPLICA_KITS = [kit_name for kit_name in kits.KITS if tables.separate_replica(kit_name)]
+
 LIMITS = {
     "on_grid": {"id": 0.01, "gm": 0.01, "gds": 0.01, "cgg": 0.03, "cgd": 0.03, "cdd": 0.03},
     "between": {"id": 0.01, "gm": 0.01, "cgg": 0.03},
@@ -40,17 +43,17 @@ LIMITS = {
 }
 
 
-def table(kit_name, corner="tt", device="nmos"):
-    path = mos.table_path(kit_name, corner, TABLES)
+def table(kit_name, corner="tt", device="nmos", replica=False):
+    path = mos.table_path(kit_name, corner, TABLES, replica)
     if not path.is_file():
         pytest.fail(f"no table at {path}; make tables builds it before the tests")
-    return mos.Lookup.open(kit_name, corner, device, TABLES)
+    return mos.Lookup.open(kit_name, corner, device, TABLES, replica)
 
 
-def reference_deck(kit_name, device, l_um, vgs, vds, vsb):
+def reference_deck(kit_name, device, l_um, vgs, vds, vsb, replica=False):
     """A plain operating point and two AC runs of one finger at one bias."""
     kit = kits.load(kit_name)
-    width = kit.finger_w_um
+    width = kit.replica_finger_w_um if replica else kit.finger_w_um
     model = REFERENCE_DEVICES[kit_name][device]
     if kit_name == "sg13g2":
         size = f"w={width}u l={l_um}u ng=1"
@@ -102,8 +105,9 @@ def reference_deck(kit_name, device, l_um, vgs, vds, vsb):
     ])
 
 
-def reference(kit_name, device, name, folder):
-    log = ngspice.run(reference_deck(kit_name, device, *POINTS[kit_name][name]), folder, kits.load(kit_name), 600)
+def reference(kit_name, device, name, folder, replica=False):
+    deck = reference_deck(kit_name, device, *POINTS[kit_name][name], replica)
+    log = ngspice.run(deck, folder, kits.load(kit_name), 600)
     values = {m.group(1): float(m.group(2))
               for m in re.finditer(r"^reference (\w+) = (\S+)\s*$", log, re.MULTILINE)}
     assert sorted(values) == sorted(["id", "gm", "cgg", "gds", "cdd", "cgd"]), log
@@ -115,9 +119,12 @@ def references(tmp_path_factory):
     cases = [(kit_name, device, name) for kit_name, points in POINTS.items()
              for device in tables.DEVICES for name in points]
 
-    # one single-threaded ngspice a core
+    # one single-threaded ngspice a core; a replica table is held at the point on the grid
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         runs = {case: pool.submit(reference, *case, tmp_path_factory.mktemp("_".join(case))) for case in cases}
+        for kit_name in REPLICA_KITS:
+            folder = tmp_path_factory.mktemp(f"{kit_name}_replica")
+            runs[kit_name, "nmos", "replica"] = pool.submit(reference, kit_name, "nmos", "on_grid", folder, True)
         return {case: run.result() for case, run in runs.items()}
 
 
@@ -132,6 +139,21 @@ def test_table_matches_a_plain_operating_point(references, kit_name, device, poi
     for quantity, limit in LIMITS[point].items():
         value = lookup.value(quantity, *POINTS[kit_name][point])
         assert value == pytest.approx(reference[quantity], rel=limit, abs=0), quantity
+
+
+@pytest.mark.parametrize("kit_name", REPLICA_KITS)
+def test_replica_table_matches_a_plain_operating_point_of_its_finger(references, kit_name):
+    lookup = table(kit_name, replica=True)
+    reference = references[kit_name, "nmos", "replica"]
+    for quantity, limit in LIMITS["on_grid"].items():
+        value = lookup.value(quantity, *POINTS[kit_name]["on_grid"])
+        assert value == pytest.approx(reference[quantity], rel=limit, abs=0), quantity
+
+    # the core's finger carries another current per um, which the test must be able to see
+    core = table(kit_name)
+    density = {name: each.value("id", *POINTS[kit_name]["on_grid"]) / each.finger_w_um
+               for name, each in (("core", core), ("replica", lookup))}
+    assert abs(density["core"] / density["replica"] - 1) > 0.05
 
 
 # The table's Cdd is the charge of the drain node against its voltage, with the internal nodes
@@ -205,6 +227,23 @@ def test_grid_covers_the_highest_supply(kit_name, device):
 
 
 @pytest.mark.parametrize("kit_name", kits.KITS)
+def test_replica_tables_are_built_at_the_replica_finger_width(kit_name):
+    kit = kits.load(kit_name)
+    known, _ = tables.corners(kit_name, ROOT / "signoff")
+    for name, corner in known.items():
+        core = table(kit_name, name)
+        replica = table(kit_name, name, replica=True)
+        assert replica.finger_w_um == kit.replica_finger_w_um
+        assert replica.meta["temp"] == corner["temp"] and replica.meta["process"] == corner["process"]
+        for axis in mos.AXES:
+            assert np.array_equal(replica.axes[axis], core.axes[axis]), axis
+        if tables.separate_replica(kit_name):
+            assert replica.path == TABLES / kit_name / "replica" / f"{name}.npz"
+        else:
+            assert replica.path == core.path
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
 def test_every_corner_is_built_with_its_temperature(kit_name):
     known, _ = tables.corners(kit_name, ROOT / "signoff")
     assert sorted(known) == ["ff_cold", "ff_hot", "ss_cold", "ss_hot", "tt"]
@@ -261,17 +300,51 @@ def test_command_refuses_bad_input_in_one_line(tmp_path, arguments, words):
     assert not (tmp_path / "out").exists() or not any((tmp_path / "out").rglob("*.npz"))
 
 
-def test_command_builds_one_corner_with_a_progress_line(tmp_path):
-    done = run_ebes(["tables", "--kit", "sg13g2", "--corner", "tt", "--jobs", "1",
-                     "--out", str(tmp_path)], ROOT)
+@pytest.mark.parametrize("kit_name", REPLICA_KITS)
+def test_command_builds_the_core_and_replica_tables_of_a_corner_with_a_progress_line_each(tmp_path, kit_name):
+    done = run_ebes(["tables", "--kit", kit_name, "--corner", "tt", "--jobs", "1", "--out", str(tmp_path)], ROOT)
     assert done.returncode == 0, done.stderr
-    assert re.fullmatch(r"tables sg13g2 tt: \S+tt\.npz in [0-9.]+ s\n", done.stdout)
-    built = mos.Lookup.open("sg13g2", "tt", "nmos", tmp_path)
-    kept = table("sg13g2")
-    assert np.array_equal(built.data["gm"], kept.data["gm"])
+    lines = done.stdout.splitlines()
+    assert len(lines) == 2, done.stdout
+    for pattern in (rf"tables {kit_name} tt: \S+/{kit_name}/tt\.npz in [0-9.]+ s",
+                    rf"tables {kit_name} tt replica: \S+/{kit_name}/replica/tt\.npz in [0-9.]+ s"):
+        assert sum(bool(re.fullmatch(pattern, line)) for line in lines) == 1, done.stdout
+    for replica in (False, True):
+        built = mos.Lookup.open(kit_name, "tt", "nmos", tmp_path, replica)
+        kept = table(kit_name, replica=replica)
+        assert built.finger_w_um == kept.finger_w_um
+        assert np.array_equal(built.data["gm"], kept.data["gm"])
 
-    # the run folder goes once its table is written
-    assert sorted(p.name for p in (tmp_path / "sg13g2").iterdir()) == ["tt.npz"]
+    # the run folders go once their tables are written
+    assert sorted(p.name for p in (tmp_path / kit_name).iterdir()) == ["replica", "tt.npz"]
+    assert sorted(p.name for p in (tmp_path / kit_name / "replica").iterdir()) == ["tt.npz"]
+
+
+# each case: the replica's finger width beside 10 um core fingers, the tables built as (finger
+# width, replica), and the table that the replica reads
+SECOND_TABLE = [
+    (10.0, [(10.0, False)], "tt.npz"),
+    (2.0, [(2.0, True), (10.0, False)], "replica/tt.npz"),
+]
+
+
+@pytest.mark.parametrize("replica_w_um, widths, read", SECOND_TABLE)
+def test_a_second_table_is_built_only_for_replica_fingers_of_another_width(monkeypatch, tmp_path, replica_w_um,
+                                                                           widths, read):
+    kit = kits.load("sg13g2")
+    monkeypatch.setattr(kit, "finger_w_um", 10.0)
+    monkeypatch.setattr(kit, "replica_finger_w_um", replica_w_um)
+    monkeypatch.setattr(tables.ngspice, "version", lambda: "45")
+    asked = []
+
+    def build(kit_name, corner_name, corner, axes, out_folder, version, replica=False):
+        asked.append((axes["finger_w_um"], replica))
+        return tables.table_file(out_folder, kit_name, corner_name, replica), 0.0
+
+    monkeypatch.setattr(tables, "build", build)
+    tables.build_all(["sg13g2"], ["tt"], tmp_path, ROOT / "signoff", jobs=1, report=lambda line: None)
+    assert sorted(asked) == widths
+    assert mos.table_path("sg13g2", "tt", tmp_path, replica=True) == tmp_path / "sg13g2" / read
 
 
 # limits files

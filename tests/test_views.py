@@ -13,7 +13,7 @@ from ebes.errors import EbesError
 from ebes.mixer import views
 
 ROOT = Path(__file__).resolve().parents[1]
-HAND = ROOT / "designs" / "mixer_sg13g2.hand.json"
+HAND = ROOT / "tests" / "cases" / "mixer_sg13g2.hand.json"
 CELL = "mixer_sg13g2"
 FILES = (f"{CELL}.sch", f"{CELL}.sym", f"{CELL}.spice")
 PATCH = ROOT / "tests" / "faults" / "edit_committed_netlist.patch"

@@ -20,8 +20,19 @@ resistor_kind = "rppd"
 capacitor_kind = "cap_cmim"
 
 # layout and the gm/ID tables share one finger width
-finger_w_um = 2.0
+finger_w_um = 10.0
 l_min_um = 0.13
+
+# the replica's finger width, which has a gm/ID table of its own where it differs from finger_w_um
+replica_finger_w_um = 2.0
+
+# finger widths that the layout draws; the mos array needs 1.12 um for separate source
+# and drain straps
+finger_w_min_um = 1.2
+finger_w_max_um = 10.0
+
+# sets the grid of replica widths that the sizer screens
+replica_unit_um = 2.0
 
 # channel lengths of the gm/ID tables, from the minimum to 2 um
 table_l_um = (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 2.0)
@@ -117,6 +128,12 @@ layers = {
     "Metal4": (50, 0),
     "EXTBlock": (111, 0),
     "PolyRes": (128, 0),
+    "MIM": (36, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
 }
 
 # pin shapes and labels, by metal
@@ -125,6 +142,7 @@ pins = {
     "Metal2": ((10, 2), (10, 25)),
     "Metal3": ((30, 2), (30, 25)),
     "Metal4": ((50, 2), (50, 25)),
+    "Metal5": ((67, 2), (67, 25)),
 }
 
 # rule values in um, named after the kit's rule
@@ -172,6 +190,24 @@ rules = {
     "V1.c": 0.01,      # metal1 enclosure of via1
     "Vx.c": 0.005,     # lower metal enclosure of via2 and via3
     "Vx.c1": 0.05,     # end cap enclosure of any via
+    "V4.a": 0.19,      # via4 size, as the lower vias
+    "V4.b": 0.22,
+    "V4.b1": 0.29,     # via4 space in an array over 3 by 3
+    "M5.a": 0.20,      # metal5 width
+    "M5.b": 0.21,
+    "M5.e": 0.24,      # metal5 space over 0.39 um wide and 1 um alongside
+    "M5.f": 0.60,      # metal5 space over 10 um wide and 10 um alongside
+    "MIM.a": 1.14,     # mim width
+    "MIM.b": 0.60,     # mim space
+    "MIM.c": 0.60,     # metal5 enclosure of mim
+    "MIM.d": 0.36,     # mim enclosure of topvia1, and of vmim
+    "MIM.e": 0.60,     # topmetal1 space to mim
+    "TV1.a": 0.42,     # topvia1 size, and vmim size
+    "TV1.b": 0.42,     # topvia1 space
+    "TV1.c": 0.10,     # metal5 enclosure of topvia1
+    "TV1.d": 0.42,     # topmetal1 enclosure of topvia1
+    "TM1.a": 1.64,     # topmetal1 width
+    "TM1.b": 1.64,     # topmetal1 space
 }
 
 # metal2 to metal5 minimum area, um2
@@ -191,4 +227,24 @@ mim_side_max_um = 1000.0       # cmim_maxLW of the PCell
 mim_area_min_um2 = 1.30        # MIM.f, which a square at MIM.a misses (1.2996 um2)
 mim_area_max_um2 = 5625.0      # MIM.g, a square of 75 um
 
+# cmim_core of capacitors_mod.lib at cap_typ, in F
+mim_area_f_um2 = 1.5e-15       # cap_carea
+mim_edge_f_um = 40e-18         # CJSW, per um of plate perimeter
+
+# The deck checks Vmim only through MIM.h, so its cuts take the TopVia1 size; they are spaced
+# as the kit's PCell spaces them (cont_dist), twice TV1.b.
+vmim_space_um = 0.84
+
 guard_ring_contact_pitch_max_um = 1.0
+
+# ranges that layout/mixer.py draws; a sized design outside them is refused
+l_max_um = table_l_um[-1]
+fingers_max = 128
+resistor_w_max_um = 40.0
+resistor_l_max_um = 40.0
+resistor_segments_max = 64
+mim_units_max = 7
+
+# MIM.gR of the kit's deck, the most MIM area on a chip, which sets the most units: four
+# capacitors of seven units at the largest side stay under it and eight would not
+mim_total_area_max_um2 = 174800.0

@@ -34,6 +34,19 @@ mim_area_max_um2 = mim_side_max_um ** 2
 finger_w_um = 1.0
 l_min_um = 0.15
 
+# the replica's finger width, which has a gm/ID table of its own where it differs from finger_w_um
+replica_finger_w_um = 1.0
+
+# finger widths that a layout may draw, the least being nfet_01v8's least width
+finger_w_min_um = 0.42
+finger_w_max_um = 1.0
+
+# sets the grid of replica widths that the sizer screens
+replica_unit_um = 1.0
+
+# drawn sizes lie on the manufacturing grid, in um
+grid = 0.005
+
 # contacted diffusion beside a gate, as in the kit's xschem symbols
 diffusion_um = 0.29
 

@@ -25,6 +25,7 @@ MARGINS = ("M1", "M3", "MR1", "MR3")
 
 POINT = (
     ("input_current_ma", "M1 current (mA)", "{:.3f}"),
+    ("current_ratio", "M1 current over IBIAS", "{:.2f}"),
     ("gm_id", "M1 gm/ID (1/V)", "{:.1f}"),
     ("gm_rs", "M1 gm Rs", "{:.2f}"),
     ("switching_efficiency", "switching efficiency", "{:.3f}"),
@@ -83,7 +84,7 @@ def section(design, commit):
     title = f"{kit.upper()}"
     lines = [title, "-" * len(title), ""]
     lines.append(f"Sized by ``{design['sized_by']}`` at commit {commit} from ``{design['specification']['design']}``"
-                 f" and ``{design['specification']['limits']}``. M1 carries {design['bias']['replica_ratio']} times"
+                 f" and ``{design['specification']['limits']}``. M1 is sized for {design['bias']['replica_ratio']} times"
                  f" IBIAS of {design['bias']['ibias_ua']:g} uA, and the divider has"
                  f" {design['bias']['divider_units'][0]} upper and {design['bias']['divider_units'][1]} lower units.")
     lines.append("")

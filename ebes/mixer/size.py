@@ -12,6 +12,7 @@ from ebes.errors import EbesError
 from ebes.mixer import equations, solve, specification
 from ebes.mixer.specification import PREDICTED
 from ebes.mos import Lookup
+from ebes.tables import separate_replica
 
 SIZED_BY = "ebes size mixer"
 
@@ -28,9 +29,16 @@ DIVIDER_UNITS = 40
 DIVIDER_ALLOWANCE_V = 0.015
 DIVIDER_RETREATS = 4
 
-# candidate fingers of the replica devices, which set the current density of M1 and of
-# the switches, because each replica finger carries IBIAS / fingers
-REPLICA_FINGERS = (1, 2, 3, 4, 5)
+# candidate widths of the replica devices, in the kit's replica_unit_um, which set the current
+# density of M1 and of the switches, because the replica carries IBIAS over its width
+REPLICA_WIDTHS = (1, 2, 3, 4, 5)
+
+# core finger counts are multiples of this, because the layout draws each core device as two
+# units of an even finger count
+CORE_FINGER_STEP = 4
+
+# replica finger counts are even, and at least this
+REPLICA_FINGER_STEP = 2
 
 # degeneration drops I1 Rs at tt, in V
 DEGENERATION_DROPS = (0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2)
@@ -68,7 +76,7 @@ FOCUS_CORNERS = 2
 # core's current, narrowest first for the bias resistors
 RESISTOR_WIDTHS = {
     "sg13g2": {
-        "source": (40.0, 20.0, 10.0, 5.0, 2.0),
+        "source": (10.0, 5.0, 2.0),
         "load": (4.0, 2.0, 1.0),
         "replica": (0.5, 1.0, 2.0),
         "gate": (0.5, 1.0, 2.0, 4.0),
@@ -80,6 +88,10 @@ RESISTOR_WIDTHS = {
         "gate": (0.35, 0.69, 1.41, 2.85),
     },
 }
+
+# The source resistors come in pairs of strings, one under each unit of the input pair, so
+# that each unit's source strap drops straight onto its own string in the layout.
+STRING_MULTIPLES = {"source": 2}
 
 # a resistor segment is kept below this length, in um
 SEGMENT_LONGEST_UM = 40.0
@@ -109,12 +121,30 @@ def choose_ratio(spec):
     return ratio
 
 
+def _open_tables(spec, tables_folder, replica):
+    """The core's or the replica's table of every corner, each of the kit's finger width for it."""
+    kit = kits.load(spec.kit)
+    finger_w_um, fingers = (kit.replica_finger_w_um, "replica fingers") if replica else (kit.finger_w_um, "fingers")
+    tables = {name: Lookup.open(spec.kit, name, "nmos", tables_folder, replica) for name in spec.corners}
+
+    # every device is counted in the fingers of its table, so a table of an older finger width is refused
+    for lookup in tables.values():
+        if not math.isclose(lookup.finger_w_um, finger_w_um):
+            raise EbesError(f"{lookup.path} holds fingers {lookup.finger_w_um:g} um wide and the kit's {fingers} "
+                            f"are {finger_w_um:g} um; make tables builds it again")
+    return tables
+
+
 def open_corners(spec, tables_folder, jobs=None):
-    """The tables of every corner, opened before the passives are simulated so a missing one fails first."""
-    tables = {name: Lookup.open(spec.kit, name, "nmos", tables_folder) for name in spec.corners}
+    """The tables of every corner, opened before the passives are simulated so a missing one fails first.
+
+    A kit whose replica takes the core's finger width reads one table for both.
+    """
+    tables = _open_tables(spec, tables_folder, replica=False)
+    replicas = _open_tables(spec, tables_folder, replica=True) if separate_replica(spec.kit) else tables
     values = passives.characterise_all(spec.kit, spec.corners, jobs)
     return {name: solve.Corner(name, settings["process"], settings["temp"], settings["vdd"], tables[name],
-                               values[name])
+                               replicas[name], values[name])
             for name, settings in spec.corners.items()}
 
 
@@ -122,15 +152,16 @@ def resistor(kit_name, role, ohm, corner):
     """A resistor of the role's widths whose value at the corner is ohm.
 
     Where even the shortest segment of every width is too large, equal strings are put in
-    parallel.
+    parallel, and a role may ask for its strings in multiples.
     """
     kit = kits.load(kit_name)
     least = kit.resistor_l_min_um
     widths = RESISTOR_WIDTHS[kit_name][role]
-    parallel = 1
+    multiple = STRING_MULTIPLES.get(role, 1)
+    parallel = multiple
     shortest = min(corner.passives.resistance(width, least) for width in widths)
-    if ohm < shortest:
-        parallel = math.ceil(shortest / ohm)
+    if ohm * parallel < shortest:
+        parallel = multiple * math.ceil(shortest / (ohm * multiple))
         if parallel > MOST_PARALLEL:
             raise EbesError(f"a {role} resistor of {ohm:.3g} ohm needs more than {MOST_PARALLEL} strings in parallel")
     for width in widths:
@@ -176,25 +207,151 @@ def _representative(corners, kit_name):
     return {name: corner.passives.resistance(width, length) / tt for name, corner in corners.items()}
 
 
+def core_fingers(kit, scale, replica_um):
+    """Fingers of finger_w_um of a core device scale times as wide as a replica, to the nearest multiple of 4.
+
+    A halfway count rounds up, to the larger device.
+    """
+    exact = scale * replica_um / kit.finger_w_um
+    steps = math.floor(exact / CORE_FINGER_STEP + 0.5)
+    return CORE_FINGER_STEP * max(1, steps)
+
+
+def replica_fingers(kit, width_um):
+    """Fingers of replica_finger_w_um of a replica width_um wide, to the nearest even count.
+
+    A halfway count rounds up, to the larger device.
+    """
+    exact = width_um / kit.replica_finger_w_um
+    steps = math.floor(exact / REPLICA_FINGER_STEP + 0.5)
+    return REPLICA_FINGER_STEP * max(1, steps)
+
+
+def replica_options(kit, scale):
+    """Core and replica finger counts of a switch over the grid of replica widths.
+
+    A width of the grid sets a current density, IBIAS over that width. The switch takes scale
+    times the width, scale being half the ratio, and MR3 the width itself, each rounded to whole
+    fingers of its own table.
+    """
+    options = set()
+    for units in REPLICA_WIDTHS:
+        width_um = units * kit.replica_unit_um
+        options.add((core_fingers(kit, scale, width_um), replica_fingers(kit, width_um)))
+    return sorted(options)
+
+
+def input_replica_options(kit):
+    """MR1's finger counts over the grid of replica widths."""
+    return sorted({replica_fingers(kit, units * kit.replica_unit_um) for units in REPLICA_WIDTHS})
+
+
+def match_input_fingers(corner, candidates, ratio):
+    """M1's fingers of finger_w_um that carry ratio times MR1's current with MR1's bias at the corner.
+
+    The two tables give different currents per um at one bias, so the count comes from both
+    tables and not from the widths alone. Where the widths agree it is ratio times MR1's
+    fingers. It is rounded to the nearest multiple of 4, at least 4, a halfway count up.
+    """
+    l1 = np.array([c["input_l_um"] for c in candidates])
+    r1 = np.array([c["input_replica_fingers"] for c in candidates])
+    drop = np.array([c["drop_v"] for c in candidates])
+    bias_rf = np.array([c["nodes"][corner.name]["bias_rf"] for c in candidates])
+    vx = np.array([c["nodes"][corner.name]["vx"] for c in candidates])
+    point = (l1, bias_rf - drop, vx - drop, drop)
+    exact = ratio * r1 * corner.replica_nmos.value("id", *point) / corner.nmos.value("id", *point)
+    steps = np.maximum(np.floor(exact / CORE_FINGER_STEP + 0.5), 1)
+    for candidate, count in zip(candidates, steps):
+        candidate["input_fingers"] = CORE_FINGER_STEP * int(count)
+
+
+def _margin_share(row, shares, margin):
+    """The divider share at which MR1's margin along one sweep reaches margin, or -inf.
+
+    The share falls as MR1's drain rises, so the share at the first point that keeps the margin
+    is a safe bound. Where the point below it has no solution, that share is taken as it is,
+    because there is nothing to interpolate to.
+    """
+    above = np.nonzero(row >= margin)[0]
+    if not len(above) or above[0] == 0:
+        return -np.inf
+    k = above[0]
+    if not np.isfinite(shares[k]):
+        return -np.inf
+    if not (np.isfinite(row[k - 1]) and np.isfinite(shares[k - 1])):
+        return float(shares[k])
+    fraction = (margin - row[k - 1]) / (row[k] - row[k - 1])
+    return float(shares[k - 1] + fraction * (shares[k] - shares[k - 1]))
+
+
+def core_currents(corners, candidates, ibias, scale):
+    """M1's current and source voltage at every corner, from the core table at the replica's nodes.
+
+    RS is drawn for M1's current at tt, so there M1's source sits at MR1's and the ratio of the
+    two currents comes straight from the two tables at one bias. It is taken against MR1's own
+    current at the nodes, which the interpolation of the sweep leaves a little off IBIAS. At the
+    other corners RS follows the resistor's spread from tt, and the ratio that M1's own
+    degeneration allows is solved by bisection.
+    """
+    l1 = np.array([c["input_l_um"] for c in candidates])
+    n1 = np.array([c["input_fingers"] for c in candidates])
+    r1 = np.array([c["input_replica_fingers"] for c in candidates])
+    drop_tt = np.array([c["drop_v"] for c in candidates])
+
+    def current(lookup, fingers, name, source):
+        """Current of a device with its gate and drain at the replica's nodes and its source at source."""
+        bias_rf = np.array([c["nodes"][name]["bias_rf"] for c in candidates])
+        vx = np.array([c["nodes"][name]["vx"] for c in candidates])
+        return fingers * lookup.value("id", l1, np.clip(bias_rf - source, 0, None), np.clip(vx - source, 0, None),
+                                      source)
+
+    tt = corners["tt"]
+    ratio_tt = current(tt.nmos, n1, "tt", drop_tt) / current(tt.replica_nmos, r1, "tt", drop_tt)
+
+    for name, corner in corners.items():
+        drop = drop_tt * scale[name]
+        ratio = ratio_tt
+        if name != "tt":
+            # M1's source rises with its current ratio over that at tt, up to the lower of its gate and drain
+            replica_current = current(corner.replica_nmos, r1, name, drop)
+            room = np.array([min(c["nodes"][name]["bias_rf"], c["nodes"][name]["vx"]) for c in candidates])
+            low = np.zeros(len(candidates))
+            high = ratio_tt * room / drop
+            for _ in range(solve.GATE_STEPS + 8):
+                middle = (low + high) / 2
+                above = current(corner.nmos, n1, name, drop * middle / ratio_tt) > middle * replica_current
+                low = np.where(above, middle, low)
+                high = np.where(above, high, middle)
+            ratio = (low + high) / 2
+        for index, candidate in enumerate(candidates):
+            nodes = candidate["nodes"][name]
+            nodes["current"] = float(ratio[index] * ibias)
+            nodes["source"] = float(drop[index] * ratio[index] / ratio_tt[index])
+    for candidate in candidates:
+        candidate["current"] = candidate["nodes"]["tt"]["current"]
+
+
 def screen(spec, corners):
     """Every candidate of lengths, densities and degeneration, solved on its replica at every corner.
 
     Returns the candidates whose divider keeps MR1 saturated by the margin at every corner,
-    each with the divider share and the replica's nodes at every corner.
+    each with the divider share, and the replica's nodes and M1's current at every corner.
     """
     kit = kits.load(spec.kit)
     ibias = spec.design["ibias_ua"] * 1e-6
     margin = spec.targets["saturation_margin_mv"] * 1e-3 + DIVIDER_ALLOWANCE_V
     ratio = choose_ratio(spec)
-    current = ratio * ibias
     scale = _representative(corners, spec.kit)
     lengths = kit.table_l_um[:INPUT_LENGTHS]
 
-    grid = [(l1, n1, n3, drop) for l1 in lengths for n1 in REPLICA_FINGERS for n3 in REPLICA_FINGERS
-            for drop in DEGENERATION_DROPS if (ratio * n3) % 2 == 0]
+    # a switch carries half of M1's current when the LO crosses
+    inputs = input_replica_options(kit)
+    switches = replica_options(kit, ratio / 2)
+    grid = [(l1, input_replica, switch_option, drop) for l1 in lengths for input_replica in inputs
+            for switch_option in switches for drop in DEGENERATION_DROPS]
     l1 = np.array([g[0] for g in grid])[:, None]
-    n1 = np.array([g[1] for g in grid])[:, None]
-    n3 = np.array([g[2] for g in grid])[:, None]
+    r1 = np.array([g[1] for g in grid])[:, None]
+    r3 = np.array([g[2][1] for g in grid])[:, None]
     drop_tt = np.array([g[3] for g in grid])[:, None]
     switch_current = ibias * (1 - DIVIDER_SHARE)
 
@@ -202,26 +359,16 @@ def screen(spec, corners):
     states = {}
     for name, corner in corners.items():
         drop = drop_tt * scale[name]
-        top = corner.nmos.axes["vsb"][-1]
+        top = corner.replica_nmos.axes["vsb"][-1]
         vx = drop + np.linspace(0.02, 1.0, SWEEP_POINTS)[None, :] * (top - drop)
-        state = solve.replica_sweep(corner, ibias, (l1, ibias / n1, kit.l_min_um, switch_current / n3, drop), vx)
+        state = solve.replica_sweep(corner, ibias, (l1, ibias / r1, kit.l_min_um, switch_current / r3, drop), vx)
         state["vx"] = np.broadcast_to(vx, state["share"].shape)
         states[name] = state
 
-        # the share that puts MR1's drain where its margin is reached, interpolated between sweep points
+        # the share that puts MR1's drain where its margin is reached
         for index in range(len(grid)):
-            row = state["input_margin"][index]
-            above = np.nonzero(row >= margin)[0]
-            if not len(above) or above[0] == 0:
-                largest[index] = -np.inf
-                continue
-            k = above[0]
-            fraction = (margin - row[k - 1]) / (row[k] - row[k - 1])
-            shares = state["share"][index]
-            if not (np.isfinite(shares[k - 1]) and np.isfinite(shares[k])):
-                largest[index] = -np.inf
-                continue
-            largest[index] = min(largest[index], shares[k - 1] + fraction * (shares[k] - shares[k - 1]))
+            share = _margin_share(state["input_margin"][index], state["share"][index], margin)
+            largest[index] = min(largest[index], share)
 
     candidates = []
     for index in np.nonzero(largest > 1 / DIVIDER_UNITS)[0]:
@@ -234,18 +381,21 @@ def screen(spec, corners):
             order = np.argsort(row[usable])
             chosen[name] = {key: float(np.interp(share, row[usable][order], state[key][index][usable][order]))
                             for key in ("vx", "bias_rf", "bias_lo")}
+        _, input_replica, (switch_fingers, switch_replica), _ = grid[index]
         candidates.append({
             "input_l_um": float(l1[index, 0]),
-            "input_replica_fingers": int(n1[index, 0]),
-            "switch_replica_fingers": int(n3[index, 0]),
+            "input_replica_fingers": input_replica,
+            "switch_fingers": switch_fingers,
+            "switch_replica_fingers": switch_replica,
             "drop_v": float(drop_tt[index, 0]),
             "divider_lower": lower,
             "nodes": chosen,
             "ratio": ratio,
-            "current": current,
         })
     if not candidates:
         raise EbesError(f"no replica keeps MR1 {margin * 1e3:g} mV above VDSAT at every corner")
+    match_input_fingers(corners["tt"], candidates, ratio)
+    core_currents(corners, candidates, ibias, scale)
     return candidates
 
 
@@ -253,11 +403,12 @@ def build_sizes(spec, corners, candidate, load_ohm_ss_hot, input_cgg, lo_port_cg
     """Sizes of a candidate, with its passives drawn to the values of their corners."""
     kit_name = spec.kit
     ibias = spec.design["ibias_ua"] * 1e-6
-    ratio = candidate["ratio"]
     tt = corners["tt"]
     rs_ohm = candidate["drop_v"] / candidate["current"]
     source = resistor(kit_name, "source", rs_ohm, tt)
-    replica_source = resistor(kit_name, "replica", rs_ohm * ratio, tt)
+
+    # RSR drops at IBIAS what RS drops at M1's current, whatever the drawn ratio
+    replica_source = resistor(kit_name, "replica", candidate["drop_v"] / ibias, tt)
     nodes = candidate["nodes"]["tt"]
     divider = (nodes["bias_lo"] - nodes["vx"]) / (DIVIDER_SHARE * ibias)
     divider_unit = resistor(kit_name, "replica", divider / DIVIDER_UNITS, tt)
@@ -280,10 +431,12 @@ def build_sizes(spec, corners, candidate, load_ohm_ss_hot, input_cgg, lo_port_cg
         gate[label] = resistor(kit_name, "gate", allowed, tt)
 
     return solve.Sizes(
-        ratio=ratio,
+        ratio=candidate["ratio"],
         input_l_um=candidate["input_l_um"],
+        input_fingers=candidate["input_fingers"],
         input_replica_fingers=candidate["input_replica_fingers"],
         switch_l_um=kits.load(kit_name).l_min_um,
+        switch_fingers=candidate["switch_fingers"],
         switch_replica_fingers=candidate["switch_replica_fingers"],
         source=source,
         replica_source=replica_source,
@@ -299,7 +452,7 @@ def build_sizes(spec, corners, candidate, load_ohm_ss_hot, input_cgg, lo_port_cg
 
 
 def _efficiencies(spec, corners, candidates):
-    """Switching efficiency of every candidate's switch pair at ss_hot, with M1's current held.
+    """Switching efficiency of every candidate's switch pair at ss_hot, with M1's current there held.
 
     The pair's common source is solved at each LO phase with the drains at half the headroom,
     and the steering of the two sources' conductances gives the efficiency. The node
@@ -315,8 +468,8 @@ def _efficiencies(spec, corners, candidates):
     bias_lo = np.array([c["nodes"]["ss_hot"]["bias_lo"] for c in candidates])[:, None]
     vx0 = np.array([c["nodes"]["ss_hot"]["vx"] for c in candidates])[:, None]
     drain = (corner.vdd + vx0) / 2
-    fingers = np.array([c["ratio"] * c["switch_replica_fingers"] // 2 for c in candidates])[:, None]
-    current = np.array([c["current"] for c in candidates])[:, None]
+    fingers = np.array([c["switch_fingers"] for c in candidates])[:, None]
+    current = np.array([c["nodes"]["ss_hot"]["current"] for c in candidates])[:, None]
     lsw = kit.l_min_um
 
     low = np.zeros((len(candidates), SCREEN_PHASES))
@@ -341,8 +494,8 @@ def _quick(spec, corners, candidate, scale, efficiency_guess):
     """Conversion gain and headroom of a candidate from its replica nodes, with loads sized at ss_hot."""
     kit = kits.load(spec.kit)
     margin = spec.targets["saturation_margin_mv"] * 1e-3
-    current = candidate["current"]
-    n1 = candidate["ratio"] * candidate["input_replica_fingers"]
+    rs_tt = candidate["drop_v"] / candidate["current"]
+    n1 = candidate["input_fingers"]
     l1 = candidate["input_l_um"]
     ratio_rf = 10 ** (-spec.design["coupling_loss_db"] / 20)
     wanted = 10 ** (spec.targets["cg_db"] / 20)
@@ -351,11 +504,11 @@ def _quick(spec, corners, candidate, scale, efficiency_guess):
     allowed = math.inf
     for name, corner in corners.items():
         nodes = candidate["nodes"][name]
-        drop = candidate["drop_v"] * scale[name]
-        point = (l1, nodes["bias_rf"] - drop, nodes["vx"] - drop, drop)
+        current, source = nodes["current"], nodes["source"]
+        point = (l1, nodes["bias_rf"] - source, nodes["vx"] - source, source)
         gm = n1 * corner.nmos.value("gm", *point)
         gmb = n1 * corner.nmos.value("gmb", *point)
-        gains[name] = equations.effective_gm(gm, drop / current, gmb)
+        gains[name] = equations.effective_gm(gm, rs_tt * scale[name], gmb)
 
         # the largest load that keeps the switches saturated, with VDSAT taken at half their headroom
         vx = nodes["vx"]
@@ -375,8 +528,8 @@ def _capacitance(corners, candidate):
     kit_nodes = candidate["nodes"]["tt"]
     corner = corners["tt"]
     lookup = corner.nmos
-    n1 = candidate["ratio"] * candidate["input_replica_fingers"]
-    n3 = candidate["ratio"] * candidate["switch_replica_fingers"] // 2
+    n1 = candidate["input_fingers"]
+    n3 = candidate["switch_fingers"]
     drop = candidate["drop_v"]
     vx = kit_nodes["vx"]
     point = (candidate["input_l_um"], kit_nodes["bias_rf"] - drop, vx - drop, drop)
@@ -387,12 +540,11 @@ def _capacitance(corners, candidate):
 def _linearity(spec, corners, candidate, scale):
     """Worst IIP3 over the corners of the pair alone, at the replica's nodes."""
     worst = math.inf
-    current = candidate["current"]
-    n1 = candidate["ratio"] * candidate["input_replica_fingers"]
+    rs_tt = candidate["drop_v"] / candidate["current"]
+    n1 = candidate["input_fingers"]
     for name, corner in corners.items():
         nodes = candidate["nodes"][name]
-        drop = candidate["drop_v"] * scale[name]
-        rs = drop / current
+        rs = rs_tt * scale[name]
         vx = nodes["vx"]
         most = min(vx, nodes["bias_rf"]) / rs
         smooth = solve.SmoothCurrent(corner.nmos, candidate["input_l_um"], (0.0, vx), (0.0, most * rs))
@@ -474,8 +626,8 @@ def finalise(spec, corners, candidate, load_ohm, noise_gamma):
     kit = kits.load(spec.kit)
     nodes = candidate["nodes"]["tt"]
     drop = candidate["drop_v"]
-    n1 = candidate["ratio"] * candidate["input_replica_fingers"]
-    n3 = candidate["ratio"] * candidate["switch_replica_fingers"] // 2
+    n1 = candidate["input_fingers"]
+    n3 = candidate["switch_fingers"]
     most_cgg = 0.0
     most_lo = 0.0
     for corner in corners.values():
@@ -588,7 +740,8 @@ def search(spec, corners, noise_gamma, jobs=None):
     pairs = {}
     shortlist = []
     for candidate in order:
-        key = (candidate["input_l_um"], candidate["input_replica_fingers"], candidate["drop_v"])
+        key = (candidate["input_l_um"], candidate["input_fingers"], candidate["input_replica_fingers"],
+               candidate["drop_v"])
         if key not in pairs:
             pairs[key] = _linearity(spec, corners, candidate, scale)
         candidate["iip3_dbm"] = pairs[key]
@@ -620,9 +773,10 @@ def _mos(name, l_um, fingers, drain, gate, source, finger_w_um, dummy_of=None):
 def devices(kit_name, sizes):
     """Every device of the block with its nets."""
     kit = kits.load(kit_name)
-    w = kit.finger_w_um
+    w, wr = kit.finger_w_um, kit.replica_finger_w_um
     l1, lsw = sizes.input_l_um, sizes.switch_l_um
     n1, nsw = sizes.input_fingers, sizes.switch_fingers
+    nr1, nr3 = sizes.input_replica_fingers, sizes.switch_replica_fingers
 
     def res(name, part, a, b):
         """One device, or one device a string when the resistor has strings in parallel."""
@@ -655,8 +809,8 @@ def devices(kit_name, sizes):
         res("RL2", sizes.load, "VDD", "IFN"),
 
         # replica half stack fed by IBIAS
-        _mos("MR1", l1, sizes.input_replica_fingers, "XR", "RFBIAS", "SR", w),
-        _mos("MR3", lsw, sizes.switch_replica_fingers, "IBIAS", "IBIAS", "XR", w),
+        _mos("MR1", l1, nr1, "XR", "RFBIAS", "SR", wr),
+        _mos("MR3", lsw, nr3, "IBIAS", "IBIAS", "XR", wr),
         res("RSR", sizes.replica_source, "SR", "VSS"),
         divider("RD1", sizes.divider_upper, "IBIAS", "RFBIAS"),
         divider("RD2", sizes.divider_lower, "RFBIAS", "XR"),
@@ -678,8 +832,8 @@ def devices(kit_name, sizes):
         _mos("MD4", lsw, CORE_DUMMY_FINGERS, "XP", "VSS", "XP", w, "M4"),
         _mos("MD5", lsw, CORE_DUMMY_FINGERS, "XN", "VSS", "XN", w, "M5"),
         _mos("MD6", lsw, CORE_DUMMY_FINGERS, "XN", "VSS", "XN", w, "M6"),
-        _mos("MDR1", l1, REPLICA_DUMMY_FINGERS, "SR", "VSS", "SR", w, "MR1"),
-        _mos("MDR3", lsw, REPLICA_DUMMY_FINGERS, "XR", "VSS", "XR", w, "MR3"),
+        _mos("MDR1", l1, REPLICA_DUMMY_FINGERS, "SR", "VSS", "SR", wr, "MR1"),
+        _mos("MDR3", lsw, REPLICA_DUMMY_FINGERS, "XR", "VSS", "XR", wr, "MR3"),
     ]
     return [device for part in parts for device in part]
 

@@ -55,13 +55,18 @@ REFERENCE_DBM = -30.0
 
 @dataclass
 class Corner:
-    """One corner of the kit with its NMOS table and its passive values."""
+    """One corner of the kit with its NMOS tables and its passive values.
+
+    nmos is the table of the core's fingers and replica_nmos that of the replica's, which is
+    the same table where the kit draws both at one finger width.
+    """
 
     name: str
     process: str
     temp: float
     vdd: float
     nmos: object
+    replica_nmos: object
     passives: object
 
 
@@ -92,17 +97,22 @@ class Capacitor:
 class Sizes:
     """Everything the figures of a corner depend on.
 
-    All of IBIAS flows through MR1, so M1 has ratio times the fingers of MR1 to carry ratio
-    times IBIAS. MR3 carries IBIAS less the divider's current, and each switch has ratio / 2
-    times its fingers, because a switch carries half of M1's current when the LO crosses.
-    The divider is one resistor unit repeated, upper units from IBIAS to RFBIAS and lower
-    units from RFBIAS to XR, so its ratio holds at every corner.
+    All of IBIAS flows through MR1, and M1 is sized to carry ratio times IBIAS. MR3 carries
+    IBIAS less the divider's current, and a switch is sized for half of M1's current, which it
+    carries when the LO crosses. The core devices are counted in fingers of the kit's
+    finger_w_um and the replica devices in fingers of its replica_finger_w_um, each on the
+    table of its own fingers. ratio is the nominal ratio of the budget; M1's current at a
+    corner is what the core table gives at the replica's node voltages. The divider is one
+    resistor unit repeated, upper units from IBIAS to RFBIAS and lower units from RFBIAS to
+    XR, so its ratio holds at every corner.
     """
 
     ratio: int
     input_l_um: float
+    input_fingers: int
     input_replica_fingers: int
     switch_l_um: float
+    switch_fingers: int
     switch_replica_fingers: int
     source: Resistor
     replica_source: Resistor
@@ -114,17 +124,6 @@ class Sizes:
     lo_gate: Resistor
     rf_coupling: Capacitor
     lo_coupling: Capacitor
-
-    @property
-    def input_fingers(self):
-        return self.ratio * self.input_replica_fingers
-
-    @property
-    def switch_fingers(self):
-        fingers = self.ratio * self.switch_replica_fingers
-        if fingers % 2:
-            raise EbesError("the switch needs an even ratio or an even replica switch")
-        return fingers // 2
 
     @property
     def divider_share(self):
@@ -157,12 +156,13 @@ def gate_voltage(lookup, l_um, current, vds, vsb, strict=True):
 def replica_sweep(corner, ibias, sizes_list, vx):
     """The replica stack at the drain voltages vx of MR1, for many candidate sizes at once.
 
-    sizes_list holds (input_l_um, MR1 finger current, switch_l_um, MR3 finger current,
-    degeneration drop) as arrays. For each vx the stack is solved from the bottom up, and
-    the divider share that puts MR1's drain at vx comes out, with MR1's margin.
+    sizes_list holds (input_l_um, MR1's current per finger, switch_l_um, MR3's current per
+    finger, degeneration drop) as arrays, the fingers being those of the replica's table. For
+    each vx the stack is solved from the bottom up, and the divider share that puts MR1's
+    drain at vx comes out, with MR1's margin.
     """
     l1, i1, lsw, isw, drop = sizes_list
-    lookup = corner.nmos
+    lookup = corner.replica_nmos
     vds1 = vx - drop
     vgs1 = gate_voltage(lookup, l1, i1, np.maximum(vds1, 0.0), drop, strict=False)
     vgs_switch = gate_voltage(lookup, lsw, isw, None, vx, strict=False)
@@ -189,9 +189,9 @@ def replica(corner, ibias, sizes):
     The sizer solves the same replica again for every load it tries, so solutions are kept
     by the corner and the replica's own sizes.
     """
-    key = (corner.name, id(corner.nmos), ibias, sizes.input_l_um, sizes.input_replica_fingers, sizes.switch_l_um,
-           sizes.switch_replica_fingers, astuple(sizes.replica_source), astuple(sizes.divider_unit),
-           sizes.divider_upper, sizes.divider_lower)
+    key = (corner.name, id(corner.replica_nmos), ibias, sizes.input_l_um, sizes.input_replica_fingers,
+           sizes.switch_l_um, sizes.switch_replica_fingers, astuple(sizes.replica_source),
+           astuple(sizes.divider_unit), sizes.divider_upper, sizes.divider_lower)
     if key not in _REPLICAS:
         if len(_REPLICAS) > REPLICA_MEMORY:
             _REPLICAS.clear()
@@ -200,7 +200,7 @@ def replica(corner, ibias, sizes):
 
 
 def _solve_replica(corner, ibias, sizes):
-    lookup = corner.nmos
+    lookup = corner.replica_nmos
     l1, lsw = sizes.input_l_um, sizes.switch_l_um
     unit = sizes.divider_unit.ohm(corner)
     divider = unit * (sizes.divider_upper + sizes.divider_lower)
@@ -542,7 +542,7 @@ def bias_modes(corner, sizes, bias, rf_gate_cap, lo_gate_cap):
     the gates returns through the replica, so the modes are those of the joined network and
     not of either node alone.
     """
-    lookup = corner.nmos
+    lookup = corner.replica_nmos
     nodes = {"T": 0, "A": 1, "X": 2, "S": 3, "RF": 4, "LO": 5}
     size = len(nodes)
     conductance = np.zeros((size, size))
@@ -694,6 +694,7 @@ def figures(corner, spec, sizes, noise_gamma, pair=None, p1db_guess=None):
         "operating_point": {
             "input_current_ma": half["current"] * 1e3,
             "replica_ratio_current_ma": sizes.ratio * ibias * 1e3,
+            "current_ratio": half["current"] / ibias,
             "bias_rf_v": bias_rf,
             "bias_lo_v": bias_lo,
             "ibias_compliance_v": corner.vdd - bias_lo,

@@ -1,0 +1,149 @@
+Mixer layout on SG13G2
+======================
+
+``layout/mixer.py`` draws the sized SG13G2 mixer of ``doc/mixer_sizer.rst`` with klayout.db, from the primitives in ``layout/primitives.py``. The primitives draw from the kit's layers and take every rule value from ``ebes/kits/sg13g2.py``. ``make gds`` draws ``build/sized/mixer_sg13g2.json`` into ``build/gds/mixer_sg13g2.gds``, and signoff's configuration ``signoff/mixer_sg13g2.toml`` judges it.
+
+Primitives
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - what it draws
+   * - mos_array
+     - an even number of fingers on one diffusion, a dummy finger at each end with its gate joined on Metal1 below the diffusion, a contacted poly bar above, Metal1 on every diffusion column, and Metal2 straps for source, drain and gate, each up to 1.4 um tall where the finger allows
+   * - rppd
+     - one or more poly segments in series with the kit's heads, contact bars, salicide block, pSD and EXTBlock
+   * - mim
+     - cap_cmim units in a row or a column over one Metal5 bottom plate, each with its MIM plate and Vmim cuts, under one TopMetal1 top plate, and a strip below the plates where either plate comes down to Metal2 through a stack of every metal
+   * - via_stack
+     - metal on every level between two metals over a box, with via arrays spaced for their size
+   * - guard_ring
+     - a closed p+ ring, 0.4 um wide, with Metal1 over it and a contact at least every 1 um along its centre line
+
+Floorplan
+---------
+
+The block is mirrored about its vertical axis, with the P half on the left. Each device of the pair and of the quad is split into two units of equal fingers. The rows run as follows, from the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - holds
+   * - 1
+     - the strings of RS1 and RS2, one half of each resistor's strings under each unit of its transistor, their grounded heads on a Metal1 and Metal2 bus that covers the bottom side of the ring
+   * - 2
+     - the input pair in one row, M1, M2, M2, M1, each unit straight above its strings
+   * - 3, 4
+     - the switch quad, ABBA over BAAB: M3, M4, M6, M5 over M4, M3, M5, M6
+   * - 5
+     - the loads RL1 and RL2
+   * - 6
+     - the replica and the bias resistors: RG3, RG1, RD1, MR3, MR1, RSR, RD2, RG2, RG4
+   * - 7
+     - the coupling capacitors, a column of units each, CC3, CC1, CC2, CC4, with the input pins on the top edges of their bottom plates
+
+The pair's ABBA row puts M1 and M2 in common centroid. In the quad, M3 and M4 share one centroid, M5 and M6 share another, and each LO phase has its centroid on the block's axis. A p+ tap strip on VSS runs across the ring in the gap below every row of transistors, because the kit's latch-up rule wants a tap within 20 um of every n+ diffusion and the ring lies farther than that from the middle of a block that the capacitors widen. The dummy gates of every unit join the strip below them on Metal1, as does a grounded head in the bias row. The ring encloses everything, and ``rules/guard_ring.drc`` checks it.
+
+Wiring
+------
+
+Each unit's source strap drops straight onto the heads of its strings on Metal2. The degeneration is about 10 ohm, and in an extracted probe of an earlier draft a route from the source straps up through the vias to a Metal4 trunk and back down added about 7 ohm to it. The two units of a device are also joined on a trunk, which carries only the difference of their currents.
+
+Every other net is routed by ``layout/route.py``. Bars of a net are added in groups, one for each row, and each group gets a Metal4 trunk near its bars, to which Metal3 stubs drop from the bars, each on a track of its own. A net with trunks in several rows gets a Metal3 spine beside the rows that joins them, on the left for the P nets and on the right for the N nets. A trunk that runs out to a spine keeps every other trunk off its row on that side. The nets that carry the core's current, the drains of the pair, the IF nets and VDD, have 1.6 um trunks, a third of the tracks over each bar as stubs, and resistor heads whose Metal2 grows 1 um away from the body, because a via cut is about 9 ohm in the extraction. A narrow unit or resistor has its Metal2 bars drawn across a 4 um footprint so that each bar finds its stubs. Where a capacitor's top plate comes down through its stack of metals, its stubs land on a Metal2 tail below the stack, and the router keeps its trunks off the stack and the plates.
+
+Ports are pins on their Metal4 trunks, except RFP, RFN, LOP and LON, which are on the bottom plates of their coupling capacitors on Metal5, and VSS, which is on the middle of the bus.
+
+Ranges
+------
+
+The layout draws any sized json whose devices lie in the ranges that the kit module states, and refuses a device outside them with a message that names the device and the field.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - range
+     - source
+   * - finger width
+     - 1.2 to 10 um
+     - the mos_array's two straps at the least, and the finger width at the most
+   * - channel length
+     - 0.13 to 2 um
+     - the lengths of the gm/ID tables
+   * - fingers
+     - 2 to 128
+     - a core device takes a multiple of four, for two units of an even count
+   * - resistor width and length
+     - 0.5 to 40 um each
+     - Rppd.a and the rppd PCell's least length, and the sizer's longest segment, which bounds the width too
+   * - resistor segments
+     - 1 to 64
+     - the longest divider that the sizer writes is 40 segments
+   * - capacitor side
+     - 1.14 to 1000 um, with an area from 1.3 to 5625 um2
+     - MIM.a, MIM.f and MIM.g
+   * - capacitor units
+     - 1 to 7
+     - MIM.gR: four capacitors of seven units at the largest side stay under 174,800 um2 on a chip, and eight would not
+
+``tests/cases/mixer_edges.py`` writes the sized design again at each edge: ``low`` takes the least finger width, length and count, the least resistor and the least capacitor unit, and ``high`` the greatest of each, with the widest resistor and the most segments on different resistors so that the block stays drawable. ``make check`` draws both and runs signoff's drc and lvs on them through ``signoff/edges/mixer_edges.toml``. ``tests/test_layout.py`` holds a value just past each edge to a refusal.
+
+Finger width
+------------
+
+The finger width is 10 um, the field ``finger_w_um`` that the tables, the sizer and the layout read. The cost of a bench step on the extracted block falls steeply with the finger count, and ``doc/ci_budget.rst`` gives the measurements. The replica is drawn in 2 um fingers, the field ``replica_finger_w_um``, on a gm/ID table of its own, because its small width would otherwise take fingers whose current per um differs from the core's by 16 to 33 % (``doc/tables.rst``).
+
+A finger contacted at one end has a distributed gate resistance of a third of its poly's. With salicided poly at 7.0 ohm per square (the kit's rsil sheet resistance at typical), a finger of 10 um by 0.13 um is 77 squares, 538 ohm end to end and 179 ohm as seen at its contact. With the 15.7 fF of gate capacitance that the core table gives a finger at M1's operating point at tt, its gate pole lies near 57 GHz, and the loss at 2.14 GHz is under 0.01 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - fingers on the net
+     - gate resistance
+     - effect
+   * - RF, each of GP and GN
+     - 24, of M1 or M2
+     - 7.5 ohm
+     - against 50 ohm of source on each side, it adds about 0.15 to the noise factor, 0.25 dB on the predicted 4.0 dB at tt
+   * - LO, each of LP and LN
+     - 32, of two switches
+     - 5.6 ohm
+     - about 11 % of the 50 ohm of LO source on each side, in series with 0.5 pF of gates, so the LO swing at the gates is unchanged within 0.01 dB
+
+Neither the schematic nor the extraction holds this resistance. Magic's extraction rules for the kit give gate poly no resistance, and in a probe during the review of the wide fingers the kit's transistor model showed the same gate input resistance, about 10 ohm, for one finger of 10 um as for five of 2 um. These figures are hand calculations and are not simulated.
+
+Extraction
+----------
+
+signoff extracts the block with resistance and capacitance (``parasitics = "rc"``), and its benches will run on that netlist. ``benches/operating_point.py`` runs an operating point of the schematic and of the extracted netlist at tt, with IBIAS and the supply and the inputs at 0 V behind their capacitors, and ``tests/test_extracted.py`` holds the IF pins and the supply current of the extraction within 5 % of the schematic's. It also cuts the gate resistor from RFBIAS to GP out of the extracted netlist and requires that the comparison then fails, so that an open gate bias cannot pass. A cut of the divider at RFBIAS is a listed miss of that test: the input pair's gates then rise to the LO bias, but the switches, whose gates stay there, hold the current within 4 % and the IF pins within 5 %, so the comparison at tt does not see it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - schematic
+     - extracted
+     - difference
+   * - IFP
+     - 0.8767 V
+     - 0.8471 V
+     - -3.4 %
+   * - IFN
+     - 0.8767 V
+     - 0.8471 V
+     - -3.4 %
+   * - supply current with IBIAS
+     - 5.014 mA
+     - 5.021 mA
+     - +0.15 %
+
+The table is from ``benches/operating_point.py`` on the design and layout of the commit that brought this page, run once on its own. The IF pins sit lower after extraction because the loads' current crosses the vias and trunks of VDD and of the IF nets. IFP and IFN differ by 0.02 mV.
+
+Test designs
+------------
+
+``tests/cases/mixer_sg13g2.hand.json`` is the hand-sized core of the first release, 2 um fingers with no replica, capacitors or IBIAS pin, its source resistors split into two strings each. The layout tests draw it. The 2 um reference of ``doc/ci_budget.rst`` is the same core as the layout script of commit aea8355 drew it.

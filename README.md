@@ -2,14 +2,14 @@
 
 ebes sizes receiver blocks on open process kits. A specification goes in, and transistor sizes come out of gm/ID tables and closed-form design equations. Every answer is then simulated in ngspice on the same kit and corner. Two blocks of a direct-conversion front end are carried to signed-off layout: the tail-less double-balanced Gilbert mixer and the gm-C channel filter, on IHP SG13G2 and on SKY130.
 
-This release holds the gm/ID tables of both kits at every corner, with their lookup, the mixer sizer for both kits, and the mixer core on SG13G2. The sizer sizes the tail-less Gilbert cell with its replica bias, coupling capacitors and gate bias resistors from `designs/mixer.toml`, predicts its figures at every corner and writes its schematic, symbol and netlist. The block that signoff judges on SG13G2 is still the hand-sized core, drawn from the project's own layout primitives. The sizer's SG13G2 design is built and tested beside it but not signed off, because its layout comes in the next release. The SKY130 design's views are committed and held by signoff's rebuilt check. The benches and the filter come in later releases. Every figure of the specification that is not met yet stands in `signoff/pending`, which CI prints at the end of each run.
+This release holds the gm/ID tables of both kits at every corner, with their lookup, the mixer sizer for both kits, and the sized mixer drawn on SG13G2. The sizer sizes the tail-less Gilbert cell with its replica bias, coupling capacitors and gate bias resistors from `designs/mixer.toml`, predicts its figures at every corner and writes its schematic, symbol and netlist. On SG13G2 the layout script draws the sized design, with its replica, bias resistors and MIM coupling capacitors, from the project's own layout primitives, and signoff judges it. The SKY130 design is judged on its schematic. The benches and the filter come in later releases. Every figure of the specification that is not met yet stands in `signoff/pending`, which CI prints at the end of each run.
 
 ## Set-up
 
 | command | what it does |
 |---|---|
-| `make design` | the main job: builds the mixer core on SG13G2 from source and signs it off |
-| `make check` | the tests: builds every table, sizes both kits, builds every view and layout, runs pytest and the guard ring rule, runs `signoff run` on every configuration and prints the pending list |
+| `make design` | the main job: builds the tables, sizes the mixer on SG13G2, draws it from source and signs it off |
+| `make check` | the tests: builds every table, sizes both kits, builds every view and layout, runs pytest, the guard ring rule and signoff's drc and lvs on the layout at the edges of its ranges, runs `signoff run` on every configuration and prints the pending list |
 
 Both install what they need into a virtual environment in `.venv` on first use. `.ci/run` calls `make check` and passes on a fresh clone with an empty HOME.
 
@@ -22,11 +22,11 @@ Both install what they need into a virtual environment in `.venv` on first use. 
 | `ebes size mixer --kit KIT` | sizes the mixer from `designs/mixer.toml`, the locked limits and the tables, and writes `build/sized/mixer_KIT.json` with the predicted figures of every corner; it exits non-zero after writing when a prediction misses a binding limit |
 | `ebes views mixer --kit KIT` | writes the schematic, symbol and netlist of a sized block under `build/views` |
 
-`doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs.
+`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI.
 
 ## Sign-off
 
-The block is judged by `signoff`, the machine's tested sign-off command. It runs the kit's DRC, Magic and Netgen for LVS, the extraction, the specification's benches, the rebuilt views and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and the block is not signed off. On SG13G2 signoff judges the hand-sized core, until the sizer's design is drawn in the next release. The sizer's SG13G2 design is built and tested beside it, and nothing that signoff reads is built from it.
+The block is judged by `signoff`, the machine's tested sign-off command. It runs the kit's DRC, Magic and Netgen for LVS, the extraction, the specification's benches, the rebuilt views and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and the block is not signed off. `signoff/edges/` holds two configurations that `make check` runs with `--only drc,lvs` on the layout redrawn at the edges of its ranges.
 
 ## Tools
 
@@ -48,11 +48,11 @@ The process kits are read from `$PDK_ROOT` (ihp-sg13g2 and sky130A). `$PYTHON_EX
 | path | holds |
 |---|---|
 | ebes/ | the package: kit modules, the gm/ID tables and their lookup, the sized design loader, view writers, the command line |
-| designs/ | the mixer's specification for the sizer, and the hand-sized core that signoff judges on SG13G2 |
+| designs/ | the mixer's specification for the sizer |
 | layout/ | klayout.db primitives, the router and the mixer's layout script |
 | rules/ | the project's own layout rule for the guard ring |
-| benches/ | bench templates and their scripts, and the cost measurements of a simulation step and of the tables |
+| benches/ | bench templates and their scripts, the cost measurements of a simulation step and of the tables, and the operating-point comparison of the extracted block |
 | xschem/, netlist/ | committed copies of the generated views, refreshed by `make views` |
 | signoff/ | configurations, the locked limits and the pending list |
-| tests/ | pytest, with own cases, fixtures and planted faults |
+| tests/ | pytest, with own cases (among them the hand-sized core of the first release and the writer of the edge designs), fixtures and planted faults |
 | doc/ | design notes |
