@@ -78,4 +78,22 @@ The 45 minutes on 2 cores hold 5,400 core-seconds. At 53 ms a step that is about
 Time of CI
 ----------
 
-A run of ``.ci/run`` on a fresh clone of commit d596d57, the last commit before the layout of this page, with an empty HOME and pinned to two cores with ``taskset -c 0,1`` on the 8-core host, took 447 s.
+Each run below is ``.ci/run`` on a fresh clone with an empty HOME, pinned to two cores with ``taskset -c 0,1`` on the 8-core host, with other work on the other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - whole run
+     - gm/ID tables, from their printed times over two workers
+     - pytest
+   * - d596d57, before the layout of the sized block
+     - 447 s
+     -
+     -
+   * - 852e2b0, the sized block drawn and signed off
+     - 591 s
+     - 15 runs, 130 s of ngspice
+     - 198 s
+
+At 852e2b0 the tables take ten SG13G2 runs, the core's and the replica's at each corner, where they took five, and the CI run also draws and checks the two edge layouts and extracts the block once more for the operating-point test. No bench runs yet, so the run is well inside the 60 minutes.

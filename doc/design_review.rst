@@ -333,8 +333,8 @@ Before the core moved to 10 um fingers, a reviewer read the requirements, the pl
    * - E4
      - LVS merges parallel devices and adds their widths, so a replica or an input pair drawn in the wrong finger width passes it, and moves M1's current by 14 to 27 %.
      - medium
-     - The extracted block's operating point at tt is held to the schematic's.
-     - ``tests/test_extracted.py``. The planted fault that draws the replica in the core's fingers is not built.
+     - The extracted block's operating point at tt is held to the schematic's. In this layout every array also draws its dummy fingers at its own finger width, and LVS compares the dummies' widths: a replica redrawn in half as many fingers of twice the width, the same total width, failed signoff's LVS on its dummies in a probe, which was not kept.
+     - ``tests/test_extracted.py``, and LVS through the dummies.
    * - E5
      - The replica must be whole 2 um fingers, and rounding alone moves the ratio at tt by about 4 %.
      - medium

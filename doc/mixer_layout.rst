@@ -138,10 +138,10 @@ signoff extracts the block with resistance and capacitance (``parasitics = "rc"`
      - -3.4 %
    * - supply current with IBIAS
      - 5.014 mA
-     - 5.021 mA
-     - +0.15 %
+     - 5.022 mA
+     - +0.16 %
 
-The table is from ``benches/operating_point.py`` on the design and layout of the commit that brought this page, run once on its own. The IF pins sit lower after extraction because the loads' current crosses the vias and trunks of VDD and of the IF nets. IFP and IFN differ by 0.02 mV.
+The table is from one run of ``benches/operating_point.py`` on the design and layout of commit 852e2b0, with the extraction that ``tests/test_extracted.py`` had made in ``make check``. The IF pins sit lower after extraction because the loads' current crosses the vias and trunks of VDD and of the IF nets. IFP and IFN differ by 0.02 mV.
 
 Test designs
 ------------
