@@ -75,8 +75,6 @@ CAPACITOR_COLUMNS = ("CC3", "CC1", "CC2", "CC4")
 PIN_DEPTH = 500
 TAIL = 1400
 
-CORE = ("M1", "M2", "M3", "M4", "M5", "M6")
-
 
 def _device(design, name):
     for device in design["devices"]:
@@ -120,7 +118,6 @@ def check_ranges(design):
             _outside(name, "units", device["units"], 1, kit.mim_units_max)
         else:
             raise EbesError(f"{name}: the layout draws no {device['kind']}")
-
 
 
 def _array(design, name, units):

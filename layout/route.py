@@ -85,7 +85,6 @@ class Router:
         reach = {"left": 1000, "right": 1000}
         for net in spined:
             reach[self.sides.get(net, "left")] += 2 * max(self.stub_width, self._width(net)) + 2 * self.stub_pitch
-        self.reach = reach
         for key in order:
             net = key[0]
             half = self._width(net) // 2
