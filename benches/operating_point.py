@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from step_cost import LIMITS, NODES, _number, common_modes, corner, subckt_ports  # noqa: E402
+from step_cost import LIMITS, NODES, common_modes, corner, number, subckt_ports  # noqa: E402
 
 from ebes import kits, ngspice, sized  # noqa: E402
 from ebes.errors import EbesError  # noqa: E402
@@ -58,7 +58,7 @@ def parse(log):
         name, text = match.groups()
         if name in found:
             raise EbesError(f"ngspice printed {name} twice")
-        found[name] = _number(name, text)
+        found[name] = number(name, text)
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise EbesError(f"ngspice printed no {', '.join(missing)}")

@@ -90,16 +90,8 @@ def subckt_ports(netlist, cell):
     except UnicodeDecodeError:
         raise EbesError(f"{netlist} is not a text netlist") from None
 
-    # join continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
     found = []
-    for line in lines:
+    for _, line in ngspice.logical_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             ports = []
@@ -162,7 +154,7 @@ def render(netlist, corner_values, design, stop=STOP_S):
     )
 
 
-def _number(name, text):
+def number(name, text):
     try:
         value = float(text)
     except ValueError:
@@ -173,7 +165,7 @@ def _number(name, text):
 
 
 def _count(name, text):
-    value = _number(name, text)
+    value = number(name, text)
     if value != int(value) or value < 0:
         raise EbesError(f"ngspice printed {name} as {text!r}, not a count")
     return int(value)
@@ -194,10 +186,10 @@ def parse(log, stop=STOP_S):
             raise EbesError(f"ngspice printed {name} {len(found)} times, expected once")
 
     points = _count("the saved points", matches["marker"][0][0])
-    reached = _number("the last time point", matches["marker"][0][1])
+    reached = number("the last time point", matches["marker"][0][1])
     accepted = _count("the accepted timepoints", matches["accepted"][0][0])
     rejected = _count("the rejected timepoints", matches["rejected"][0][0])
-    transient_s = _number("the transient analysis time", matches["transient_s"][0][0])
+    transient_s = number("the transient analysis time", matches["transient_s"][0][0])
 
     if abs(reached - stop) > STOP_TOLERANCE * stop:
         raise EbesError(f"the run ended at {reached:g} s, not at the stop time {stop:g} s")

@@ -21,6 +21,22 @@ FAILURES = re.compile(
 WRAPPED = re.compile(r"^[vi]\((@.*)\)$")
 
 
+def logical_lines(text):
+    """Yield (number, line) with SPICE continuation lines joined to the line they continue."""
+    number, joined = None, None
+    for index, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if joined is None:
+                raise EbesError(f"netlist line {index}: a continuation line comes first")
+            joined += " " + line[1:]
+            continue
+        if joined is not None:
+            yield number, joined
+        number, joined = index, line
+    if joined is not None:
+        yield number, joined
+
+
 def version():
     """The first line in which ngspice names its version."""
     try:

@@ -345,10 +345,10 @@ def _place_bias_row(canvas, router, design, y, placements, group, strip):
 
 
 def _place_capacitors(canvas, router, design, y, placements, group):
-    """The coupling capacitors in a band of columns above the core; returns the band's height."""
+    """The coupling capacitors in a band of columns above the core."""
     present = [name for name in CAPACITOR_COLUMNS if any(d["name"] == name for d in design["devices"])]
     if not present:
-        return 0
+        return
     if present != list(CAPACITOR_COLUMNS):
         raise EbesError(f"the layout draws all four coupling capacitors or none, the design has {', '.join(present)}")
     shapes = []
@@ -375,7 +375,6 @@ def _place_capacitors(canvas, router, design, y, placements, group):
         canvas.pin("Metal5", device["pins"]["bottom"], bottom.x1, bottom.y2 - PIN_DEPTH, bottom.x2, bottom.y2)
         placements[device["name"]] = [(x, y, x + shape.width, y + shape.height)]
         x = snap_down(x + shape.width + (HALF_GAP if index == half - 1 else COLUMN_GAP))
-    return max(shape.height for _, shape in shapes)
 
 
 def _tap_strip(canvas, x1, x2, y):

@@ -93,15 +93,9 @@ def ibias_a(kit_name):
 def subcircuit(kit_name):
     """The block's port order and the drain, gate, source and bulk nets of each transistor of the stack."""
     text = read_file(NETLISTS[kit_name], "netlist")
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     ports = None
     pins = {}
-    for line in lines:
+    for _, line in ngspice.logical_lines(text):
         words = line.split()
         if words[:2] == [".subckt", f"mixer_{kit_name}"]:
             ports = words[2:]

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from ebes import ngspice
 from ebes.errors import EbesError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -319,3 +320,15 @@ def test_render_refuses_an_input_that_no_capacitor_couples(tmp_path):
     netlist.write_text(".subckt mixer_sg13g2 RFP RFN LOP LON IFP IFN IBIAS VDD VSS\n.ends\n")
     with pytest.raises(EbesError):
         step_cost.render(netlist, step_cost.corner("tt"), coupled_design(("RFP", "RFN", "LOP")))
+
+
+def test_continuation_lines_join_with_their_line_numbers():
+    text = "* title\n.subckt cell a\n+ b c\nR1 a b 1k\n"
+    assert list(ngspice.logical_lines(text)) == [(1, "* title"), (2, ".subckt cell a  b c"), (4, "R1 a b 1k")]
+
+
+def test_a_netlist_that_opens_with_a_continuation_line_is_refused(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text("+ rfp rfn\n.subckt mixer_sg13g2 RFP RFN LOP LON IFP IFN VDD VSS\n.ends\n")
+    with pytest.raises(EbesError):
+        step_cost.subckt_ports(netlist, "mixer_sg13g2")
