@@ -121,7 +121,7 @@ The replica is solved on a table of its own fingers. SG13G2's core takes 10 um f
 
 The ratio chosen in step 1 stays the nominal current ratio of the budget, and M1's fingers are matched to it at tt on both tables (step 2). M1's current at each corner, over IBIAS, is the realised ratio, which the rounding of M1's fingers moves off the nominal one at tt, and the two tables' different spread over the corners moves further at the other corners. The sizer writes it at every corner as ``current_ratio`` in the operating point, beside M1's current, ``input_current_ma``.
 
-M1's fingers are matched on the two tables because they set the block's current. At the tt bias of the sized SG13G2 design, MR1's 2 um fingers carry 39 % less current per um than M1's 10 um fingers, so M1 drawn ratio times as wide as MR1 would carry about 60 % more than ratio times IBIAS. A switch's fingers set only its current density when the LO crosses, so the switches keep the density of the grid, and MR3 is rounded to whole fingers of its own. The VGS by which MR3 and the switches then differ moves M1's drain off MR1's, and the finalists' half stack solves that.
+M1's fingers are matched on the two tables because they set the block's current. At the tt bias of the sized SG13G2 design, MR1's 2 um fingers carry 39 % less current per um than M1's 10 um fingers on the tables of commit 852e2b0, so M1 drawn ratio times as wide as MR1 would carry about 60 % more than ratio times IBIAS. A switch's fingers set only its current density when the LO crosses, so the switches keep the density of the grid, and MR3 is rounded to whole fingers of its own. The VGS by which MR3 and the switches then differ moves M1's drain off MR1's, and the finalists' half stack solves that.
 
 The sizer follows the plan's steps in this order.
 
@@ -240,7 +240,7 @@ Limits of this release
 
 - The SG13G2 design misses its CG target at every corner but ss_cold, and its IBIAS compliance target at ss_cold. The supply of 1.08 V at the low corners leaves too little room for a CG of 6 dB together with a P1dB of -3 dBm, so the sizer balances the two against the binding limits instead. The SKY130 design misses its CG target at ss_hot and its P1dB target at ff_hot. The predicted margins are in the tables above.
 - The coupling capacitors are large: each is three or four units of about 65 um on SG13G2, since they are 43 times a gate capacitance of several hundred femtofarads, and they take most of the block's area.
-- On SG13G2 the replica's 2 um fingers and the core's 10 um fingers spread differently over the corners, so M1's current follows IBIAS less closely than it did with one finger width. In the sized design its ratio to IBIAS runs from 46.8 at ff_hot to 51.7 at ss_cold, where the design sized with 2 um core fingers held it between 50.7 and 51.8.
+- On SG13G2 the replica's 2 um fingers and the core's 10 um fingers spread differently over the corners, so M1's current follows IBIAS less closely than it did with one finger width. In the sized design its predicted ratio to IBIAS runs from 46.8 at ff_hot to 51.7 at ss_cold (the figures tables above). A sizer run with 2 um core fingers on the replica table, made before commit 852e2b0 and not kept, held it between 50.7 and 51.8.
 - The IBIAS pin sits at the LO bias. Moving it off that node takes a second replica branch or an internal mirror, which this release does not build.
 - Under mismatch, the replica ratio spread by about 6 % (one sigma) in a probe of an earlier design whose MR1 was two fingers of 2 um (review D6), and by 2.4 % in the probe of review E7, whose replica was 6.9 um of 2 um fingers. MR1 is now four fingers of 2 um. The mismatch rows come with the iip2 bench.
 - The predictions are for the schematic. The CG prediction test at every corner of both kits comes with the cg bench.

@@ -29,7 +29,7 @@ Sweep
 
 The finger width is the field ``finger_w_um`` of the kit module, which the layout reads too. SKY130's models are binned by width, so the table holds one finger at that width, and a device scales by its finger count. The sizer's SKY130 schematics therefore write each device as one finger repeated by ``mult`` (see Kit facts). A SKY130 finger is given the diffusion that the kit's xschem symbols give it by default, 0.29 um beside the gate: the area and perimeter of drain and source, and 0.29/W squares of each. Without them the models take no drain junction and about half the diffusion resistance, and the table would not describe the device that a schematic of the kit simulates. SG13G2's subcircuit works out its own areas.
 
-The mixer's replica carries IBIAS at the current density of the core, so it is a small device. With the core in 10 um fingers, it would take fingers of about 1.5 to 5 um, and a finger's current does not scale with its width: in single-finger ngspice runs, SG13G2 fingers of 1.9 to 5 um carried 16 to 33 % less current per um than 10 um fingers at the same bias. The replica is therefore drawn in fingers of the field ``replica_finger_w_um`` of the kit module, and where that differs from ``finger_w_um`` each corner has a second table at the replica's width. Both tables of a corner have the same grid and quantities, and their sweeps are runs of their own in the one pool of the build. Where the two widths agree, as on SKY130, the replica reads the core's table.
+The mixer's replica carries IBIAS at the current density of the core, so it is a small device. With the core in 10 um fingers, it would take fingers of about 1.5 to 5 um, and a finger's current does not scale with its width: in single-finger ngspice runs made while the replica table was designed and not kept, SG13G2 fingers of 1.9 to 5 um carried 16 to 33 % less current per um than 10 um fingers at the same bias. The replica is therefore drawn in fingers of the field ``replica_finger_w_um`` of the kit module, and where that differs from ``finger_w_um`` each corner has a second table at the replica's width. Both tables of a corner have the same grid and quantities, and their sweeps are runs of their own in the one pool of the build. Where the two widths agree, as on SKY130, the replica reads the core's table.
 
 The corners are those of the kit's locked limits files, the mixer's and the filter's together. A corner name that means a different process or temperature in the two files is refused. Resistor and capacitor corners do not change a MOS table, so each table is named after its corner and built at its process and temperature.
 
@@ -367,7 +367,7 @@ Kit facts
 
 SKY130's corner models move the current of a finger with the width of the whole device when its fingers are written as ``nf``. In an operating point of an NMOS at L = 0.15 um, VGS = 0.9 V and VDS = 0.5 V, a device of W = 104 um and nf = 104 with the symbol's default diffusion carried 1.452 mA at ss and -40 °C, while one 1 um finger with ``mult=104`` carried 1.196 mA, which is 104 times a lone finger. At ff and 125 °C the two were 3.799 mA and 4.209 mA, and at tt both 2.686 mA (a probe deck run during this work, not kept). The tables hold one finger, so the view writer gives each SKY130 device W of one finger, nf = 1 and ``mult`` equal to its finger count. SG13G2's PSP devices agree with their tables at every corner as written with ``ng``.
 
-SG13G2's narrow fingers carry less current per um than wide ones, and by a share that changes with the bias and the corner. At L = 0.13 um, VDS = 0.3 V and VSB = 0.1 V, a 2 um finger carries 48 % less current per um than a 10 um finger at VGS = 0.45 V and 19 % less at 0.9 V at tt, and 70 % and 24 % less at ss_cold (a probe of the tables built with the 10 um core fingers). A replica is therefore never taken as the core's table scaled to its width.
+SG13G2's narrow fingers carry less current per um than wide ones, and by a share that changes with the bias and the corner. At L = 0.13 um, VDS = 0.3 V and VSB = 0.1 V, a 2 um finger carries 48 % less current per um than a 10 um finger at VGS = 0.45 V and 19 % less at 0.9 V at tt, and 70 % and 24 % less at ss_cold (a probe of the tables of commit 852e2b0, which first built the 10 um core fingers). A replica is therefore never taken as the core's table scaled to its width.
 
 SKY130's sky130_fd_pr__pfet_01v8 does not give a steadily falling gm/ID along VGS. At tt, L = 0.18 um, VDS = 0.9 V and VSB = 0, gm/ID falls from 27.3 at VGS = 0 to 14.6 at 0.475 V, rises to 15.5 at 0.675 V, and falls again from there. In the charts of ID/W against gm/ID the PMOS curves therefore fold back near gm/ID of 15, where the current density changes by a decade for a small change of gm/ID. Of the curves at every table length and at drain voltages from 0.1 V up in steps of 0.2 V, the SKY130 PMOS rises again in 24 of 80 at tt, 11 at ss_hot and 73 at ff_cold, while the NMOS of both kits and the SG13G2 PMOS fall steadily from their peak in all of them (a probe of the tables of the commit that brought this page).
 
