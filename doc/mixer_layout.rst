@@ -54,6 +54,8 @@ Each unit's source strap drops straight onto the heads of its strings on Metal2.
 
 Every other net is routed by ``layout/route.py``. Bars of a net are added in groups, one for each row, and each group gets a Metal4 trunk near its bars, to which Metal3 stubs drop from the bars, each on a track of its own. A net with trunks in several rows gets a Metal3 spine beside the rows that joins them, on the left for the P nets and on the right for the N nets. A trunk that runs out to a spine keeps every other trunk off its row on that side. The nets that carry the core's current, the drains of the pair, the IF nets and VDD, have 1.6 um trunks, a third of the tracks over each bar as stubs, and resistor heads whose Metal2 grows 1 um away from the body, because a via cut is about 9 ohm in the extraction. A narrow unit or resistor has its Metal2 bars drawn across a 4 um footprint so that each bar finds its stubs. Where a capacitor's top plate comes down through its stack of metals, its stubs land on a Metal2 tail below the stack, and the router keeps its trunks off the stack and the plates.
 
+The RF gate nets GP and GN run from the top plates of CC1 and CC2 to the gates of the input pair, and their series resistance works against about 0.4 pF of gate capacitance at 2.14 GHz. Routed like any other net, on 0.3 um trunks and spines and single via cuts, each reached 84 to 108 ohm in Magic's extraction of the layout of commit 7333a1f, and the cg bench gave 2.58 dB at tt on that netlist against 5.12 dB on the schematic. On a reduction of it with the wiring resistors of those nets set to 1 mohm, the same bench gave 5.03 dB. Each RF gate net therefore drops on Metal5, as wide as its capacitor's stack, from the stack straight onto its trunk over the pair row, with a Via4 array where they cross. The right-hand capacitor columns bring their top plates down at their left ends, so that both drops lie beside the axis, and the bars of GP and GN take stubs on half their tracks. A nodal solve of Magic's extraction puts GP at 11.6 ohm and GN at 8.9 ohm from the stack to the joined units of the pair. Most of what is left is GP's 0.3 um trunk over the pair row. A wider trunk for those two nets alone would bring both near 6 ohm by a hand calculation, but the router takes one width for every trunk of a net.
+
 Ports are pins on their Metal4 trunks, except RFP, RFN, LOP and LON, which are on the bottom plates of their coupling capacitors on Metal5, and VSS, which is on the middle of the bus.
 
 Ranges
@@ -119,7 +121,7 @@ Neither the schematic nor the extraction holds this resistance. Magic's extracti
 Extraction
 ----------
 
-signoff extracts the block with resistance and capacitance (``parasitics = "rc"``), and its benches will run on that netlist. ``benches/operating_point.py`` runs an operating point of the schematic and of the extracted netlist at tt, with IBIAS and the supply and the inputs at 0 V behind their capacitors, and ``tests/test_extracted.py`` holds the IF pins and the supply current of the extraction within 5 % of the schematic's. It also cuts the gate resistor from RFBIAS to GP out of the extracted netlist and requires that the comparison then fails, so that an open gate bias cannot pass. A cut of the divider at RFBIAS is a listed miss of that test: the input pair's gates then rise to the LO bias, but the switches, whose gates stay there, hold the current within 4 % and the IF pins within 5 %, so the comparison at tt does not see it.
+signoff extracts the block with resistance and capacitance (``parasitics = "rc"``), and its benches run on the project's reduction of that netlist, which ``doc/mixer_benches.rst`` describes. ``benches/operating_point.py`` runs an operating point of the schematic and of the extracted netlist at tt, with IBIAS and the supply and the inputs at 0 V behind their capacitors, and ``tests/test_extracted.py`` holds the IF pins and the supply current of the extraction within 5 % of the schematic's. It also cuts the gate resistor from RFBIAS to GP out of the extracted netlist and requires that the comparison then fails, so that an open gate bias cannot pass. A cut of the divider at RFBIAS is a listed miss of that test: the input pair's gates then rise to the LO bias, but the switches, whose gates stay there, hold the current within 4 % and the IF pins within 5 %, so the comparison at tt does not see it.
 
 .. list-table::
    :header-rows: 1

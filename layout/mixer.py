@@ -10,7 +10,7 @@ import klayout.db as db  # noqa: E402
 from ebes import sized  # noqa: E402
 from ebes.errors import EbesError  # noqa: E402
 from ebes.kits import sg13g2 as kit  # noqa: E402
-from primitives import R, Bar, Canvas, Mim, MosArray, Rppd, guard_ring, snap_down, via_stack  # noqa: E402
+from primitives import R, Bar, Canvas, Mim, MosArray, Rppd, guard_ring, snap_down, via_array, via_stack  # noqa: E402
 from route import Router  # noqa: E402
 
 UNIT_GAP = 600
@@ -47,6 +47,10 @@ COLUMN_GAP = 3000
 # metal2 grows away from the body, because a via cut is about 9 ohm in the extraction and
 # a head of one row of cuts left the loads 4 ohm from VDD in an extracted probe.
 CARRYING = ("SP", "SN", "XP", "XN", "IFP", "IFN", "VDD")
+
+# The RF gates' series resistance works against their capacitance at 2.14 GHz. Routed on
+# 0.3 um trunks and single cuts it reached 84 to 108 ohm and cost 2.4 dB of gain at tt.
+RF_GATES = ("GP", "GN")
 TRUNK_WIDTHS = {net: 1600 for net in CARRYING}
 HEAD_PAD = 1000
 
@@ -131,8 +135,10 @@ def _array(design, name, units):
 
 
 def _stubs(net, bar):
-    """Stubs over a bar: a third of the tracks over it for a net that carries the core's
-    current, because each stub's vias are some ohms, and two for any other."""
+    """Stubs over a bar: half of the tracks over it for an RF gate net, a third for a net that
+    carries the core's current, because each stub's vias are some ohms, and two for any other."""
+    if net in RF_GATES:
+        return max(2, (bar.x2 - bar.x1) // 560 // 2)
     if net not in CARRYING:
         return 2
     return max(2, (bar.x2 - bar.x1) // 560 // 3)
@@ -354,7 +360,9 @@ def _place_capacitors(canvas, router, design, y, placements, group):
     shapes = []
     for name in CAPACITOR_COLUMNS:
         device = _device(design, name)
-        shapes.append((device, Mim(device["w_um"], device["l_um"], device["units"], column=True)))
+        shapes.append((device, Mim(device["w_um"], device["l_um"], device["units"], column=True,
+                                       mirror=len(shapes) >= len(CAPACITOR_COLUMNS) // 2)))
+    drops = {}
     half = len(shapes) // 2
     left = sum(shape.width for _, shape in shapes[:half]) + (half - 1) * COLUMN_GAP + HALF_GAP // 2
     x = -snap_down(left)
@@ -374,7 +382,9 @@ def _place_capacitors(canvas, router, design, y, placements, group):
         bottom = plates["bottom"]
         canvas.pin("Metal5", device["pins"]["bottom"], bottom.x1, bottom.y2 - PIN_DEPTH, bottom.x2, bottom.y2)
         placements[device["name"]] = [(x, y, x + shape.width, y + shape.height)]
+        drops[net] = stack
         x = snap_down(x + shape.width + (HALF_GAP if index == half - 1 else COLUMN_GAP))
+    return drops
 
 
 def _tap_strip(canvas, x1, x2, y):
@@ -425,7 +435,9 @@ def build(design):
         y += BIAS_GAP
         y += _place_bias_row(canvas, router, design, y, placements, 6, taps[-1])
     if any(d["kind"] == kit.capacitor_kind for d in design["devices"]):
-        _place_capacitors(canvas, router, design, y + CAPACITOR_GAP, placements, 7)
+        drops = _place_capacitors(canvas, router, design, y + CAPACITOR_GAP, placements, 7)
+    else:
+        drops = {}
     missing = [d["name"] for d in design["devices"] if d.get("dummy_of") is None and d["name"] not in placements]
     if missing:
         raise EbesError(f"the layout has no place for {', '.join(missing)}")
@@ -437,6 +449,14 @@ def build(design):
         router.side(net, "right")
     router.leave_unjoined("VSS")
     trunks = router.run()
+
+    # each RF gate net drops from its capacitor's stack on metal5 straight onto its lowest trunk
+    for net in RF_GATES:
+        if net in drops and net in trunks:
+            stack = drops[net]
+            trunk = min(trunks[net], key=lambda bar: bar.y1)
+            canvas.box("Metal5", stack.x1, trunk.y1, stack.x2, stack.y2)
+            via_array(canvas, "Via4", max(stack.x1, trunk.x1), trunk.y1, min(stack.x2, trunk.x2), trunk.y2)
 
     # everything so far, ringed on vss
     box = cell.bbox()

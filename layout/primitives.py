@@ -346,7 +346,7 @@ class Mim:
     terminal_height = 1260
     terminal_gap = 600
 
-    def __init__(self, w_um, l_um, units=1, column=False):
+    def __init__(self, w_um, l_um, units=1, column=False, mirror=False):
         for name, side in (("width", w_um), ("length", l_um)):
             if side < kit.mim_side_min_um:
                 raise ValueError(f"mim {name} {side:.10g} um is under the kit's least side, "
@@ -398,6 +398,14 @@ class Mim:
         }
         self.width = self.plate[2]
         self.height = self.plate[3]
+        if mirror:
+            # the top terminal at the left end instead, for a column right of the block's axis
+            def flip(box):
+                return (self.width - box[2], box[1], self.width - box[0], box[3])
+            self.unit_boxes = [flip(box) for box in self.unit_boxes]
+            self.plate = flip(self.plate)
+            self.sheet = flip(self.sheet)
+            self.stacks = {name: flip(box) for name, box in self.stacks.items()}
         self.origin = None
 
     def draw(self, canvas, x, y):
