@@ -12,19 +12,24 @@ TABLES := build/tables/built
 SIZER := $(wildcard ebes/mixer/*.py) ebes/mos.py ebes/passives.py ebes/sized.py $(wildcard ebes/kits/*.py) \
 	designs/mixer.toml $(wildcard signoff/mixer_*.limits.toml)
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+BENCHES := build/benches/sg13g2/rendered build/benches/sky130/rendered
+EXTRACTED := build/extracted/mixer_sg13g2.spice
+REDUCED := build/reduced/mixer_sg13g2.spice
 
-.PHONY: design check install tables charts sized built-views views gds edges guard-ring test signoff pending clean
+.PHONY: design check install tables charts sized built-views views gds benches reduced edges guard-ring \
+	test-cg-prediction signoff pending clean
 
-design: install sized built-views gds guard-ring
+design: install sized built-views gds reduced benches guard-ring
 	signoff run signoff/mixer_sg13g2.toml
 
 # tables, sizes, views and layout in that order; the pending list is printed after the
 # verdicts, whatever they are
-check: install tables sized built-views gds
+check: install tables sized built-views gds reduced benches
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory guard-ring || status=1; \
 	$(MAKE) --no-print-directory edges || status=1; \
+	$(MAKE) --no-print-directory test-cg-prediction || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -71,6 +76,32 @@ gds: $(GDS)
 $(GDS): build/sized/mixer_sg13g2.json $(LAYOUT)
 	$(PYTHON_EXE) layout/mixer.py --sized $< --out $@
 
+# signoff decks and the p1db sweep's predictions, from each kit's sized json
+benches: $(BENCHES)
+
+build/benches/%/rendered: build/sized/mixer_%.json $(wildcard benches/*.sp.j2) ebes/mixer/benches.py ebes/spectrum.py | install
+	$(EBES) benches mixer --kit $* --sized $< --out build/benches/$*
+	touch $@
+
+# Magic's extraction, reduced to the netlist that the benches of mixer_sg13g2 simulate. The
+# configuration names the reduced netlist as its own extraction, so signoff is asked with
+# that setting empty. Its pex check is asked and not its extract command, because extract
+# writes nothing for a layout that does not match its schematic, and the planted LO swap
+# must still reach the benches.
+reduced: $(REDUCED)
+
+$(EXTRACTED): $(GDS) build/views/mixer_sg13g2.spice
+	signoff run signoff/mixer_sg13g2.toml -D own_extraction= --only pex --out build/signoff/mixer_sg13g2.pex
+	mkdir -p $(dir $@)
+	cp build/signoff/mixer_sg13g2.pex/netlists/mixer_sg13g2.spice $@
+
+$(REDUCED): $(EXTRACTED) ebes/extraction.py ebes/ngspice.py ebes/kits/sg13g2.py | install
+	$(EBES) reduce $< --kit sg13g2 --cell mixer_sg13g2 --out $@
+
+# the sizer's CG against the schematic of both kits at every corner
+test-cg-prediction: $(SIZED) $(VIEWS) $(BENCHES) | install
+	$(PYTHON) benches/cg_prediction.py
+
 # the layout at the edges of the kit module's ranges, held to drc and lvs, each edge in a
 # folder of its own under the block's cell name
 EDGES := low high
@@ -92,7 +123,7 @@ guard-ring: $(GDS) | install
 	$(PYTHON) -m ebes.guard_ring $(GDS) --report build/rules/guard_ring.lyrdb
 
 # every configuration runs whole; a failed one fails the target after the rest have run
-signoff: $(GDS) built-views
+signoff: $(GDS) built-views reduced benches
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -33,8 +33,8 @@ First review
    * - R4
      - A compression sweep in 2 dB steps with bisection cannot run in one deck and costs about 21 transients a corner.
      - medium
-     - One transient with the RF amplitude stepped by 1 dB every 200 ns, read by a post script.
-     - Nothing yet. The compression bench brings it (``mixer_sg13g2:spec:p1db``). See also S3.
+     - One transient with the RF amplitude stepped by 1 dB every 200 ns, read by a post script. The plan's later revision runs each step as 20 ns of settling and a 50 ns window, and the bench runs each step as a transient of its own from the operating point, so that the sweep can stop early.
+     - The p1db command bench, ``benches/p1db.py``, at every corner of both mixer configurations, and ``tests/test_benches.py``, which holds the sweep to a known compression law (its P1dB within 0.15 dB, the first call at -30 dBm, the early stop). See also S3 and ``doc/mixer_benches.rst``.
    * - R5
      - A view writer that writes straight into the committed copy makes the rebuilt check compare a file with itself.
      - medium
@@ -64,7 +64,7 @@ First review
      - The transients of the first plan did not fit the CI time on two cores.
      - high
      - Short forms in one run where possible, a budget held in simulated steps, and the cost of a step on the first extracted netlist recorded.
-     - The step cost on the schematic and on the extracted netlist in doc/ci_budget.rst. The short forms come with the benches.
+     - The step cost on the schematic and on the extracted netlist in doc/ci_budget.rst, with the time of each bench at each corner and of the whole CI run on two cores. The benches take the plan's short forms, two cg tones in one run and the stepped p1db sweep, and run on the project's own extraction (X1 to X6 below).
 
 Second review
 -------------
@@ -113,23 +113,23 @@ Three cases came from a second reading of the plan and the specification. Each h
    * - S3
      - The compression sweep starts 10 dB below the predicted P1dB and takes its first step as the gain reference. A prediction that is too high puts that step in compression and reports too high a P1dB.
      - medium
-     - Every p1db run opens with a step at a fixed -30 dBm whose gain is the reference, then sweeps from 10 dB below the prediction, and never below -15 dBm, in 1 dB steps. P1dB is interpolated between neighbouring steps only.
-     - Nothing yet. The compression bench (``mixer_sg13g2:spec:p1db``).
+     - Every p1db run opens with a step at a fixed -30 dBm whose gain is the reference, then sweeps from 10 dB below the prediction, and never below -15 dBm, in 1 dB steps. P1dB is interpolated between neighbouring steps only. The plan now starts the sweep 6 dB below the prediction and runs it once more from 6 dB lower when its first step is already 0.5 dB compressed.
+     - ``benches/p1db.py`` and ``tests/test_benches.py``: the reference is the first call, the sweep starts at the prediction less 6 dB and never below -15 dBm, a first step 0.49 dB compressed keeps the sweep and one 0.51 dB compressed restarts it, one still compressed after the restart fails, and a gain that rises before it falls is interpolated between the two steps that straddle 1 dB.
    * - S3.1
      - A prediction that is too low leaves a good design that never reaches 1 dB of compression with no figure.
      - high
      - When no step reaches 1 dB, the bench reports the last step's power as a lower bound, which suffices for a minimum.
-     - Nothing yet. The compression bench.
+     - ``benches/p1db.py`` prints ``p1db_lower_bound = 1`` with the top step's power, and ``tests/test_benches.py::test_sweep_that_never_compresses_prints_a_lower_bound`` holds it.
    * - S3.2
      - Each step keeps 150 ns after 50 ns are discarded, which is three quarters of a 5 MHz IF period, so a single-bin DFT reads the tone with an error that depends on its phase.
      - medium
-     - Move the tone to an IF of 20/3 MHz (RF 2146.667 MHz), whose window then holds whole periods of the IF, the RF, the LO and the sum product.
-     - Nothing yet. The compression bench, whose post script is tested on fixtures with a known compression, one compressed at the first sweep step and one that never compresses.
+     - Move the tone to an IF of 20/3 MHz (RF 2146.667 MHz), whose window then holds whole periods of the IF, the RF, the LO and the sum product. The plan's later revision keeps IF 20 MHz with a 50 ns window, which holds one IF period and 107 LO periods.
+     - Every bench refuses a window that holds a tone or a measured product in other than whole periods (``ebes/spectrum.py``), and ``tests/test_benches.py::test_window_off_the_grid_is_refused`` holds a 99 ns window to that refusal. The sweep is tested on a known compression, on one compressed at its first step and on one that never compresses.
    * - S3.3
      - An error in the reference gain is multiplied about four times in P1dB, by a calculation on a cubic compression law.
      - medium
      - A test holds the reference step's gain to the cg bench's gain at the same -30 dBm within 0.1 dB at every corner.
-     - Nothing yet. The compression bench.
+     - ``tests/test_bench_runs.py::test_p1db_reference_holds_the_cg_tone``, on the schematic of both kits at all five corners, against cg's tone at IF 20 MHz.
 
 Review of the bench plan
 ------------------------
@@ -154,12 +154,12 @@ A reviewer read the revised bench conventions and budget of the plan from the re
      - The gates' common mode returns through the gate resistors to the replica's bias nodes, whose time constant reaches about 100 ns, so a rule of every bias time constant below 5 ns either refuses every design or checks only the differential path.
      - medium
      - Hold the differential time constant below 5 ns and report the common-mode one. A settle test runs at ss_cold against a 1 us reference.
-     - The sizer sizes the gate resistors for 80 % of 5 ns at the corner of most resistance, and ``tests/test_mixer_size.py::test_differential_time_constant_is_under_the_limit`` holds every corner of both kits below 5 ns. The common mode is reported as the slowest mode of the whole bias network (see D3 below), and ``tests/test_mixer_figures.py`` holds it to a step response on the schematic. The settle test comes with the benches.
+     - The sizer sizes the gate resistors for 80 % of 5 ns at the corner of most resistance, and ``tests/test_mixer_size.py::test_differential_time_constant_is_under_the_limit`` holds every corner of both kits below 5 ns. The common mode is reported as the slowest mode of the whole bias network (see D3 below), and ``tests/test_mixer_figures.py`` holds it to a step response on the schematic. ``tests/test_bench_runs.py`` holds cg and a p1db step at the predicted P1dB after 20 ns of settling to the same after 1 us within 0.05 dB at ss_cold on the SG13G2 schematic. The iip3 bench needs 1 us (G1 below), and the same file holds it to 3 us within 0.25 dB.
    * - B3
      - Intermodulation and fundamental bins shared with other products of the frequency plan.
      - medium
      - Post scripts enumerate the products and refuse a plan whose measured bin is shared.
-     - Nothing yet. The benches bring it.
+     - ``ebes/spectrum.py`` enumerates the products to third order with the LO harmonics to the seventh and refuses a shared bin before any bin is read. ``tests/test_benches.py`` holds the review's first iip2 plan (RF 2150 and 2170 MHz) to a refusal, and an image and a second-order product on a cg fundamental too.
    * - B4
      - A static noise check with 25 bins fails a correct estimator about one time in four.
      - medium
@@ -169,7 +169,7 @@ A reviewer read the revised bench conventions and budget of the plan from the re
      - The step table left out several schematic runs.
      - low
      - The table lists them.
-     - Nothing yet. The CI time with the benches is recorded when they land.
+     - ``doc/ci_budget.rst`` gives the measured time of each bench at each corner and of ``.ci/run`` on two cores, against the plan's steps.
 
 Review of the sizer's changes to the plan
 -----------------------------------------
@@ -362,3 +362,117 @@ Before the core moved to 10 um fingers, a reviewer read the requirements, the pl
      - Not a test.
 
 Checked and found sound by the reviewer: with MR3 on the 2 um table too, M1's drain voltage matches the replica's within 1 mV at every corner, the gate RC of 10 um fingers is negligible at 2.14 GHz, and the 10 um table scaled in width is wrong for the replica.
+
+Review of the project's own extraction
+--------------------------------------
+
+A step of the drawn block costs about 50 ms on Magic's netlist, which puts the benches of the plan far past the CI budget (``doc/ci_budget.rst``). Before the benches moved to an extraction of the project's own, through signoff's ``extracted`` setting, a reviewer read the requirements of the benches, the plan and a proposal. The proposal merged every piece of VSS into one node and summed the couplings by pair of nets, splitting pairs under 1 fF to VSS. The reviewer worked cases on Magic's netlist of the block and on the proposal's, with ngspice runs and nodal solves of the VSS network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - Merging VSS deletes the resistance between the source strings and the VSS port, 0.78 to 1.15 ohm on each string. With 8 ohm put in series with each side's return, Magic's netlist gave cg of -1.55 dB at ss_hot against 0.71 dB intact, while the merged netlist was unchanged.
+     - high
+     - Reduce the VSS wiring exactly, by a Kron reduction of its conductance matrix, to resistors between the port and the pieces of VSS on device terminals that carry current. Only the bulks, the resistor bodies, the dummies' gates, the ring and the tap strips join the port.
+     - ``ebes/extraction.py``. ``tests/test_extraction.py`` holds the resistance from the port to each kept piece within 1 % of Magic's, and 8 ohm put in series with one return shows as 8 ohm more after the reduction.
+   * - X2
+     - The merge also drops the replica's return, 17.5 ohm through one strap, so the merged block drew 0.6 to 0.7 % less current than Magic's netlist and its IF pins sat 2 to 2.6 mV higher, at all five corners.
+     - medium
+     - The fix of X1, which keeps the replica's source resistor end.
+     - ``tests/test_extracted.py::test_reduced_block_keeps_magics_operating_point``: the supply current within 0.1 % and each IF pin within 0.5 mV of Magic's netlist, at all five corners.
+   * - X3
+     - signoff holds an own extraction to the schematic and not to the layout, so a reduced netlist made from an older extraction, or the clean one in a fault's copy, passes unseen, and the LO swap fault would escape.
+     - high
+     - The reduction is a make step from Magic's netlist of the current layout, and the reduced netlist records the digest of that netlist. The swap_lo_cg fault builds with ``make reduced``. signoff's extract command writes nothing for a layout that does not match its schematic, so the Makefile takes Magic's netlist from signoff's pex check instead.
+     - ``tests/test_extraction.py::test_reduced_block_is_made_from_the_current_extraction`` and ``test_reduced_netlist_names_its_source``, and the fault swap_lo_cg, which must fail spec:cg.
+   * - X4
+     - The proposed comparison with Magic's netlist, at tt by the operating point and cg with no stated tolerance, cannot see a coupling placed on the wrong nets (grounding every coupling moved cg by 0.0004 dB at ss_hot), and the least margins lie at ss_hot for cg and at ss_cold for iip3 and p1db.
+     - medium
+     - Static checks in CI (each net's capacitance within 0.5 %, each pair of 1 fF or more within 1 % between the same nets, the VSS resistances within 1 %), the operating point at all five corners, and cg at ss_hot against Magic's netlist within 0.1 dB at each change of the layout, recorded.
+     - ``tests/test_extraction.py`` and ``tests/test_extracted.py`` as above. The cg comparison at ss_hot is recorded in ``doc/mixer_benches.rst``. The iip3 and p1db comparisons at ss_cold against Magic's netlist were not run, because at about 50 ms a step they take 45 and 20 minutes of one core.
+   * - X5
+     - A threshold of 1 fF alone splits couplings onto high-impedance nodes such as RFBIAS and the divider, at most 3.1 fF a net, which removes LO feed-through that Magic's netlist keeps. The reviewer reasoned the effect on the binding rows to be small. The stretch iip2 row is the most exposed.
+     - low
+     - Split a pair only when it is also under 2 % of the smaller net's capacitance.
+     - Declined. That rule kept the divider's couplings and took a step from 3.0 ms to 5.2 to 5.9 ms, side by side on the same layout. The iip2 bench is to compare its figure with Magic's netlist once, and it is pending (``ebes:bench:iip2``).
+   * - X6
+     - Each bulk and resistor body sits 2.3 to 4.5 ohm from the port in Magic's netlist and on the port after the reduction, so a missing tap would not reach the benches.
+     - low
+     - None in the reduction.
+     - The guard ring rule and its tests, which refuse a ring with a gap or a missing run of contacts.
+
+Checked and found sound by the reviewer: the couplings of 1 fF or more keep their totals between the right nets, the reduction keeps a swap of one LO pair (cg fell to -29.9 dB at tt on the swapped netlist), shorts and opens of signal nets stay with signoff's lvs on Magic's extraction, and the coupling of IFP to IFN, 9.3 fF, is about 2 % of the IF load. The reviewer also found that Magic's netlist of the layout of that time failed the cg row at ss_hot, 0.71 dB against 3.42 dB on the schematic. The cause was the routing of the RF gates, and ``doc/mixer_layout.rst`` gives it and its mend.
+
+Review of the bench conventions as built
+----------------------------------------
+
+Measurements made while the benches were written changed three of the plan's conventions: the iip3 bench settles for 1 us and not 20 ns (G2 below gives the reason), every deck sets ``vntol=1e-8``, and the iip3 figure is refused near a floor read from the quiet bins of its grid. Before these went in, a reviewer read the requirements, the plan and a proposal of the three changes with the rest of the benches as built, and worked cases on the SG13G2 schematic with ngspice runs of the rendered decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - A floor read from the least quiet bin lies far from the tones, 125 to 171 dB under 1 V, so the rule passed every wrong run, among them runs at reltol 1e-4 whose quiet bins filled with numerical noise up to the IM3 level and whose IIP3 read 2.2 dB low.
+     - medium
+     - Read the floor as the median of the quiet bins up to 500 MHz, which refused both runs at reltol 1e-4 by 15 and 22 dB and kept 37 to 61 dB on the bench after 1 us at all five corners. The rule guards against numerical noise only, and the tests of G2 and G3 hold the settling and the tolerance.
+     - ``ebes/mixer/benches.py``, and ``tests/test_benches.py::test_intercept_refuses_broadband_noise_at_the_products`` with a waveform whose quiet bins hold noise at the IM3 level. The decks state ``reltol=1e-3`` so that no start-up file moves it.
+   * - G2
+     - The LO starts at t = 0 from an operating point taken without it, and its own shift of the gate bias settles with the slowest common-mode mode, about 700 ns at tt. The fundamentals drift over the window and leak into the IM3 bins 10 MHz away. After 20 ns IIP3 read 1.06 to 2.23 dB low against 3 us at four corners, and the IM3 slope was 2.2 instead of 3 at tt. ss_cold, the corner of the plan's settle test, is where it matters least (0.23 dB).
+     - medium
+     - The iip3 bench settles for 1 us. A settle test holds it to 3 us at tt and ff_cold, and the cg and p1db parts run at ff_cold as well as ss_cold. The renderer refuses a design whose slowest bias mode exceeds the 859 ns for which 1 us has been shown.
+     - ``tests/test_bench_runs.py`` (the settle tests), and ``tests/test_benches.py::test_rendering_refuses_a_design_slower_than_the_settle_test``. At ff_cold IIP3 after 1 us read 10.71 dBm against 10.90 dBm after 3 us in one run, 0.19 dB against a 0.15 dB tolerance, and the case stands as a listed miss; the reviewer's runs agreed within 0.05 dB at all five corners.
+   * - G3
+     - The bench at its own tolerances reads IIP3 about 0.35 dB under a run at reltol 1e-5 at tt and ff_cold, and halving the step at the default reltol moved ss_cold by 0.28 dB, so a 0.25 dB accuracy test fails the bench it covers and a half-step test alone proves little.
+     - medium
+     - Hold the bench to reltol 1e-5 at tt and at ss_cold, and to half the step at tt, each within 0.5 dB, and state the bias, which lies on the safe side of the row.
+     - ``tests/test_bench_runs.py::test_intercept_holds_to_a_finer_run``. The bias is stated in ``doc/mixer_benches.rst``.
+   * - G4
+     - The deck's reason for vntol was wrong. After 1 us vntol of 1 uV moved IIP3 by 0.13 dB, not 2.6 dB, and ngspice's Newton test on the IF nodes is bounded by reltol times about 0.85 V.
+     - low
+     - Keep vntol at 10 nV, which costs 1.1 % more iterations at the same time points, and give the reason that the RF pins sit at 0 V, where vntol alone bounds a node's error.
+     - The comment in ``benches/mixer.sp.j2``. The rejected steps of the bench on the extracted block are recorded in ``doc/ci_budget.rst``.
+   * - G5
+     - The fifth-order product 2 f2 − 3 f1 folds from −5 MHz onto the lower IM3 bin. At -25 dBm it stood 30.6 dB under IM3 at tt and 34.2 dB at ss_cold, which bounds the error of IIP3 by 0.13 dB. The bound grows by 2 dB for each dB of drive.
+     - low
+     - Keep -25 dBm as the bench's highest level, and read the slope test on the upper product, whose bin holds no such fold.
+     - ``tests/test_bench_runs.py::test_intermodulation_rises_three_to_one`` on the upper product. The bound is stated in ``doc/mixer_benches.rst``.
+   * - G6
+     - A plan check that compared signed frequencies would accept IF tones at 5 and 15 MHz, where 2 f1 − f2 folds onto the 5 MHz tone.
+     - low
+     - Enumerate products by their absolute frequency.
+     - ``tests/test_benches.py::test_product_folded_from_a_negative_frequency_is_refused``.
+   * - G7
+     - No test held the power axis of the p1db bench, and a wrong mapping from dBm to amplitude would shift P1dB by 3 dB while the reference gain still agreed. On the schematic P1dB at ss_cold stood only 1.45 dB above the limit.
+     - medium
+     - Test the mapping of the step and of the rendered decks.
+     - ``tests/test_benches.py::test_p1db_step_takes_the_peak_of_its_power`` (10 mV at -30 dBm, 316.2 mV at 0 dBm) and ``test_rendered_iip3_deck_puts_its_tones_on_the_pins``.
+   * - G8
+     - The stretch iip2 bench, if it kept 20 ns, would read its 10 MHz bin with an error of -3.8 to +6.8 dB at the 40 dBm limit.
+     - low
+     - Give iip2 the settling of iip3.
+     - Not built. The pending row ``ebes:bench:iip2`` carries the rule.
+   * - G9
+     - The plan's step table lists iip3 at 9,400 steps a corner, where the bench now takes about 52,000.
+     - low
+     - Record the bench's steps and time.
+     - ``doc/ci_budget.rst``.
+   * - G10
+     - A transient that stops early can still leave a well-formed rawfile whose time ends before the window, and a reader that interpolates would hold the last value.
+     - low
+     - Refuse a waveform that does not span its window.
+     - ``tests/test_benches.py::test_post_script_fails_on_a_bad_rawfile`` with a short and a truncated file, and ``test_window_outside_the_waveform_is_refused``.
+
+Checked and found sound by the reviewer: 20 ns of settling for cg and p1db and 10 ns for idd at all five corners (cg moved by at most 0.031 dB and a step at the predicted P1dB by 0.014 dB against 1 us), the p1db reference against cg's 20 MHz gain within 0.013 dB at every corner, a sweep held in one transient against fresh steps within 0.031 dB at ss_cold, the CG prediction test and its 2/π fault (the fault moves every difference to between -4.29 and -4.72 dB), and the RF and LO amplitudes of the rendered decks.

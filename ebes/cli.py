@@ -43,6 +43,38 @@ def size(arguments):
         raise EbesError(f"the design written to {out} is predicted to miss binding limits: {rows}")
 
 
+def benches(arguments):
+    from ebes.mixer import benches as mixer_benches
+
+    if arguments.block not in BLOCKS:
+        raise EbesError(f"unknown block {arguments.block!r}, expected one of {', '.join(BLOCKS)}")
+    kits.load(arguments.kit)
+    cell = f"{arguments.block}_{arguments.kit}"
+    design = sized.load(arguments.sized or os.path.join("build", "sized", f"{cell}.json"))
+    out = arguments.out or os.path.join("build", "benches", arguments.kit)
+    for written in mixer_benches.write(design, out):
+        print(written)
+
+
+def reduce(arguments):
+    from ebes import extraction
+
+    try:
+        with open(arguments.netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise EbesError(f"cannot read {arguments.netlist}: {error.strerror}") from None
+    kit = kits.load(arguments.kit)
+    reduced, summary = extraction.reduce(text, arguments.cell, kit.quiet_terminals, arguments.ground)
+    os.makedirs(os.path.dirname(arguments.out) or ".", exist_ok=True)
+    with open(arguments.out, "w") as handle:
+        handle.write(reduced)
+    print(f"{arguments.out}: {summary.devices} devices; {summary.resistors_out} of {summary.resistors_in} resistors, "
+          f"{summary.ground_resistors} of them between {summary.ground_terminals} pieces of {arguments.ground} "
+          f"and its port; {summary.couplings_kept} couplings kept by pair, {summary.couplings_grounded} of "
+          f"{summary.capacitors_in} capacitors split to {arguments.ground}")
+
+
 def build_tables(arguments):
     tables.build_all(arguments.kit, arguments.corner, arguments.out, arguments.limits, arguments.jobs)
 
@@ -65,6 +97,21 @@ def parser():
     command.add_argument("--sized", help="sized json (default build/sized/BLOCK_KIT.json)")
     command.add_argument("--out", default=os.path.join("build", "views"), help="output folder (default build/views)")
     command.set_defaults(run=views)
+
+    command = commands.add_parser("benches", help="render the signoff benches of a sized block")
+    command.add_argument("block", help="block name, such as mixer")
+    command.add_argument("--kit", required=True, help="process kit, such as sg13g2")
+    command.add_argument("--sized", help="sized json (default build/sized/BLOCK_KIT.json)")
+    command.add_argument("--out", help="output folder (default build/benches/KIT)")
+    command.set_defaults(run=benches)
+
+    command = commands.add_parser("reduce", help="reduce Magic's extraction of a block to the project's own")
+    command.add_argument("netlist", help="Magic's netlist, such as build/extracted/mixer_sg13g2.spice")
+    command.add_argument("--cell", required=True, help="the block's subcircuit")
+    command.add_argument("--kit", required=True, help="process kit, such as sg13g2")
+    command.add_argument("--ground", default="VSS", help="the net merged into one node (default VSS)")
+    command.add_argument("--out", required=True, help="the reduced netlist")
+    command.set_defaults(run=reduce)
 
     command = commands.add_parser("size", help="size a block from the gm/ID tables and write its sized json")
     command.add_argument("block", help="block name, such as mixer")

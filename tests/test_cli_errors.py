@@ -62,16 +62,20 @@ CASES = {
 }
 
 
-@pytest.mark.parametrize("name", sorted(CASES))
-def test_bad_input_fails_in_one_line_and_writes_nothing(name, tmp_path):
-    write, block, kit = CASES[name]
+def refused_with_json(command, case, tmp_path):
+    write, block, kit = case
     sized = tmp_path / "sized.json"
     inputs = []
     if write is not None:
         write(sized)
         inputs.append(sized.name)
-    done = run(["views", block, "--kit", kit, "--sized", str(sized), "--out", str(tmp_path / "views")], tmp_path)
+    done = run([command, block, "--kit", kit, "--sized", str(sized), "--out", str(tmp_path / command)], tmp_path)
     assert_refused(done, tmp_path, inputs)
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_bad_input_fails_in_one_line_and_writes_nothing(name, tmp_path):
+    refused_with_json("views", CASES[name], tmp_path)
 
 
 def test_missing_xschem_fails_in_one_line_and_writes_nothing(tmp_path):
@@ -113,3 +117,36 @@ def test_good_input_passes_the_same_checks(tmp_path):
     assert done.returncode == 0, done.stderr
     assert done.stderr == ""
     assert sorted(os.listdir(tmp_path / "views")) == ["mixer_sg13g2.sch", "mixer_sg13g2.spice", "mixer_sg13g2.sym"]
+
+
+BENCH_CASES = {
+    "missing_json": (None, "mixer", "sg13g2"),
+    "garbled_json": (lambda path: path.write_text('{"block": "mixer", "kit": '), "mixer", "sg13g2"),
+    "nokit_on_command_line": (edited(lambda d: None), "mixer", "nokit"),
+    "unknown_block": (edited(lambda d: None), "nosuchblock", "sg13g2"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BENCH_CASES))
+def test_bad_input_to_benches_fails_in_one_line_and_writes_nothing(name, tmp_path):
+    refused_with_json("benches", BENCH_CASES[name], tmp_path)
+
+
+REDUCE_CASES = {
+    "missing_netlist": (None, "sg13g2"),
+    "garbled_netlist": (".subckt mixer_sg13g2 A VSS\nX1 A VSS\n.ends mixer_sg13g2\n", "sg13g2"),
+    "nokit": (".subckt mixer_sg13g2 A VSS\nR1 A A__1 1\n.ends mixer_sg13g2\n", "nokit"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(REDUCE_CASES))
+def test_bad_input_to_reduce_fails_in_one_line_and_writes_nothing(name, tmp_path):
+    text, kit = REDUCE_CASES[name]
+    netlist = tmp_path / "magic.spice"
+    inputs = []
+    if text is not None:
+        netlist.write_text(text)
+        inputs.append(netlist.name)
+    done = run(["reduce", str(netlist), "--kit", kit, "--cell", "mixer_sg13g2", "--out",
+                str(tmp_path / "reduced" / "mixer_sg13g2.spice")], tmp_path)
+    assert_refused(done, tmp_path, inputs)

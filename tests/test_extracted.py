@@ -16,7 +16,13 @@ from ebes.errors import EbesError  # noqa: E402
 CONFIG = ROOT / "signoff" / "mixer_sg13g2.toml"
 SCHEMATIC = ROOT / "build" / "views" / "mixer_sg13g2.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "mixer_sg13g2.spice"
+REDUCED = ROOT / "build" / "reduced" / "mixer_sg13g2.spice"
 DESIGN = ROOT / "build" / "sized" / "mixer_sg13g2.json"
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
+
+# the reduced block against Magic's: supply current and IF pins
+REDUCED_CURRENT_TOLERANCE = 0.001
+REDUCED_IF_TOLERANCE_V = 0.5e-3
 
 
 def figures(ifp=0.8, ifn=0.8, idd=5.6):
@@ -90,8 +96,9 @@ def extracted():
         pytest.fail("signoff is not on PATH")
     built(ROOT / "build" / "gds" / "mixer_sg13g2.gds")
     built(SCHEMATIC)
-    result = subprocess.run(["signoff", "extract", str(CONFIG.relative_to(ROOT))], cwd=ROOT,
-                            capture_output=True, text=True, timeout=900)
+    # the configuration names the reduced block as its own extraction, which is set aside here
+    result = subprocess.run(["signoff", "extract", "-D", "own_extraction=", str(CONFIG.relative_to(ROOT)),
+                             "mixer_sg13g2"], cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout + result.stderr
     return built(EXTRACTED)
 
@@ -104,6 +111,17 @@ def schematic_point(tmp_path_factory):
 def test_extracted_block_keeps_the_schematic_operating_point(extracted, schematic_point, tmp_path):
     point = operating_point.run(extracted, sized.load(DESIGN), work=tmp_path)
     assert operating_point.compare(schematic_point, point) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reduced_block_keeps_magics_operating_point(extracted, corner, tmp_path):
+    """The reduced block holds the supply current of Magic's netlist within 0.1 % and each IF pin within 0.5 mV."""
+    design = sized.load(DESIGN)
+    magic = operating_point.run(extracted, design, corner, work=tmp_path / "magic")
+    reduced = operating_point.run(built(REDUCED), design, corner, work=tmp_path / "reduced")
+    assert reduced["idd_ma"] == pytest.approx(magic["idd_ma"], rel=REDUCED_CURRENT_TOLERANCE)
+    for pin in ("ifp_v", "ifn_v"):
+        assert reduced[pin] == pytest.approx(magic[pin], abs=REDUCED_IF_TOLERANCE_V), pin
 
 
 def segments(text):

@@ -19,6 +19,10 @@ noise_gamma = 1.0
 resistor_kind = "rppd"
 capacitor_kind = "cap_cmim"
 
+# terminals that carry no direct current, by position on a device line of an extraction: the
+# gate and bulk of a transistor and the body of a resistor
+quiet_terminals = {nmos: (1, 3), pmos: (1, 3), resistor: (2,), capacitor: ()}
+
 # layout and the gm/ID tables share one finger width
 finger_w_um = 10.0
 l_min_um = 0.13

@@ -2,14 +2,14 @@
 
 ebes sizes receiver blocks on open process kits. A specification goes in, and transistor sizes come out of gm/ID tables and closed-form design equations. Every answer is then simulated in ngspice on the same kit and corner. Two blocks of a direct-conversion front end are carried to signed-off layout: the tail-less double-balanced Gilbert mixer and the gm-C channel filter, on IHP SG13G2 and on SKY130.
 
-This release holds the gm/ID tables of both kits at every corner, with their lookup, the mixer sizer for both kits, and the sized mixer drawn on SG13G2. The sizer sizes the tail-less Gilbert cell with its replica bias, coupling capacitors and gate bias resistors from `designs/mixer.toml`, predicts its figures at every corner and writes its schematic, symbol and netlist. On SG13G2 the layout script draws the sized design, with its replica, bias resistors and MIM coupling capacitors, from the project's own layout primitives, and signoff judges it. The SKY130 design is judged on its schematic. The benches and the filter come in later releases. Every figure of the specification that is not met yet stands in `signoff/pending`, which CI prints at the end of each run.
+This release holds the gm/ID tables of both kits at every corner, with their lookup, the mixer sizer for both kits, the sized mixer drawn on SG13G2, and the mixer's benches. The sizer sizes the tail-less Gilbert cell with its replica bias, coupling capacitors and gate bias resistors from `designs/mixer.toml`, predicts its figures at every corner and writes its schematic, symbol and netlist. On SG13G2 the layout script draws the sized design, with its replica, bias resistors and MIM coupling capacitors, from the project's own layout primitives. signoff judges it and runs the conversion gain, two-tone, compression and supply current benches on the block's own reduction of Magic's extraction at five corners. The SKY130 design is judged on its schematic with the same benches. The filter comes in a later release. Every figure of the specification that is not met yet stands in `signoff/pending`, which CI prints at the end of each run.
 
 ## Set-up
 
 | command | what it does |
 |---|---|
 | `make design` | the main job: builds the tables, sizes the mixer on SG13G2, draws it from source and signs it off |
-| `make check` | the tests: builds every table, sizes both kits, builds every view and layout, runs pytest, the guard ring rule and signoff's drc and lvs on the layout at the edges of its ranges, runs `signoff run` on every configuration and prints the pending list |
+| `make check` | the tests: builds every table, sizes both kits, builds every view, layout and bench, runs pytest, the guard ring rule, signoff's drc and lvs on the layout at the edges of its ranges and the CG prediction test, runs `signoff run` on every configuration and prints the pending list |
 
 Both install what they need into a virtual environment in `.venv` on first use. `.ci/run` calls `make check` and passes on a fresh clone with an empty HOME.
 
@@ -21,8 +21,11 @@ Both install what they need into a virtual environment in `.venv` on first use. 
 | `ebes charts --kit KIT` | draws ID/W, gm/gds and fT against gm/ID at tt into `build/charts`; it needs the optional `charts` extra (matplotlib), which `make install` installs |
 | `ebes size mixer --kit KIT` | sizes the mixer from `designs/mixer.toml`, the locked limits and the tables, and writes `build/sized/mixer_KIT.json` with the predicted figures of every corner; it exits non-zero after writing when a prediction misses a binding limit |
 | `ebes views mixer --kit KIT` | writes the schematic, symbol and netlist of a sized block under `build/views` |
+| `ebes benches mixer --kit KIT` | renders the signoff decks of the cg, iip3, idd and p1db benches from a sized json into `build/benches/KIT`, with the predicted P1dB of each corner for the p1db sweep |
+| `ebes reduce NETLIST --kit KIT --cell CELL --out FILE` | reduces Magic's extraction of a block to the project's own, which signoff simulates: the VSS wiring reduced exactly to the pieces that carry current, and couplings summed by pair of nets |
+| `make test-cg-prediction` | simulates the schematic of both kits at every corner with the cg bench and fails, printing "CG prediction", where the simulated CG lies more than 1.5 dB from the sizer's prediction |
 
-`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI.
+`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI.
 
 ## Sign-off
 
@@ -51,7 +54,7 @@ The process kits are read from `$PDK_ROOT` (ihp-sg13g2 and sky130A). `$PYTHON_EX
 | designs/ | the mixer's specification for the sizer |
 | layout/ | klayout.db primitives, the router and the mixer's layout script |
 | rules/ | the project's own layout rule for the guard ring |
-| benches/ | bench templates and their scripts, the cost measurements of a simulation step and of the tables, and the operating-point comparison of the extracted block |
+| benches/ | bench templates with their post scripts and the p1db sweep, the CG prediction test, the cost measurements of a simulation step and of the tables, and the operating-point comparison of the extracted block |
 | xschem/, netlist/ | committed copies of the generated views, refreshed by `make views` |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | pytest, with own cases (among them the hand-sized core of the first release and the writer of the edge designs), fixtures and planted faults |
