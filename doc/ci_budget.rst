@@ -68,12 +68,79 @@ Cost of a step
 
 The block of the first row is the one that ``make gds`` draws from the sized json of commit 852e2b0. The redrawn blocks keep its widths, replica and passives and change only the finger width of M1 to M6, and the last three rows edit its extracted netlist by script. The table is one run. A second run of three copies of the committed block beside three of the hand core, on the same netlists, took 54.3 to 56.1 ms and 31.0 to 33.7 ms a step, while a fresh-clone CI run occupied two other cores.
 
-The committed block costs 53 ms a step, about 13 times the plan's 4 ms and about twice the hand core, which has about half its transistor width and none of its replica, bias resistors and capacitors. Wider fingers cut the cost steeply, from 432 ms at 2 um to 53 ms at 10 um, so 10 um, the widest finger of the kit module's range, is the width chosen. The rest of the cost does not come from the devices. The kit's extraction rules for Magic give the p-substrate a sheet resistance of 3 kohm, and signoff extracts every net with no threshold, so the ring, the tap strips and the bulk of every transistor become about 220 nodes of one resistive VSS network, and 1,439 coupling capacitors join the nets, those inside the divider's string included, to one another and to that network. Merging that network into one node cut the step to 10 ms, splitting the couplings to VSS cut it to 16 ms, and the two together to 2.5 ms. Neither change is a layout change. Both are what an extraction of the project's own could do, through signoff's ``extracted`` setting, if it keeps the schematic's connections and at least half of Magic's capacitance; it is not built in this release.
+The committed block costs 53 ms a step, about 13 times the plan's 4 ms and about twice the hand core, which has about half its transistor width and none of its replica, bias resistors and capacitors. Wider fingers cut the cost steeply, from 432 ms at 2 um to 53 ms at 10 um, so 10 um, the widest finger of the kit module's range, is the width chosen. The rest of the cost does not come from the devices. The kit's extraction rules for Magic give the p-substrate a sheet resistance of 3 kohm, and signoff extracts every net with no threshold, so the ring, the tap strips and the bulk of every transistor become about 220 nodes of one resistive VSS network, and 1,439 coupling capacitors join the nets, those inside the divider's string included, to one another and to that network. Merging that network into one node cut the step to 10 ms, splitting the couplings to VSS cut it to 16 ms, and the two together to 2.5 ms. Neither change is a layout change, and both are what an extraction of the project's own can do through signoff's ``extracted`` setting.
 
-What it means for the benches
------------------------------
+The project's own extraction
+----------------------------
 
-The 45 minutes on 2 cores hold 5,400 core-seconds. At 53 ms a step that is about 100,000 steps, against the plan's 545,000 to 650,000 steps on the extracted netlist, so the spec rows cannot yet run on signoff's extraction as the plan budgets them. At 2.5 ms a step the same steps would take 1,400 to 1,600 core-seconds. The benches that come next must choose between the project's own extraction and fewer steps.
+The benches of ``mixer_sg13g2`` run on the block's own reduction of Magic's netlist, which ``doc/mixer_benches.rst`` describes. Its review (``doc/design_review.rst``, X1 to X6) replaced the merge of VSS by an exact reduction of the VSS wiring to the pieces that carry current. The table is one side-by-side run of ``benches/step_cost.py`` on the layout of commit ffa9874, 10 ns at tt, six runs started together, each pinned to a core of its own on cores 0 to 5, while a signoff run of the block used the other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - resistors
+     - pairs of nets joined by a coupling
+     - cost of a step
+   * - Magic's, as signoff extracts it
+     - 1,912
+     - 517, in 1,501 capacitors
+     - 57.2 ms
+   * - the reduction, couplings under 1 fF split to VSS (the one the benches use)
+     - 778
+     - 39
+     - 2.9 and 3.2 ms, two copies
+   * - the reduction, with pairs also kept above 2 % of the smaller net's capacitance (review X5)
+     - 778
+     - 334
+     - 5.2 and 5.9 ms, two copies
+   * - the reduction with every coupling kept
+     - 778
+     - 517
+     - 6.3 ms
+
+The reduction the benches use holds 200 capacitors, and its VSS wiring is 45 resistors between nine pieces and the port.
+
+Time of each bench
+------------------
+
+``benches/bench_cost.py`` runs each bench once at each corner with the project's own header, on the reduced block for SG13G2 and on the schematic for SKY130, and prints ngspice's time points and transient time. The p1db row is its reference step, which costs what any step of the sweep costs. The table is one run on the benches of commit 56e2955, six runs at a time pinned to cores 2 to 7, while the fresh-clone CI run of the same commit used cores 0 and 1. No run rejected a time point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - time points
+     - the plan's steps
+     - SG13G2 reduced, a corner
+     - SG13G2, cost of a step
+     - SKY130 schematic, a corner
+   * - cg
+     - 5,144
+     - 5,100
+     - 14.9 to 16.0 s
+     - 2.89 to 3.12 ms
+     - 0.65 to 0.75 s
+   * - iip3
+     - 51,368
+     - 9,400
+     - 149 to 165 s
+     - 2.91 to 3.21 ms
+     - 7.2 to 8.8 s
+   * - p1db, one step
+     - 3,004
+     - 3,000
+     - 8.1 to 11.3 s
+     - 2.68 to 3.77 ms
+     - 0.38 to 0.51 s
+   * - idd
+     - 2,576
+     - 2,600
+     - 6.9 to 8.9 s
+     - 2.68 to 3.44 ms
+     - 0.33 to 0.35 s
+
+iip3 takes five times the plan's steps, because it settles for 1 us (review G2). The p1db sweeps of the CI run took seven or eight steps with the reference on SG13G2 and ten on SKY130, about 21,000 to 30,000 time points a corner. On SG13G2 the four benches cost about 230 to 290 s at each corner, about 1,300 core-seconds for the five, and a step costs 2.7 to 3.8 ms, inside the plan's 4 ms. The fault swap_lo_cg adds no bench run, since signoff refuses its netlist before any simulation (``signoff/pending``).
 
 Time of CI
 ----------
@@ -87,13 +154,25 @@ Each run below is ``.ci/run`` on a fresh clone with an empty HOME, pinned to two
      - whole run
      - gm/ID tables, from their printed times over two workers
      - pytest
+     - signoff's benches and faults
    * - d596d57, before the layout of the sized block
      - 447 s
+     -
      -
      -
    * - 852e2b0, the sized block drawn and signed off
      - 591 s
      - 15 runs, 130 s of ngspice
      - 198 s
+     -
+   * - 56e2955, the benches
+     - 2,025 s
+     - 15 runs, 144 s of ngspice
+     - 606 s
+     - 687 s for the spec rows of ``mixer_sg13g2``, 294 s for its faults, 42 s for the spec rows of ``mixer_sky130``
 
 At 852e2b0 the tables take ten SG13G2 runs, the core's and the replica's at each corner, where they took five, and the CI run also draws and checks the two edge layouts and extracts the block once more for the operating-point test. No bench runs yet, so the run is well inside the 60 minutes.
+
+At 56e2955 the whole run takes 34 minutes. signoff runs the four benches of ``mixer_sg13g2`` at five corners on the reduced block in 11.5 minutes and its faults in 5 minutes. The faults draw the block twice more, size both kits again for drop_two_over_pi and run the CG prediction test on a clean copy and on the fault. pytest grew by about 7 minutes with the schematic runs of ``tests/test_bench_runs.py``, whose settle and tolerance runs take 1 to 3.2 us each, and with the operating points of the reduced block at five corners. The plan keeps 45 minutes on two cores for the benches, and the benches and their tests take about 23 of them.
+
+The two stretch benches are not built. By the plan's table and the reduced block's 3 ms a step, the nf bench would add about 660 core-seconds. iip2 with ten mismatch samples at the settling of iip3 (review G8) would take about 520,000 steps, about 1,600 core-seconds, which would bring the whole run near 52 minutes on two cores. The reduced block's step, 2.7 to 3.8 ms, already meets the plan's 4 ms, so the layout owes the budget no further cut for the binding rows. The two stretch benches need either a cheaper iip2 settle or a step near 2 ms.

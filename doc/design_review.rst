@@ -54,7 +54,7 @@ First review
      - The first slow hot corner paired slow transistors with high-resistance loads, which helps the conversion gain, so the lowest-gain case was missing.
      - high
      - The mixer's ss_hot takes low-resistance passives and ss_cold high-resistance ones, and RL is sized at ss_hot. The filter keeps its own corner set.
-     - The locked limits files, included unchanged and compared by ``signoff lock`` at every run. The sizer sizes RL at ss_hot, and ``tests/test_mixer_size.py::test_least_predicted_gain_is_at_ss_hot`` holds the least predicted CG of both kits to ss_hot, with the corner picks checked in both orders. The CG prediction test of a later release holds the simulated CG to the prediction at every corner.
+     - The locked limits files, included unchanged and compared by ``signoff lock`` at every run. The sizer sizes RL at ss_hot, and ``tests/test_mixer_size.py::test_least_predicted_gain_is_at_ss_hot`` holds the least predicted CG of both kits to ss_hot, with the corner picks checked in both orders. ``make test-cg-prediction`` holds the simulated CG to the prediction at every corner of both kits within 1.5 dB, with SKY130 ff_hot a listed miss.
    * - R9
      - A balanced .ac run cannot see an unstable or latched common-mode loop, so a filter with a bad CMFB at ff_cold and code 15 would pass.
      - high
@@ -204,7 +204,7 @@ Before the sizer was built, a reviewer read the requirements of the sizer, the p
      - CG predicted without the headroom of the switches collapsed at ff_hot in probes, so the worst simulated CG moved away from ss_hot.
      - high
      - The half stack is solved over the LO period with the IF level that the LO-averaged current gives, and CG is the fundamental of the switch pair's steering times M1's transconductance at each phase.
-     - The CG prediction test of a later release at every corner. ``tests/test_mixer_figures.py`` holds CG at tt on both kits within 1.5 dB now.
+     - ``make test-cg-prediction`` at every corner of both kits. SKY130 ff_hot is its listed miss, 2.28 dB, from the switch quad's output conductance at IF, which the prediction leaves out (``doc/mixer_sizer.rst``).
    * - C5
      - P1dB and IIP3 from the input pair alone were 6 to 10 dB high at ff_hot, because the IF pins swing the switches out of saturation first.
      - high
@@ -289,7 +289,7 @@ A second reviewer read the requirements, the plan, the first proposal and its re
      - A test of the predicted ordering of CG is a tautology when the sizer enforces it.
      - low
      - The sizer does not enforce it. The CG prediction test holds the simulated minimum.
-     - ``tests/test_mixer_size.py::test_least_predicted_gain_is_at_ss_hot`` now, and the CG prediction test later.
+     - ``tests/test_mixer_size.py::test_least_predicted_gain_is_at_ss_hot``, and ``make test-cg-prediction``, in whose runs the least simulated CG of both kits lay at ss_hot.
    * - D8
      - The sized and the hand SG13G2 blocks share a cell name and a path.
      - high

@@ -1,14 +1,14 @@
 Mixer benches
 =============
 
-Four benches measure the binding rows of the mixer: cg, iip3, p1db and idd. ``ebes benches mixer --kit KIT`` renders them from the sized json into ``build/benches/KIT``, from the jinja2 templates ``benches/*.sp.j2``, and ``make benches`` renders both kits. signoff runs them at the five locked corners, on the block's own extraction for ``mixer_sg13g2`` and on the schematic for ``mixer_sky130``. The plans follow the plan's section Conventions of the benches, with the changes that the section Changes to the plan gives.
+Four benches measure the binding rows of the mixer: cg, iip3, p1db and idd. ``ebes benches mixer --kit KIT`` renders them from the sized json into ``build/benches/KIT``, from the jinja2 templates ``benches/*.sp.j2``, and ``make benches`` renders both kits. signoff runs them at the five locked corners, on the block's own extraction for ``mixer_sg13g2`` and on the schematic for ``mixer_sky130``. The plans follow the plan's section Conventions of the benches, with the changes that the section Changes to the plan below gives.
 
 Conventions
 -----------
 
 Every bench drives the block as the plan describes. The supply comes from ``{vdd}``, which signoff sets for each corner, and a current source sinks IBIAS from it, so the supply's current counts IBIAS too. The LO is a 2.14 GHz sine at 5 dBm, 0.281 V peak on each pin in antiphase. Each RF tone of P dBm has a peak differential voltage of sqrt(2·50 Ω·1 mW·10^(P/10)), split in antiphase between RFP and RFN. Both inputs sit at 0 V, since the block couples them through its own capacitors. Each IF pin carries 0.5 pF to ground. The maximum time step is a twentieth of the LO period, 23.36 ps, and the solver is ngspice's default.
 
-Each deck sets ``vntol=1e-8``. With ngspice's default of 1 uV the IM3 products, about 10 uV at tt, read 2.6 dB low against a run at a relative tolerance of 1e-5, with the same time points. At 10 nV the two agree, at no cost in steps.
+Each deck states its tolerances, ``reltol=1e-3`` and ``vntol=1e-8``, so that no start-up file moves them. The RF pins sit at 0 V, where vntol alone bounds a node's error, and ngspice's default of 1 uV moved IIP3 by 0.13 dB at tt in the review's run (``doc/design_review.rst``, G4). At reltol 1e-4 numerical noise filled the quiet bins up to the IM3 level and IIP3 read 2 to 3 dB low, so a tighter reltol alone is no remedy.
 
 A deck writes the differential IF waveform (and the supply current for idd) into a rawfile in its run folder, and ``benches/post.py BENCH`` prints the figures from it. Amplitudes are single-bin DFTs at each exact frequency over the window, integrated exactly over the simulator's piecewise-linear waveform, so the uneven time points need no resampling. Means are taken the same way.
 
@@ -54,9 +54,9 @@ The post script checks its plan before it reads a bin, and refuses a plan in whi
 
 The products are every combination of the tones up to third order with the LO harmonics up to the seventh, each frequency folded to its absolute value. The first check also refuses a window that is off the grid.
 
-The iip3 figure is refused when the larger IM3 product stands less than 30 dB above the simulator's floor. No bin of the grid is free of products, because the odd-order products of higher order fill every odd multiple of 5 MHz at about 1 uV on the SG13G2 schematic at tt. The floor is therefore read as the least amplitude over the grid's bins up to 500 MHz that hold none of the plan's products, which bounds a flat floor from above. That rule did not refuse the runs at ngspice's default vntol, whose IM3 read 2.6 dB low, so the numerical soundness of the figure rests on the tests of the step and of the tolerance below, and not on the floor.
+The iip3 figure is refused when the larger IM3 product stands less than 30 dB above the simulator's floor. No bin of the grid is free of products, because the odd-order products of higher order fill every odd multiple of 5 MHz at about 1 uV on the SG13G2 schematic at tt. The floor is therefore the median amplitude over the grid's bins up to 500 MHz that hold none of the plan's products. Numerical noise fills those bins broadly and moves the median, while a product of higher order in a few of them does not. The rule refused both runs of the review at reltol 1e-4 and kept 37 to 61 dB at all five corners on the schematic. It guards against numerical noise only. The settling and the tolerances of the figure rest on the tests below.
 
-The negative-frequency fold puts the fifth-order product of the lower tone, 2·f1 − f2 moved by one more spacing, on the 5 MHz IM3 bin. At -25 dBm it lies far below IM3, and the two IM3 products agreed within 0.3 % after 1 us of settling on the schematic at tt, ss_hot and ss_cold (the runs of the settling table below).
+The negative-frequency fold puts the fifth-order product 2·f2 − 3·f1, at -5 MHz, on the lower IM3 bin at 5 MHz. In the review's runs with a plan that gave it a bin of its own, it stood 30.6 dB under IM3 at tt and 34.2 dB at ss_cold at -25 dBm, which bounds the error of IIP3 by 0.13 dB. The bound grows by 2 dB for each dB of drive, so -25 dBm is the bench's highest level, and the slope test reads the upper product, whose bin holds no such fold.
 
 Compression sweep
 -----------------
@@ -90,3 +90,153 @@ The reduced netlist records the digest of the netlist that it came from, and a t
      - the reduction by hand on a small netlist (a star of three ground resistors to its mesh, and pairs of 0.99 and 1.01 fF on each side of the threshold), each net's capacitance within 0.5 %, each pair of 1 fF or more within 1 %, and the resistance from the port to each kept piece within 1 % of Magic's; 8 ohm put in series with one VSS return shows as 8 ohm more after the reduction; a garbled or missing input fails
    * - ``tests/test_extracted.py``
      - the operating point of the reduced block against Magic's at all five corners, the supply current within 0.1 % and each IF pin within 0.5 mV
+
+Figures
+-------
+
+The tables are the signoff runs of ``mixer_sg13g2`` and ``mixer_sky130`` inside the fresh-clone CI run of commit 56e2955. ``mixer_sg13g2`` ran on the reduced block and ``mixer_sky130`` on its schematic. The last column is the p1db reference step's gain less cg's gain at the same IF of 20 MHz.
+
+.. list-table:: mixer_sg13g2, after extraction
+   :header-rows: 1
+
+   * - corner
+     - cg, dB
+     - iip3, dBm
+     - p1db, dBm
+     - idd, mA
+     - IF common mode, V
+     - reference less cg at 20 MHz, dB
+   * - tt
+     - 4.79
+     - 9.80
+     - -0.37
+     - 5.33
+     - 0.825
+     - 0.003
+   * - ss_hot
+     - 3.02
+     - 9.46
+     - -0.85
+     - 5.24
+     - 0.739
+     - 0.003
+   * - ff_cold
+     - 5.03
+     - 9.76
+     - 0.84
+     - 5.36
+     - 0.973
+     - 0.004
+   * - ss_cold
+     - 5.89
+     - 5.39
+     - -4.81
+     - 5.49
+     - 0.664
+     - 0.005
+   * - ff_hot
+     - 3.58
+     - 9.19
+     - -1.16
+     - 5.05
+     - 0.694
+     - 0.003
+   * - limit
+     - at least 2
+     - at least 0
+     - at least -5
+     - at most 10
+     -
+     - within 0.1
+
+Every binding row is met at every corner. The least margins are 1.02 dB of cg at ss_hot, 5.39 dB of iip3 and 0.19 dB of p1db at ss_cold, and 4.51 mA of current at ss_cold. The p1db margin is thin. On the schematic the review found P1dB at ss_cold at -3.55 dBm, so the extraction costs about 1.3 dB there, and the sizer predicts -2.63 dBm with ideal switches. No sweep restarted or ended at a lower bound, and the larger IM3 product stood 37 to 48 dB above the floor. At ss_hot the reduced block gave cg 3.019 dB in a run with the project's own header and Magic's netlist 3.018 dB in the same deck (review X4).
+
+.. list-table:: mixer_sky130, on the schematic
+   :header-rows: 1
+
+   * - corner
+     - cg, dB
+     - iip3, dBm
+     - p1db, dBm
+     - idd, mA
+     - IF common mode, V
+     - reference less cg at 20 MHz, dB
+   * - tt
+     - 6.93
+     - 10.01
+     - 0.04
+     - 5.43
+     - 0.992
+     - 0.002
+   * - ss_hot
+     - 4.15
+     - 8.53
+     - -0.90
+     - 5.35
+     - 0.906
+     - 0.003
+   * - ff_cold
+     - 7.54
+     - 10.44
+     - 0.74
+     - 5.61
+     - 1.280
+     - 0.002
+   * - ss_cold
+     - 8.20
+     - 8.18
+     - -2.71
+     - 5.35
+     - 0.738
+     - 0.002
+   * - ff_hot
+     - 6.22
+     - 5.23
+     - -4.13
+     - 5.38
+     - 0.664
+     - 0.004
+
+The SKY130 rows are stretch rows, and all four are met at every corner on the schematic. signoff counts a configuration with no binding row as unmeasured, which stands in ``signoff/pending``.
+
+Changes to the plan
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - reason
+   * - iip3 settles for 1 us before its window, not 20 ns
+     - The LO starts from an operating point taken without it, and its own shift of the gate bias settles with the slowest common-mode mode of the bias network, 592 to 859 ns on the SG13G2 design. The fundamentals drift over the window and leak into the IM3 bins 10 MHz away. On the SG13G2 schematic IIP3 read 9.20, 9.66 and 6.66 dBm after 20 ns at tt, ss_hot and ss_cold, and 10.82, 10.80 and 6.91 dBm after 1 us, against 10.90, 10.84 and 6.95 dBm after 3 us. After 20 ns the larger IM3 product rose 2.2 dB a dB from -30 to -25 dBm at tt, and after 1 us 3.0. These are one run each of the iip3 deck with the project's own header, on the design that commit 56e2955 sizes, made while the bench was written.
+   * - the decks state reltol and set vntol to 10 nV
+     - See Conventions.
+   * - the floor is the median of the quiet bins
+     - See Frequency plans.
+   * - each p1db step is a run of its own from the operating point
+     - The plan's sweep has an early stop that a single deck cannot make. At ss_cold the review found a sweep held in one transient and fresh steps within 0.031 dB of each other at every step.
+   * - the benches of SG13G2 run on the block's own reduction of Magic's extraction
+     - A step of Magic's netlist costs about 57 ms and the reduction's about 3 ms (``doc/ci_budget.rst``).
+   * - a test holds the renderer to designs whose slowest bias mode is at most 860 ns
+     - 1 us of settling was shown for modes up to 859 ns, the SG13G2 design's at ss_cold. A slower design must have the settle test run again.
+
+Tests
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - holds
+   * - ``tests/test_benches.py``
+     - the DFT on waveforms of known amplitude, on uneven time points; the plan checks, with a window off the grid, an image and a second-order product on a fundamental bin, the review's colliding iip2 plan and a product folded from a negative frequency, each refused; cg, iip3 and idd by hand on synthetic waveforms, with the lesser tone, the lesser fundamental and the larger product picked in both orders; the floor rule just past 30 dB each way and against broadband noise; a missing, truncated or short rawfile and a missing vector, which fail the post script; the sweep on a known compression law, its restart just under and over 0.5 dB, a sweep compressed after its restart, one that never compresses, and one whose gain rises first; the power of a p1db step and of the rendered tones; the CG prediction's tolerance just past 1.5 dB each way
+   * - ``tests/test_bench_runs.py``
+     - on the schematic: cg and a p1db step at the predicted P1dB after 20 ns against 1 us at ss_cold and ff_cold within 0.05 dB; iip3 after 1 us against 3 us at tt and ff_cold within 0.15 dB; iip3 against half the step at tt and against reltol 1e-5 at tt and ss_cold within 0.5 dB; the 3:1 slope of the upper IM3 product from -30 to -25 dBm at tt within 0.15; the p1db reference step against cg's 20 MHz tone within 0.1 dB at every corner of both kits
+   * - ``tests/test_mixer_figures.py``
+     - the sizer's P1dB and IIP3 against the p1db sweep and the iip3 bench on the schematic, at the corner of least predicted P1dB, within 1.5 and 2 dB
+   * - ``make test-cg-prediction``
+     - ``benches/cg_prediction.py`` runs the cg bench on the schematic of both kits at every corner and fails, printing "CG prediction", where the simulated CG lies more than 1.5 dB from the sizer's. ``tests/faults/drop_two_over_pi.patch`` drops the 2/π term of the gain equation, and the fault drop_two_over_pi of ``signoff/mixer_sg13g2.toml`` runs this target on it.
+   * - ``tests/test_lo_swap.py``
+     - the LO swap of ``tests/faults/swap_lo_on_one_pair.patch`` drawn, extracted and reduced as ``make reduced`` does, whose cg at tt must fall under 2 dB; it stands in for the fault swap_lo_cg, which signoff cannot run on an own extraction (``signoff/pending``)
+
+Two cases stand as listed misses. The CG prediction misses at SKY130 ff_hot, and iip3 after 1 us lay 0.19 dB from 3 us at ff_cold in one run against a tolerance of 0.15 dB. The first has its cause in the sizer: the switch quad's output conductance at IF loads RL, by 0.83 mS at SKY130 ff_hot, and the prediction leaves it out. The second is within the bench's numerical spread of about 0.3 dB at its tolerances (review G3).

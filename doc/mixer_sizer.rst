@@ -214,7 +214,7 @@ Second simulations
 
 In a run of ``tests/test_mixer_bias.py`` on the same designs, M1's current lay within 0.05 % of the sizer's prediction at every corner of both kits, and 4.5 % under the nominal ratio times IBIAS at SG13G2 tt (1.1 % under on SKY130). Every transistor of the stack kept 50 mV, and the current and IF common mode with the LO held and running lay within 5 % of the sizer's, at every corner that the test runs.
 
-A probe of CG at the other corners, run once on the designs of commit 015f5d7 and not kept, found the prediction 0.3 to 0.9 dB above the schematic on SG13G2, 1.0 to 1.3 dB above it on SKY130 at four corners, and 2.0 dB above it at SKY130 ff_hot, outside the plan's 1.5 dB. The CG prediction test at every corner comes with the cg bench.
+``make test-cg-prediction`` runs the cg bench on the schematic of both kits at every corner (``doc/mixer_benches.rst``). In the fresh-clone CI run of commit 56e2955 the simulated CG lay 0.37 to 0.79 dB under the prediction on SG13G2 and 0.96 to 1.30 dB under it on SKY130 at four corners. At SKY130 ff_hot it lay 2.28 dB under, outside the plan's 1.5 dB, which stands as a listed miss of that test. The cause is the switch quad's output conductance at IF, which loads RL and which the prediction leaves out. A diagnosis, run once on these designs and not kept, measured it at 0.49 mS at SKY130 tt, 0.55 mS at SG13G2 tt and 0.83 mS at SKY130 ff_hot, where the switches come within 7 mV of saturation near their peak current. Computed from the sizer's own tables, RL in parallel with it brings all ten predictions within 0.11 dB of the schematic. The sizer does not include it yet, since sizing again with it would pick other loads.
 
 Tests
 -----
@@ -229,7 +229,9 @@ Tests
    * - ``tests/test_mixer_bias.py``
      - the replica against M1 at every corner of both kits on the schematic (R6): M1's current against the sizer's at every corner and against the nominal ratio times IBIAS at tt, the margins, and the current and IF common mode with the LO held and running
    * - ``tests/test_mixer_figures.py``
-     - CG at tt on both kits, P1dB and IIP3 at the corner of least predicted P1dB, the slowest common-mode mode and the IBIAS compliance, against transients and operating points of the schematic
+     - P1dB and IIP3 at the corner of least predicted P1dB, by the p1db sweep and the iip3 bench, the slowest common-mode mode and the IBIAS compliance, against transients and operating points of the schematic
+   * - ``make test-cg-prediction``
+     - CG at every corner of both kits against the cg bench on the schematic, within 1.5 dB
    * - ``tests/test_mixer_size.py``
      - bad input, the worst predicted CG at ss_hot (R8), the reported misses and margins, the differential time constant, the core and replica finger counts, the core and replica tables that the sizer opens, M1's current at the replica's nodes, the divider share where a sweep point has no solution, and that signoff on SG13G2 reads the sized block
    * - ``tests/test_passives.py``
@@ -243,4 +245,4 @@ Limits of this release
 - On SG13G2 the replica's 2 um fingers and the core's 10 um fingers spread differently over the corners, so M1's current follows IBIAS less closely than it did with one finger width. In the sized design its predicted ratio to IBIAS runs from 46.8 at ff_hot to 51.7 at ss_cold (the figures tables above). A sizer run with 2 um core fingers on the replica table, made before commit 852e2b0 and not kept, held it between 50.7 and 51.8.
 - The IBIAS pin sits at the LO bias. Moving it off that node takes a second replica branch or an internal mirror, which this release does not build.
 - Under mismatch, the replica ratio spread by about 6 % (one sigma) in a probe of an earlier design whose MR1 was two fingers of 2 um (review D6), and by 2.4 % in the probe of review E7, whose replica was 6.9 um of 2 um fingers. MR1 is now four fingers of 2 um. The mismatch rows come with the iip2 bench.
-- The predictions are for the schematic. The CG prediction test at every corner of both kits comes with the cg bench.
+- The predictions are for the schematic, and the CG prediction leaves out the switch quad's output conductance at IF, so it lies 0.4 to 2.3 dB above the schematic.
