@@ -104,41 +104,158 @@ The reduction the benches use holds 200 capacitors, and its VSS wiring is 45 res
 Time of each bench
 ------------------
 
-``benches/bench_cost.py`` runs each bench once at each corner with the project's own header, on the reduced block for SG13G2 and on the schematic for SKY130, and prints ngspice's time points and transient time. The p1db row is its reference step, which costs what any step of the sweep costs. The table is one run on the benches of commit 56e2955, six runs at a time pinned to cores 2 to 7, while the fresh-clone CI run of the same commit used cores 0 and 1. No run rejected a time point.
+``benches/bench_cost.py`` runs each bench once at each corner with the project's own header, on the reduced block for SG13G2 and on the schematic for SKY130, and prints ngspice's time points and its transient analysis time, which the table gives. The p1db row is its reference step, which costs what any step of the sweep costs. The table is one run on the benches of commit 56e2955, six runs at a time pinned to cores 2 to 7, while the fresh-clone CI run of the same commit used cores 0 and 1. No run rejected a time point.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
+     - corner
      - time points
      - the plan's steps
-     - SG13G2 reduced, a corner
-     - SG13G2, cost of a step
-     - SKY130 schematic, a corner
+     - SG13G2 reduced
+     - SG13G2, a step
+     - SKY130 schematic
    * - cg
+     - tt
      - 5,144
      - 5,100
-     - 14.9 to 16.0 s
-     - 2.89 to 3.12 ms
-     - 0.65 to 0.75 s
+     - 15.8 s
+     - 3.08 ms
+     - 0.69 s
+   * - cg
+     - ss_hot
+     - 5,144
+     - 5,100
+     - 14.9 s
+     - 2.89 ms
+     - 0.71 s
+   * - cg
+     - ff_cold
+     - 5,144
+     - 5,100
+     - 16.0 s
+     - 3.12 ms
+     - 0.75 s
+   * - cg
+     - ss_cold
+     - 5,144
+     - 5,100
+     - 15.8 s
+     - 3.08 ms
+     - 0.67 s
+   * - cg
+     - ff_hot
+     - 5,144
+     - 5,100
+     - 15.1 s
+     - 2.93 ms
+     - 0.65 s
    * - iip3
+     - tt
      - 51,368
      - 9,400
-     - 149 to 165 s
-     - 2.91 to 3.21 ms
-     - 7.2 to 8.8 s
+     - 163.5 s
+     - 3.18 ms
+     - 7.39 s
+   * - iip3
+     - ss_hot
+     - 51,368
+     - 9,400
+     - 160.3 s
+     - 3.12 ms
+     - 7.26 s
+   * - iip3
+     - ff_cold
+     - 51,368
+     - 9,400
+     - 165.1 s
+     - 3.21 ms
+     - 8.76 s
+   * - iip3
+     - ss_cold
+     - 51,368
+     - 9,400
+     - 161.7 s
+     - 3.15 ms
+     - 7.59 s
+   * - iip3
+     - ff_hot
+     - 51,368
+     - 9,400
+     - 149.4 s
+     - 2.91 ms
+     - 7.15 s
    * - p1db, one step
+     - tt
      - 3,004
      - 3,000
-     - 8.1 to 11.3 s
-     - 2.68 to 3.77 ms
-     - 0.38 to 0.51 s
+     - 11.3 s
+     - 3.77 ms
+     - 0.51 s
+   * - p1db, one step
+     - ss_hot
+     - 3,004
+     - 3,000
+     - 9.5 s
+     - 3.16 ms
+     - 0.38 s
+   * - p1db, one step
+     - ff_cold
+     - 3,004
+     - 3,000
+     - 9.3 s
+     - 3.10 ms
+     - 0.42 s
+   * - p1db, one step
+     - ss_cold
+     - 3,004
+     - 3,000
+     - 8.6 s
+     - 2.87 ms
+     - 0.38 s
+   * - p1db, one step
+     - ff_hot
+     - 3,004
+     - 3,000
+     - 8.1 s
+     - 2.68 ms
+     - 0.39 s
    * - idd
+     - tt
      - 2,576
      - 2,600
-     - 6.9 to 8.9 s
-     - 2.68 to 3.44 ms
-     - 0.33 to 0.35 s
+     - 7.7 s
+     - 2.98 ms
+     - 0.35 s
+   * - idd
+     - ss_hot
+     - 2,576
+     - 2,600
+     - 8.9 s
+     - 3.44 ms
+     - 0.34 s
+   * - idd
+     - ff_cold
+     - 2,576
+     - 2,600
+     - 7.7 s
+     - 2.98 ms
+     - 0.35 s
+   * - idd
+     - ss_cold
+     - 2,576
+     - 2,600
+     - 8.0 s
+     - 3.09 ms
+     - 0.33 s
+   * - idd
+     - ff_hot
+     - 2,576
+     - 2,600
+     - 6.9 s
+     - 2.68 ms
+     - 0.35 s
 
 iip3 takes five times the plan's steps, because it settles for 1 us (review G2). The p1db sweeps of the CI run took seven or eight steps with the reference on SG13G2 and ten on SKY130, about 21,000 to 30,000 time points a corner. On SG13G2 the four benches cost about 230 to 290 s at each corner, about 1,300 core-seconds for the five, and a step costs 2.7 to 3.8 ms, inside the plan's 4 ms. The fault swap_lo_cg adds no bench run, since signoff refuses its netlist before any simulation (``signoff/pending``).
 
