@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import json
 import os
 import sys
@@ -35,7 +36,7 @@ def main(argv=None):
             raise EbesError(f"p1db.json has no prediction at {corner}")
 
         # each step a fresh run from the operating point, in a folder of its own
-        count = iter(range(1000))
+        count = itertools.count()
 
         def gain_at(power_dbm):
             step = folder / f"step_{next(count):02d}"

@@ -202,6 +202,14 @@ def test_intercept_near_the_floor_is_refused(floor, passes):
             benches.intercept(vectors)
 
 
+def test_intercept_refuses_a_run_with_no_two_tone_response():
+    plan = benches.PLANS["iip3"]
+    time = time_axis(plan.stop_s, 2000)
+    flat = np.full_like(time, 0.9)
+    with pytest.raises(EbesError, match="no two-tone response"):
+        benches.intercept({"time": time, "v(ifp)": flat, "v(ifn)": flat})
+
+
 def test_supply_current_and_common_mode():
     """VDD sources 5.5 mA, which ngspice prints as a negative branch current."""
     plan = benches.PLANS["idd"]
@@ -267,6 +275,28 @@ def compressing(p1db_dbm, gain_db=5.0, expansion_db=0.0):
         return gain_db - ratio ** 2 + expansion_db * ratio * math.exp(-ratio)
 
     return gain_at, calls
+
+
+def p1db_command(tmp_path, environment, predictions):
+    (tmp_path / "p1db.sp").write_text("* p1db step\n.end\n")
+    (tmp_path / "p1db.json").write_text(json.dumps({"cell": "mixer_sg13g2", "predicted_p1db_dbm": predictions}))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "p1db.py"), "--kit", "sg13g2", "--benches",
+                           str(tmp_path)], capture_output=True, text=True, cwd=ROOT,
+                          env={"PATH": "/usr/bin:/bin", **environment})
+
+
+def test_p1db_command_needs_signoffs_settings(tmp_path):
+    done = p1db_command(tmp_path, {}, {"tt": -1.0})
+    assert done.returncode == 1 and done.stdout == ""
+    assert "SIGNOFF_CORNER is not set" in done.stderr
+
+
+def test_p1db_command_needs_a_prediction_at_its_corner(tmp_path):
+    settings = {"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+                "SIGNOFF_NETLIST": "cells.spice"}
+    done = p1db_command(tmp_path, settings, {"tt": -1.0})
+    assert done.returncode == 1 and done.stdout == ""
+    assert "no prediction at ss_cold" in done.stderr
 
 
 def test_sweep_opens_with_the_reference_and_interpolates():

@@ -132,8 +132,7 @@ def render(plan, design, tones=None, title=None):
         ibias_a = design["bias"]["ibias_ua"] * 1e-6
     except (KeyError, TypeError) as error:
         raise EbesError(f"the sized json lacks {error}") from None
-    unknown = sorted(set(ports) - set(PORT_NODES))
-    if unknown or sorted(ports) != sorted(PORT_NODES):
+    if not isinstance(ports, list) or sorted(ports) != sorted(PORT_NODES):
         raise EbesError(f"the sized json's ports {ports} are not the mixer's {sorted(PORT_NODES)}")
 
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
@@ -187,6 +186,8 @@ def check_settling(design):
                    for corner, figures in design["predicted"].items()}
     except (KeyError, TypeError, AttributeError) as error:
         raise EbesError(f"the sized json gives no slowest bias mode at every corner: {error}") from None
+    if not slowest:
+        raise EbesError("the sized json predicts no corner")
     corner, mode_ns = max(slowest.items(), key=lambda item: item[1])
     if not mode_ns <= SETTLED_MODE_NS:
         raise EbesError(f"the slowest bias mode at {corner} is {mode_ns:g} ns, slower than the {SETTLED_MODE_NS:g} ns "
@@ -253,13 +254,15 @@ def intercept(vectors, plan=PLANS["iip3"]):
     """IIP3 from the lesser fundamental and the larger IM3 product, refused near the floor."""
     found = two_tone(vectors, plan)
     products, floor = found["products"], found["floor"]
-    above_floor = decibels(max(products) / floor) if floor > 0 else math.inf
+    if not (max(products) > 0 and floor > 0):
+        raise EbesError("the IM3 products or the floor read zero, so the run holds no two-tone response")
+    above_floor = decibels(max(products) / floor)
     if above_floor < FLOOR_MARGIN_DB:
         raise EbesError(f"the larger IM3 product stands {above_floor:.1f} dB above the floor, "
                         f"less than {FLOOR_MARGIN_DB:g} dB")
     return {
         "iip3_dbm": plan.tone_dbm + decibels(min(found["fundamentals"]) / max(products)) / 2,
-        "im3_above_floor_db": min(above_floor, 999.0),
+        "im3_above_floor_db": above_floor,
     }
 
 
