@@ -54,7 +54,7 @@ The post script checks its plan before it reads a bin, and refuses a plan in whi
 
 The products are every combination of the tones up to third order with the LO harmonics up to the seventh, each frequency folded to its absolute value. The first check also refuses a window that is off the grid.
 
-The iip3 figure is refused when the larger IM3 product stands less than 30 dB above the simulator's floor. No bin of the grid is free of products, because the odd-order products of higher order fill every odd multiple of 5 MHz at about 1 uV on the SG13G2 schematic at tt. The floor is therefore the median amplitude over the grid's bins up to 500 MHz that hold none of the plan's products. Numerical noise fills those bins broadly and moves the median, while a product of higher order in a few of them does not. The rule refused both runs of the review at reltol 1e-4 and kept 37 to 61 dB at all five corners on the schematic. It guards against numerical noise only. The settling and the tolerances of the figure rest on the tests below.
+The iip3 figure is refused when the larger IM3 product stands less than 30 dB above the simulator's floor. No bin of the grid is free of products, because the odd-order products of higher order fill every odd multiple of 5 MHz at about 1 uV on the SG13G2 schematic at tt, in one run of the iip3 deck after 20 ns of settling made while the bench was written. The floor is therefore the median amplitude over the grid's bins up to 500 MHz that hold none of the plan's products. Numerical noise fills those bins broadly and moves the median, while a product of higher order in a few of them does not. The rule refused both runs of the review at reltol 1e-4 and kept 37 to 61 dB in the review's runs of the bench after 1 us at all five corners on the schematic. It guards against numerical noise only. The settling and the tolerances of the figure rest on the tests below.
 
 The negative-frequency fold puts the fifth-order product 2·f2 − 3·f1, at -5 MHz, on the lower IM3 bin at 5 MHz. In the review's runs with a plan that gave it a bin of its own, it stood 30.6 dB under IM3 at tt and 34.2 dB at ss_cold at -25 dBm, which bounds the error of IIP3 by 0.13 dB. The bound grows by 2 dB for each dB of drive, so -25 dBm is the bench's highest level, and the slope test reads the upper product, whose bin holds no such fold.
 
@@ -208,7 +208,7 @@ Changes to the plan
    * - change
      - reason
    * - iip3 settles for 1 us before its window, not 20 ns
-     - The LO starts from an operating point taken without it, and its own shift of the gate bias settles with the slowest common-mode mode of the bias network, 592 to 859 ns on the SG13G2 design. The fundamentals drift over the window and leak into the IM3 bins 10 MHz away. On the SG13G2 schematic IIP3 read 9.20, 9.66 and 6.66 dBm after 20 ns at tt, ss_hot and ss_cold, and 10.82, 10.80 and 6.91 dBm after 1 us, against 10.90, 10.84 and 6.95 dBm after 3 us. After 20 ns the larger IM3 product rose 2.2 dB a dB from -30 to -25 dBm at tt, and after 1 us 3.0. These are one run each of the iip3 deck with the project's own header, on the design that commit 56e2955 sizes, made while the bench was written.
+     - The LO starts from an operating point taken without it, and its own shift of the gate bias settles with the slowest common-mode mode of the bias network, 592 to 859 ns by the sizer's prediction for the SG13G2 design. The fundamentals drift over the window and leak into the IM3 bins 10 MHz away. On the SG13G2 schematic IIP3 read 9.20, 9.66 and 6.66 dBm after 20 ns at tt, ss_hot and ss_cold, and 10.82, 10.80 and 6.91 dBm after 1 us, against 10.90, 10.84 and 6.95 dBm after 3 us. After 20 ns the larger IM3 product rose 2.2 dB a dB from -30 to -25 dBm at tt, and after 1 us 3.0. These are one run each of the iip3 deck with the project's own header, on the design that commit 56e2955 sizes, made while the bench was written.
    * - the decks state reltol and set vntol to 10 nV
      - See Conventions.
    * - the floor is the median of the quiet bins
@@ -216,7 +216,7 @@ Changes to the plan
    * - each p1db step is a run of its own from the operating point
      - The plan's sweep has an early stop that a single deck cannot make. At ss_cold the review found a sweep held in one transient and fresh steps within 0.031 dB of each other at every step.
    * - the benches of SG13G2 run on the block's own reduction of Magic's extraction
-     - A step of Magic's netlist costs about 57 ms and the reduction's about 3 ms (``doc/ci_budget.rst``).
+     - A step of Magic's netlist cost 57 ms and the reduction's about 3 ms in the side-by-side run of ``doc/ci_budget.rst``.
    * - a test holds the renderer to designs whose slowest bias mode is at most 860 ns
      - 1 us of settling was shown for modes up to 859 ns, the SG13G2 design's at ss_cold. A slower design must have the settle test run again.
 
@@ -239,4 +239,4 @@ Tests
    * - ``tests/test_lo_swap.py``
      - the LO swap of ``tests/faults/swap_lo_on_one_pair.patch`` drawn, extracted and reduced as ``make reduced`` does, whose cg at tt must fall under 2 dB; it stands in for the fault swap_lo_cg, which signoff cannot run on an own extraction (``signoff/pending``)
 
-Two cases stand as listed misses. The CG prediction misses at SKY130 ff_hot, and iip3 after 1 us lay 0.19 dB from 3 us at ff_cold in one run against a tolerance of 0.15 dB. The first has its cause in the sizer: the switch quad's output conductance at IF loads RL, by 0.83 mS at SKY130 ff_hot, and the prediction leaves it out. The second is within the bench's numerical spread of about 0.3 dB at its tolerances (review G3).
+Two cases stand as listed misses. The CG prediction misses at SKY130 ff_hot, and iip3 after 1 us lay 0.19 dB from 3 us at ff_cold in one run against a tolerance of 0.15 dB. The first has its cause in the sizer. The switch quad's output conductance at IF loads RL, and the prediction leaves it out; a diagnosis run once on these designs and not kept measured it at 0.83 mS at SKY130 ff_hot (``doc/mixer_sizer.rst``). The second is of the order of the bench's numerical spread, since in the review's runs it read IIP3 about 0.35 dB under a run at reltol 1e-5 (review G3).

@@ -214,7 +214,7 @@ Second simulations
 
 In a run of ``tests/test_mixer_bias.py`` on the same designs, M1's current lay within 0.05 % of the sizer's prediction at every corner of both kits, and 4.5 % under the nominal ratio times IBIAS at SG13G2 tt (1.1 % under on SKY130). Every transistor of the stack kept 50 mV, and the current and IF common mode with the LO held and running lay within 5 % of the sizer's, at every corner that the test runs.
 
-``make test-cg-prediction`` runs the cg bench on the schematic of both kits at every corner (``doc/mixer_benches.rst``). In the fresh-clone CI run of commit 56e2955 the simulated CG lay 0.37 to 0.79 dB under the prediction on SG13G2 and 0.96 to 1.30 dB under it on SKY130 at four corners. At SKY130 ff_hot it lay 2.28 dB under, outside the plan's 1.5 dB, which stands as a listed miss of that test. The cause is the switch quad's output conductance at IF, which loads RL and which the prediction leaves out. A diagnosis, run once on these designs and not kept, measured it at 0.49 mS at SKY130 tt, 0.55 mS at SG13G2 tt and 0.83 mS at SKY130 ff_hot, where the switches come within 7 mV of saturation near their peak current. Computed from the sizer's own tables, RL in parallel with it brings all ten predictions within 0.11 dB of the schematic. The sizer does not include it yet, since sizing again with it would pick other loads.
+``make test-cg-prediction`` runs the cg bench on the schematic of both kits at every corner (``doc/mixer_benches.rst``). In the fresh-clone CI run of commit 56e2955 the simulated CG lay 0.37 to 0.79 dB under the prediction on SG13G2 and 0.96 to 1.30 dB under it on SKY130 at four corners. At SKY130 ff_hot it lay 2.28 dB under, outside the plan's 1.5 dB, which stands as a listed miss of that test. The cause is the switch quad's output conductance at IF, which loads RL and which the prediction leaves out. A diagnosis, run once on these designs and not kept, measured it at 0.49 mS at SKY130 tt, 0.55 mS at SG13G2 tt and 0.83 mS at SKY130 ff_hot, where the switches come within 7 mV of saturation near their peak current. Computed in the same diagnosis from the sizer's own tables, RL in parallel with it brings all ten predictions within 0.11 dB of the schematic. The sizer does not include it yet, since sizing again with it would pick other loads.
 
 Tests
 -----

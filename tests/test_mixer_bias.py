@@ -9,6 +9,7 @@ import pytest
 
 from ebes import kits, ngspice
 from ebes.errors import EbesError
+from ebes.mixer import benches
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sg13g2", "sky130")
@@ -22,6 +23,7 @@ PORTS = ("RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS", "VDD", "VSS")
 STACK = ("M1", "M2", "M3", "M4", "M5", "M6", "MR1", "MR3")
 SIZER_MARGINS = ("M1", "MR1")
 INSTANCE = "xdut"
+RAW = "bias.raw"
 TIMEOUT_S = 600
 
 # the LO of the benches: 5 dBm into 50 ohm, half of the peak on each pin in antiphase
@@ -137,28 +139,27 @@ def model_path(kit, name):
     return f"{prefix}.{INSTANCE}.{rest}"
 
 
-def deck(kit_name, corner_name, ports, saves, analysis, lo_running):
-    kit = kits.load(kit_name)
+HELD_RF = ("VRFP rfp 0 0", "VRFN rfn 0 0")
+
+
+def deck(kit_name, corner_name, ports, saves, analysis, lo_running, rf=HELD_RF):
     corner = CORNERS[kit_name][corner_name]
-    models = kit.model_lines(corner["process"], corner.get("res", "typ"), corner.get("cap", "typ"))
     half = LO_PEAK_DIFFERENTIAL_V / 2
     if lo_running:
-        lo = [f"VLOP lop 0 dc 0 sin(0 {half:g} {LO_HZ:g})", f"VLON lon 0 dc 0 sin(0 {-half:g} {LO_HZ:g})",
-              f"CIFP ifp 0 {IF_LOAD_F:g}", f"CIFN ifn 0 {IF_LOAD_F:g}"]
+        lo = [f"VLOP lop 0 dc 0 sin(0 {half:g} {LO_HZ:g})", f"VLON lon 0 dc 0 sin(0 {-half:g} {LO_HZ:g})"]
     else:
         lo = ["VLOP lop 0 0", "VLON lon 0 0"]
     return "\n".join([
         f"* bias of mixer_{kit_name} at {corner_name}, LO {'running' if lo_running else 'held'}",
-        *models,
-        f".temp {corner['temp']}",
+        *benches.header(kit_name, corner, NETLISTS[kit_name]),
         ".option num_threads=1",
-        f'.include "{NETLISTS[kit_name]}"',
         "",
         # the supply feeds IBIAS too, so its current is the block's VDD current plus IBIAS
         f"VDD vdd 0 {corner['vdd']:g}",
         f"IBIAS vdd ibias {ibias_a(kit_name):g}",
-        "VRFP rfp 0 0",
-        "VRFN rfn 0 0",
+        f"CIFP ifp 0 {IF_LOAD_F:g}",
+        f"CIFN ifn 0 {IF_LOAD_F:g}",
+        *rf,
         *lo,
         f"XDUT {' '.join(top_net(port) for port in ports)} mixer_{kit_name}",
         "",
@@ -167,7 +168,7 @@ def deck(kit_name, corner_name, ports, saves, analysis, lo_running):
         ".control",
         "set filetype=binary",
         analysis,
-        "write bias.raw",
+        f"write {RAW}",
         ".endc",
         ".end",
         "",
@@ -188,7 +189,7 @@ def held_lo(kit_name, corner_name, folder):
     saves = ["i(vdd)", *node_saves(ports, {net for nets in pins.values() for net in nets} | {"IFP", "IFN"})]
     saves += [f"@{model_path(kit, name)}[{output}]" for name in STACK for output in outputs]
     ngspice.run(deck(kit_name, corner_name, ports, saves, "op", False), folder, kit, TIMEOUT_S)
-    vectors = ngspice.read_raw(Path(folder) / "bias.raw")
+    vectors = ngspice.read_raw(Path(folder) / RAW)
 
     current = {}
     margin_v = {}
@@ -218,7 +219,7 @@ def running_lo(kit_name, corner_name, folder):
     analysis = f"tran {MAX_STEP_S:.6g} {stop:.6g} 0 {MAX_STEP_S:.6g}"
     saves = ["i(vdd)", "v(ifp)", "v(ifn)"]
     ngspice.run(deck(kit_name, corner_name, ports, saves, analysis, True), folder, kit, TIMEOUT_S)
-    vectors = ngspice.read_raw(Path(folder) / "bias.raw")
+    vectors = ngspice.read_raw(Path(folder) / RAW)
 
     time = vector(vectors, "time")
     if time[-1] < stop * (1 - 1e-9):

@@ -11,10 +11,7 @@ from ebes import kits, ngspice
 from ebes.errors import EbesError
 from ebes.mixer import benches
 from test_bench_runs import intercept_dbm, step_gain, two_tone
-from test_mixer_bias import (CORNERS, IF_LOAD_F, KITS, NETLISTS, TIMEOUT_S, ibias_a, sized, subcircuit, top_net,
-                             vector)
-
-RAW = "figures.raw"
+from test_mixer_bias import CORNERS, KITS, RAW, TIMEOUT_S, deck, sized, subcircuit, vector
 
 # p1db: a reference step, then 1 dB steps from 6 dB below the prediction to 7 dB above it,
 # each a run of its own, fed to the bench's sweep
@@ -49,36 +46,12 @@ def case(check, kit_name, corner=None):
     return pytest.param(kit_name, marks=marks, id=kit_name)
 
 
-def deck(kit_name, corner_name, sources, analysis, saves):
+def transient(kit_name, corner_name, rf, stop, max_step, saves, folder):
+    """A transient with the LO held and the given RF sources, from the bias tests' deck."""
     ports, _ = subcircuit(kit_name)
-    header = benches.header(kit_name, CORNERS[kit_name][corner_name], NETLISTS[kit_name])
-    return "\n".join([
-        f"* figures of mixer_{kit_name} at {corner_name}",
-        *header,
-        ".option num_threads=1",
-        "",
-        f"VDD vdd 0 {CORNERS[kit_name][corner_name]['vdd']:g}",
-        f"IBIAS vdd ibias {ibias_a(kit_name):g}",
-        f"CIFP ifp 0 {IF_LOAD_F:g}",
-        f"CIFN ifn 0 {IF_LOAD_F:g}",
-        *sources,
-        f"XDUT {' '.join(top_net(port) for port in ports)} mixer_{kit_name}",
-        "",
-        *[f".save {name}" for name in saves],
-        "",
-        ".control",
-        "set filetype=binary",
-        analysis,
-        f"write {RAW}",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def transient(kit_name, corner_name, sources, stop, max_step, saves, folder):
     analysis = f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}"
-    ngspice.run(deck(kit_name, corner_name, sources, analysis, saves), folder, kits.load(kit_name), TIMEOUT_S)
+    ngspice.run(deck(kit_name, corner_name, ports, saves, analysis, False, rf), folder, kits.load(kit_name),
+                TIMEOUT_S)
     vectors = ngspice.read_raw(Path(folder) / RAW)
     time = vector(vectors, "time")
     if time[-1] < stop * (1 - 1e-9):
@@ -117,9 +90,9 @@ def slowest_mode(time, values, start, stop):
 def bias_step(kit_name, folder):
     """The gate bias after a common-mode step on the RF pins, and IBIAS's compliance at the .op point."""
     step = f"pwl(0 0 10p {BIAS_STEP_V:g})"
-    sources = ["VLOP lop 0 0", "VLON lon 0 0", f"VRFP rfp 0 {step}", f"VRFN rfn 0 {step}"]
+    rf = [f"VRFP rfp 0 {step}", f"VRFN rfn 0 {step}"]
     saves = ["v(ibias)", "v(xdut.rfbias)"]
-    vectors = transient(kit_name, BIAS_CORNER, sources, BIAS_STOP_S, BIAS_MAX_STEP_S, saves, folder)
+    vectors = transient(kit_name, BIAS_CORNER, rf, BIAS_STOP_S, BIAS_MAX_STEP_S, saves, folder)
 
     # the transient starts from the .op point, where the step has not yet begun
     vdd = CORNERS[kit_name][BIAS_CORNER]["vdd"]
