@@ -149,7 +149,7 @@ A reviewer read the revised bench conventions and budget of the plan from the re
      - A layout half mirrored whole joins IFP to IFN on the axis, and a LO swap patched into the mirrored half is copied onto the other pair.
      - high
      - Mirror only the devices and their local straps, and draw the crossover and the four LO gate straps once over the whole cell.
-     - Nothing yet. The mirrored layout brings it.
+     - ``layout/mixer.py`` draws the left half, copies it onto its image, and then draws the IF crossover, the four LO straps with the switches' gate stubs and the LO drops once. ``tests/test_mirror.py`` holds the devices and their straps to their image, gives each IF net the same cuts in the crossover on both metals, and applies ``tests/faults/swap_lo_on_one_pair.patch`` to a copy of the script and finds that exactly the units of M3 and M4 change phase. ``tests/test_extracted.py`` holds the IF pins within 0.1 mV of each other at tt after extraction. signoff's lvs passes the block, and the fault swap_lo_lvs fails lvs. swap_lo_cg cannot reach spec:cg (``signoff/pending``), and ``tests/test_lo_swap.py`` stands in for it on the mirrored layout.
    * - B2
      - The gates' common mode returns through the gate resistors to the replica's bias nodes, whose time constant reaches about 100 ns, so a rule of every bias time constant below 5 ns either refuses every design or checks only the differential path.
      - medium

@@ -25,38 +25,68 @@ Primitives
 Floorplan
 ---------
 
-The block is mirrored about its vertical axis, with the P half on the left. Each device of the pair and of the quad is split into two units of equal fingers. The rows run as follows, from the bottom.
+The block is mirrored about its vertical axis. The left half holds one device of each pair, M1, M3, M4, RL1, RG1, RG3, CC1 and CC3 with the strings of RS1, and the right half holds their images, M2, M5, M6, RL2, RG2, RG4, CC2 and CC4 with the strings of RS2. The half is drawn and routed once and copied onto its image, so that both halves see the same wiring. Each device of the pair and of the quad is split into two units of equal fingers. The rows run as follows, from the bottom.
 
 .. list-table::
    :header-rows: 1
 
    * - row
-     - holds
+     - left half
+     - right half
    * - 1
-     - the strings of RS1 and RS2, one half of each resistor's strings under each unit of its transistor, their grounded heads on a Metal1 and Metal2 bus that covers the bottom side of the ring
+     - the strings of RS1, half of them under each unit of M1
+     - the strings of RS2
    * - 2
-     - the input pair in one row, M1, M2, M2, M1, each unit straight above its strings
-   * - 3, 4
-     - the switch quad, ABBA over BAAB: M3, M4, M6, M5 over M4, M3, M5, M6
+     - M1, M1
+     - M2, M2
+   * - 3
+     - M3, M4
+     - M6, M5
+   * - 4
+     - M4, M3
+     - M5, M6
    * - 5
-     - the loads RL1 and RL2
+     - RL1
+     - RL2
    * - 6
-     - the replica and the bias resistors: RG3, RG1, RD1, MR3, MR1, RSR, RD2, RG2, RG4
+     - RG3, RG1
+     - RG2, RG4
    * - 7
-     - the coupling capacitors, a column of units each, CC3, CC1, CC2, CC4, with the input pins on the top edges of their bottom plates
+     - CC3, CC1, a column of units each
+     - CC2, CC4
 
-The pair's ABBA row puts M1 and M2 in common centroid. In the quad, M3 and M4 share one centroid, M5 and M6 share another, and each LO phase has its centroid on the block's axis. A p+ tap strip on VSS runs across the ring in the gap below every row of transistors, because the kit's latch-up rule wants a tap within 20 um of every n+ diffusion and the ring lies farther than that from the middle of a block that the capacitors widen. The dummy gates of every unit join the strip below them on Metal1, as does a grounded head in the bias row. The ring encloses everything, and ``rules/guard_ring.drc`` checks it.
+The replica and the divider, RD1, MR3, MR1, RSR and RD2, have no partner. They are drawn once in row 6 between the bias resistors of the two halves. The grounded heads of the source strings stand on a Metal1 and Metal2 bus that covers the bottom side of the ring, and the input pins lie on the top edges of the capacitors' bottom plates.
+
+In the quad, M3 and M4 share one centroid in the left half and M5 and M6 share another in the right, and each LO phase has its centroid on the block's axis. The input pair is not in common centroid. A device whose units lay on both sides of the axis would map onto its partner in the image, so its gate, source and drain nets would all have to cross the axis as the IF nets do. The pair keeps each device in its own half instead. A gradient across the axis then offsets the pair, and the switches carry that offset to IF at the LO frequency, not at DC. The offset of the quad, which sets the DC difference of the IF pins, stays in common centroid.
+
+A p+ tap strip on VSS runs across the ring in the gap below every row of transistors, because the kit's latch-up rule wants a tap within 20 um of every n+ diffusion and the ring lies farther than that from the middle of a block that the capacitors widen. The dummy gates of every unit join the strip below them on Metal1, as does a grounded head in the bias row. The ring encloses everything, and ``rules/guard_ring.drc`` checks it.
 
 Wiring
 ------
 
-Each unit's source strap drops straight onto the heads of its strings on Metal2. The degeneration is about 10 ohm, and in an extracted probe of an earlier draft a route from the source straps up through the vias to a Metal4 trunk and back down added about 7 ohm to it. The two units of a device are also joined on a trunk, which carries only the difference of their currents.
+Each unit of M1 drops its source strap straight onto the heads of its strings on Metal2. The degeneration is about 10 ohm, and in an extracted probe of an earlier draft a route from the source straps up through the vias to a Metal4 trunk and back down added about 7 ohm to it. The two units are also joined on a trunk, which carries only the difference of their currents.
 
-Every other net is routed by ``layout/route.py``. Bars of a net are added in groups, one for each row, and each group gets a Metal4 trunk near its bars, to which Metal3 stubs drop from the bars, each on a track of its own. A net with trunks in several rows gets a Metal3 spine beside the rows that joins them, on the left for the P nets and on the right for the N nets. A trunk that runs out to a spine keeps every other trunk off its row on that side. The nets that carry the core's current, the drains of the pair, the IF nets and VDD, have 1.6 um trunks, a third of the tracks over each bar as stubs, and resistor heads whose Metal2 grows 1 um away from the body, because a via cut is about 9 ohm in the extraction. A narrow unit or resistor has its Metal2 bars drawn across a 4 um footprint so that each bar finds its stubs. Where a capacitor's top plate comes down through its stack of metals, its stubs land on a Metal2 tail below the stack, and the router keeps its trunks off the stack and the plates.
+The other nets of the half are routed by ``layout/route.py``. Bars of a net are added in groups, one for each row, and each group gets a Metal4 trunk near its bars, to which Metal3 stubs drop from the bars, each on a track of its own. A net with trunks in several rows gets a Metal3 spine on the outer side of the rows that joins them. The nets that carry the core's current, the drains of the pair, the IF nets and VDD, have 1.6 um trunks, a third of the tracks over each bar as stubs, and resistor heads whose Metal2 grows 1 um away from the body, because a via cut is about 9 ohm in the extraction. A narrow unit or resistor has its Metal2 bars drawn across a 4 um footprint so that each bar finds its stubs. Where a capacitor's top plate comes down through its stack of metals, its stubs land on a Metal2 tail below the stack, and the router keeps its trunks off the stack and the plates.
 
-The RF gate nets GP and GN run from the top plates of CC1 and CC2 to the gates of the input pair, and their series resistance works against about 0.4 pF of gate capacitance at 2.14 GHz. Routed like any other net, on 0.3 um trunks and spines and single via cuts, each reached 84 to 108 ohm in Magic's extraction of the layout of commit 7333a1f, and the cg bench gave 2.58 dB at tt on that netlist against 5.12 dB on the schematic. On a reduction of it with the wiring resistors of those nets set to 1 mohm, the same bench gave 5.03 dB. Each RF gate net therefore drops on Metal5, as wide as its capacitor's stack, from the stack straight onto its trunk over the pair row, with a Via4 array where they cross. The right-hand capacitor columns bring their top plates down at their left ends, so that both drops lie beside the axis, and the bars of GP and GN take stubs on half their tracks. A nodal solve of Magic's extraction puts GP at 11.6 ohm and GN at 8.9 ohm from the stack to the joined units of the pair. Most of what is left is GP's 0.3 um trunk over the pair row. A wider trunk for those two nets alone would bring both near 6 ohm by a hand calculation, but the router takes one width for every trunk of a net.
+A band 4.2 um wide on each side of the axis holds no stub and no unit. The nets that are their own image, VDD, IBIAS and RFBIAS, run their trunks to the axis, where each meets its image. The replica's own router lands its IBIAS and RFBIAS stubs on those trunks and keeps its other trunks off the half's.
 
-Ports are pins on their Metal4 trunks, except RFP, RFN, LOP and LON, which are on the bottom plates of their coupling capacitors on Metal5, and VSS, which is on the middle of the bus.
+Three kinds of wiring are drawn once over the whole cell after the mirror, because the image of the half maps M3, on LP and IFN, onto M5, on LP and IFP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wiring
+     - drawn
+   * - IF crossover
+     - Each switch row holds both IF nets in each half, and the trunk of IFN in the left half must reach IFN's trunk in the right, which lies at the height of IFP's. In each row one IF net climbs from its trunk to Metal5 at the band's edge, crosses, and comes down on the far side, and the other drops to Metal3 and climbs back. The two paths are mirror images with two via arrays each. The climbing net is the drain of the row's outer unit, IFN in row 3 and IFP in row 4, so each IF net crosses once on each metal.
+   * - LO straps
+     - Two Metal4 straps run over the whole cell above each switch row, one for each phase. The outer unit's phase takes the lower strap, LP in row 3 and LN in row 4, so each phase has one lower and one upper strap. Each switch's gate bar takes three Metal3 stubs, which rise past both straps of its row and land on its own phase.
+   * - LO drops
+     - CC3 and CC4 drop their top plates on Metal5 from their stacks through all four straps, with Via4 arrays on the straps of their own phase.
+
+Ports are pins in the top cell. RFP, RFN, LOP and LON lie on the bottom plates of their coupling capacitors on Metal5. VDD and IBIAS have their pins on their trunks, centred on the axis, because a pin's label marks where the extraction feeds the net. IFP has its pin on the trunk of RL1's head and IFN on its image. VSS has its pin on the middle of the bus.
+
+The RF gate nets GP and GN run from the top plates of CC1 and CC2 to the gates of the input pair, and their series resistance works against about 0.4 pF of gate capacitance at 2.14 GHz. Routed like any other net, on 0.3 um trunks and spines and single via cuts, each reached 84 to 108 ohm in Magic's extraction of the layout of commit 7333a1f, and the cg bench gave 2.58 dB at tt on that netlist against 5.12 dB on the schematic. On a reduction of it with the wiring resistors of those nets set to 1 mohm, the same bench gave 5.03 dB. Each RF gate net therefore drops on Metal5, as wide as its capacitor's stack, from the stack straight onto its trunk over the pair row, with a Via4 array where they cross, and the bars of GP and GN take stubs on half their tracks. In the layout of commit ffa9874, before the mirror, a nodal solve of Magic's extraction put GP at 11.6 ohm and GN at 8.9 ohm from the stack to the joined units of the pair. The mirrored layout makes the two nets images of each other, and they have not been solved again.
 
 Ranges
 ------
@@ -132,18 +162,43 @@ signoff extracts the block with resistance and capacitance (``parasitics = "rc"`
      - difference
    * - IFP
      - 0.8767 V
-     - 0.8471 V
-     - -3.4 %
+     - 0.8547 V
+     - -2.5 %
    * - IFN
      - 0.8767 V
-     - 0.8471 V
-     - -3.4 %
+     - 0.8547 V
+     - -2.5 %
    * - supply current with IBIAS
      - 5.014 mA
-     - 5.022 mA
-     - +0.16 %
+     - 5.028 mA
+     - +0.28 %
 
-The table is from one run of ``benches/operating_point.py`` on the design and layout of commit 852e2b0, with the extraction that ``tests/test_extracted.py`` had made in ``make check``. The IF pins sit lower after extraction because the loads' current crosses the vias and trunks of VDD and of the IF nets. IFP and IFN differ by 0.02 mV.
+The table is from one run of ``benches/operating_point.py`` on Magic's extraction of the mirrored layout, the one committed with this page. The IF pins sit lower after extraction because the loads' current crosses the vias and trunks of VDD and of the IF nets.
+
+IF offset
+---------
+
+The DC difference of IFP and IFN at tt shows how well the two halves match. ``tests/test_extracted.py`` holds it below 0.1 mV on Magic's extraction and on the reduced block. Each row below is one run of ``benches/operating_point.py`` at tt on a draft of the mirrored layout, on the reduced block unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - IFP less IFN
+   * - the layout of commit 9fa3e89, before the mirror, on both netlists
+     - +0.019 mV
+   * - the first mirrored draft, with the pins of VDD and IBIAS at the middle of the left half's trunks, on both netlists
+     - +1.72 mV
+   * - those pins centred on the axis
+     - +0.886 mV
+   * - IFP's pin on the trunk of RL1's head and IFN's on its image, where the left half's IFN trunk had taken it
+     - +0.163 mV
+   * - a crossover whose two paths are mirror images with two via arrays each, where one net had stayed on Metal4 without vias
+     - +0.004 mV
+   * - the climbing net taken from the outer unit of each row, so that it alternates, as committed, on both netlists
+     - -0.001 mV
+
+A pin's label marks where the extraction feeds its net, so a pin off the axis feeds one half through more wiring than the other. In the draft with the unbalanced crossover, the current from the far half reached each load through one crossing without vias and one with two via arrays, in parallel, and the row nearer the loads weighed more for IFP than for IFN.
 
 Test designs
 ------------

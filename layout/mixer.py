@@ -14,7 +14,12 @@ from primitives import R, Bar, Canvas, Mim, MosArray, Rppd, guard_ring, snap_dow
 from route import Router  # noqa: E402
 
 UNIT_GAP = 600
-HALF_GAP = 1200
+
+# The band either side of the axis holds the IF crossover and the nets that cross the axis.
+# No stub of the half lands in it, and every unit of the half stays left of it.
+AXIS_BAND = 4200
+BAND_MARGIN = 600
+CROSSOVER_JOG = 1200
 
 # resistor strings side by side keep their implant, salicide and EXTBlock layers apart
 RESISTOR_SPACE = 1000
@@ -38,6 +43,13 @@ TAP_SETBACK = 1000
 ROW_PITCH_MIN = 10000
 RING_MARGIN = 1500
 
+# Two LO straps run over the whole cell above each row of the quad, in room kept for them
+# above the gate bars, each switch's gate stubs rising past both to land on its own phase.
+STRAP_WIDTH = 800
+STRAP_SPACE = 500
+STRAP_ROOM = 2600
+GATE_STUBS = 3
+
 # the band of coupling capacitors keeps this far from the core, so that stubs and trunks
 # pass between them, and the capacitor columns this far from each other
 CAPACITOR_GAP = 8000
@@ -54,30 +66,41 @@ RF_GATES = ("GP", "GN")
 TRUNK_WIDTHS = {net: 1600 for net in CARRYING}
 HEAD_PAD = 1000
 
-# nets whose spine runs on the right of the rows
-SPINES_RIGHT = ("XN", "IFN", "GN", "LN")
+# The left half holds one device of each mirrored pair, and its image on the right the
+# other. A core device keeps its two units side by side in its own half, so that every
+# net of the half maps onto one net of the other and the wiring mirrors with the devices.
+MIRRORED = {"M1": "M2", "M3": "M5", "M4": "M6", "RS1": "RS2", "RL1": "RL2",
+            "RG1": "RG2", "RG3": "RG4", "CC1": "CC2", "CC3": "CC4"}
+SWITCHES = ("M3", "M4", "M5", "M6")
 
-# The input pair is one row in common centroid, ABBA, each unit straight above its own
-# strings of the source resistor, so that its source strap drops onto them on metal2. The
-# degeneration is about 10 ohm, and a route up through the vias to metal4 and back added
-# 7 ohm to it in an extracted probe.
-PAIR_ROW = ("M1", "M2", "M2", "M1")
-SOURCES = {"M1": "RS1", "M2": "RS2"}
+# The input pair's units sit side by side, each straight above its own strings of the
+# source resistor, so that its source strap drops onto them on metal2. The degeneration is
+# about 10 ohm, and a route up through the vias to metal4 and back added 7 ohm to it in an
+# extracted probe.
+PAIR_ROW = ("M1", "M1")
+SOURCES = {"M1": "RS1"}
 
-# the quad in common centroid, each letter one unit: ABBA over BAAB on each input drain
-QUAD_ROWS = (("M3", "M4", "M6", "M5"), ("M4", "M3", "M5", "M6"))
+# the quad's left half, ABBA over BAAB once mirrored: M3, M4, M6, M5 over M4, M3, M5, M6
+QUAD_ROWS = (("M3", "M4"), ("M4", "M3"))
 
-# the replica and the bias resistors in one row above the loads, mirrored where they come in pairs
-BIAS_ROW = (("RG3", "RG1", "RD1"), ("MR3", "MR1", "RSR"), ("RD2", "RG2", "RG4"))
+# The bias resistors of the half sit left of the replica, which is drawn once on the axis
+# because none of its devices has a partner.
+BIAS_SIDE = ("RG3", "RG1")
+BIAS_CENTRE = ("RD1", "MR3", "MR1", "RSR", "RD2")
 
 # the replica's arrays are a few fingers wide, so their bars are drawn at least this long
 NARROW_BAR = 4000
 
-# coupling capacitors from left to right, each a column of its units, with the input pin
-# along the top edge of the bottom plate
-CAPACITOR_COLUMNS = ("CC3", "CC1", "CC2", "CC4")
+# coupling capacitors of the half from left to right, each a column of its units, with the
+# input pin along the top edge of the bottom plate
+CAPACITOR_COLUMNS = ("CC3", "CC1")
 PIN_DEPTH = 500
 TAIL = 1400
+
+# trunk groups of the router that the build reads back
+PAIR_GROUP = 1
+LOAD_GROUP = 5
+CAPACITOR_EDGE = AXIS_BAND + BAND_MARGIN
 
 
 def _device(design, name):
@@ -162,25 +185,29 @@ def _add_mos(canvas, router, design, name, bars, group, strip, terminals=("s", "
 
 
 def _place_row(canvas, router, design, names, y, placements, group, strip):
-    """Place one row of core units centred on x = 0, with a wider gap between the halves.
+    """Place a row of the half's units ending at the axis band; return each switch's gate bar.
 
-    A unit narrower than NARROW_BAR takes that width, with its bars drawn across it.
+    A unit narrower than NARROW_BAR takes that width, with its bars drawn across it. The
+    switches' gates are left to the LO straps, which are drawn once over the whole cell.
     """
     arrays = [_array(design, name, 2) for name in names]
     widths = [max(a.width, NARROW_BAR) for a in arrays]
-    half = len(arrays) // 2
-    left = sum(widths[:half]) + (half - 1) * UNIT_GAP + HALF_GAP // 2
-    x = -snap_down(left)
-    for index, (name, array, width) in enumerate(zip(names, arrays, widths)):
+    x = -AXIS_BAND - snap_down(sum(widths) + (len(widths) - 1) * UNIT_GAP)
+    gates = []
+    for name, array, width in zip(names, arrays, widths):
         offset = snap_down((width - array.width) // 2)
         bars = _widen(canvas, array.draw(canvas, x + offset, y), width)
-        _add_mos(canvas, router, design, name, bars, group, strip)
+        switch = name in SWITCHES
+        _add_mos(canvas, router, design, name, bars, group, strip, terminals=("s", "d") if switch else ("s", "d", "g"))
+        if switch:
+            gates.append((name, bars["g"]))
         placements.setdefault(name, []).append((x + offset, y, x + offset + array.width, y + array.w))
-        x += width + (HALF_GAP if index == half - 1 else UNIT_GAP)
+        x += width + UNIT_GAP
+    return gates
 
 
 def _place_input_pair(canvas, router, design, y, placements, grounded, taps):
-    """The source strings in a row at y and the input pair's units above them; returns the top."""
+    """The source strings in a row at y and the half's input device above them; returns the top."""
     arrays = [_array(design, name, 2) for name in PAIR_ROW]
     strings = {}
     for name, resistor in SOURCES.items():
@@ -199,10 +226,9 @@ def _place_input_pair(canvas, router, design, y, placements, grounded, taps):
     taps.append(snap_down(y + height + (RESISTOR_GAP - TAP_HEIGHT) // 2))
     row_y = y + height + RESISTOR_GAP - min(a.bottom for a in arrays)
 
-    half = len(slots) // 2
-    x = -snap_down(sum(slot[4] for slot in slots[:half]) + (half - 1) * RESISTOR_SPACE + HALF_GAP // 2)
-    for index, (name, array, mine, span, width) in enumerate(slots):
-        # strings centred in the slot, their heads on SP or SN kept for the drop
+    x = -AXIS_BAND - snap_down(sum(slot[4] for slot in slots) + (len(slots) - 1) * RESISTOR_SPACE)
+    for name, array, mine, span, width in slots:
+        # strings centred in the slot, their heads on SP kept for the drop
         sx = snap_down(x + (width - span) // 2)
         heads = []
         for device, shape in mine:
@@ -216,7 +242,7 @@ def _place_input_pair(canvas, router, design, y, placements, grounded, taps):
         # the unit centred over them, its source strap dropped onto each head
         ux = snap_down(x + (width - array.width) // 2)
         bars = _widen(canvas, array.draw(canvas, ux, row_y), NARROW_BAR)
-        _add_mos(canvas, router, design, name, bars, 1, taps[-1], terminals=("d", "g"))
+        _add_mos(canvas, router, design, name, bars, PAIR_GROUP, taps[-1], terminals=("d", "g"))
         strap = bars["s"]
         for head in heads:
             x1, x2 = max(strap.x1, head.x1), min(strap.x2, head.x2)
@@ -224,7 +250,7 @@ def _place_input_pair(canvas, router, design, y, placements, grounded, taps):
                 raise EbesError(f"the source strap of {name} overlaps its string by too little to drop onto it")
             canvas.box("Metal2", x1, head.y1, x2, strap.y2)
         placements.setdefault(name, []).append((ux, row_y, ux + array.width, row_y + array.w))
-        x += width + (HALF_GAP if index == half - 1 else RESISTOR_SPACE)
+        x += width + RESISTOR_SPACE
     return row_y + max(a.top for a in arrays)
 
 
@@ -276,39 +302,34 @@ def _draw_resistor(canvas, router, device, shape, x, y, placements, group, groun
     return bars
 
 
-def _place_resistor_pair(canvas, router, design, names, y, placements, group):
-    """Two resistors, each with its strings, mirrored about x = 0; returns the height taken."""
-    left, right = (_resistor_shapes(design, name) for name in names)
-    if len(left) != len(right):
-        raise EbesError(f"{names[0]} and {names[1]} have different numbers of strings")
+def _place_strings(canvas, router, design, name, right, y, placements, group, strip=None):
+    """The strings of one resistor side by side, ending at right; returns the height taken."""
     height = 0
-    x = -HALF_GAP // 2
-    for (device, shape) in left:
+    x = right
+    for device, shape in reversed(_resistor_shapes(design, name)):
         x -= _footprint(shape)
-        _draw_resistor(canvas, router, device, shape, snap_down(x), y, placements, group)
+        _draw_resistor(canvas, router, device, shape, snap_down(x), y, placements, group, strip=strip)
         x -= RESISTOR_SPACE
-        height = max(height, shape.height)
-    x = HALF_GAP // 2
-    for (device, shape) in right:
-        _draw_resistor(canvas, router, device, shape, snap_down(x), y, placements, group)
-        x += _footprint(shape) + RESISTOR_SPACE
         height = max(height, shape.height)
     return height
 
 
-def _bias_parts(design):
-    """Widths and drawing callbacks of the bias row, left to right, with the gap after each."""
+def _bias_parts(design, names):
+    """Widths and drawing callbacks of a run of bias parts, left to right."""
     parts = []
-    for group in BIAS_ROW:
-        for name in group:
-            device = _device(design, name) if name in ("MR1", "MR3") else None
-            if device is not None:
-                array = _array(design, name, 1)
-                parts.append((name, max(array.width, NARROW_BAR), array))
-            else:
-                for string, shape in _resistor_shapes(design, name):
-                    parts.append((string["name"], _footprint(shape), (string, shape)))
+    for name in names:
+        device = _device(design, name) if name in ("MR1", "MR3") else None
+        if device is not None:
+            array = _array(design, name, 1)
+            parts.append((name, max(array.width, NARROW_BAR), array))
+        else:
+            for string, shape in _resistor_shapes(design, name):
+                parts.append((string["name"], _footprint(shape), (string, shape)))
     return parts
+
+
+def _span(parts):
+    return sum(width for _, width, _ in parts) + (len(parts) - 1) * BIAS_GAP if parts else 0
 
 
 def _widen(canvas, bars, width):
@@ -326,12 +347,8 @@ def _widen(canvas, bars, width):
     return widened
 
 
-def _place_bias_row(canvas, router, design, y, placements, group, strip):
-    parts = _bias_parts(design)
-    if not parts:
-        return 0
-    total = sum(width for _, width, _ in parts) + (len(parts) - 1) * BIAS_GAP
-    x = -snap_down(total // 2)
+def _place_parts(canvas, router, design, parts, x, y, placements, group, strip):
+    """Draw a run of bias parts from x to the right; returns the height taken."""
     height = 0
     for name, width, drawing in parts:
         if isinstance(drawing, MosArray):
@@ -351,23 +368,25 @@ def _place_bias_row(canvas, router, design, y, placements, group, strip):
 
 
 def _place_capacitors(canvas, router, design, y, placements, group):
-    """The coupling capacitors in a band of columns above the core."""
-    present = [name for name in CAPACITOR_COLUMNS if any(d["name"] == name for d in design["devices"])]
+    """The half's coupling capacitors in a band of columns above the core.
+
+    Returns the metal2 end of each top plate's stack by capacitor, and each input plate with its net.
+    """
+    present = [name for name in (*CAPACITOR_COLUMNS, *(MIRRORED[n] for n in CAPACITOR_COLUMNS))
+               if any(d["name"] == name for d in design["devices"])]
     if not present:
-        return
-    if present != list(CAPACITOR_COLUMNS):
+        return {}, []
+    if len(present) != 2 * len(CAPACITOR_COLUMNS):
         raise EbesError(f"the layout draws all four coupling capacitors or none, the design has {', '.join(present)}")
     shapes = []
     for name in CAPACITOR_COLUMNS:
         device = _device(design, name)
-        shapes.append((device, Mim(device["w_um"], device["l_um"], device["units"], column=True,
-                                       mirror=len(shapes) >= len(CAPACITOR_COLUMNS) // 2)))
-    drops = {}
-    half = len(shapes) // 2
-    left = sum(shape.width for _, shape in shapes[:half]) + (half - 1) * COLUMN_GAP + HALF_GAP // 2
-    x = -snap_down(left)
-    for index, (device, shape) in enumerate(shapes):
-        plates = shape.draw(canvas, x, y)
+        shapes.append((device, Mim(device["w_um"], device["l_um"], device["units"], column=True)))
+    stacks = {}
+    plates = []
+    x = -snap_down(sum(shape.width for _, shape in shapes) + (len(shapes) - 1) * COLUMN_GAP + CAPACITOR_EDGE)
+    for device, shape in shapes:
+        drawn = shape.draw(canvas, x, y)
         # The top plate comes down through a stack of every metal, which the router must not
         # cross, so its stubs land on a metal2 tail below the stack instead.
         stack = shape.to_metal2(canvas, "top")
@@ -379,12 +398,12 @@ def _place_capacitors(canvas, router, design, y, placements, group):
         router.obstruct(x, stack.y2, x + shape.width, y + shape.height)
 
         # the input pin on the bottom plate, above the top plate's reach
-        bottom = plates["bottom"]
-        canvas.pin("Metal5", device["pins"]["bottom"], bottom.x1, bottom.y2 - PIN_DEPTH, bottom.x2, bottom.y2)
+        bottom = drawn["bottom"]
+        plates.append((device["pins"]["bottom"], Bar("Metal5", bottom.x1, bottom.y2 - PIN_DEPTH, bottom.x2, bottom.y2)))
         placements[device["name"]] = [(x, y, x + shape.width, y + shape.height)]
-        drops[net] = stack
-        x = snap_down(x + shape.width + (HALF_GAP if index == half - 1 else COLUMN_GAP))
-    return drops
+        stacks[device["name"]] = stack
+        x = snap_down(x + shape.width + COLUMN_GAP)
+    return stacks, plates
 
 
 def _tap_strip(canvas, x1, x2, y):
@@ -404,59 +423,244 @@ def _tap_strip(canvas, x1, x2, y):
         canvas.box("Cont", cx, cy, cx + size, cy + size)
 
 
+def mirror_map(design):
+    """The right-hand device of each left-hand one, and the net that each net of the left half maps onto.
+
+    The switches' gates are left out, because the LO straps are drawn once over the whole
+    cell: the mirror keeps the phase of a switch but swaps the LO capacitors.
+    """
+    names = {d["name"]: d for d in design["devices"]}
+    devices = {}
+    nets = {}
+    for left, right in MIRRORED.items():
+        lefts = [d["name"] for d in _strings(design, left)] if left not in names else [left]
+        rights = [d["name"] for d in _strings(design, right)] if right not in names else [right]
+        lefts, rights = [n for n in lefts if n in names], [n for n in rights if n in names]
+        if len(lefts) != len(rights):
+            raise EbesError(f"{left} and {right} do not mirror: {len(lefts)} parts against {len(rights)}")
+        for one, other in zip(lefts, rights):
+            devices[one] = other
+            for terminal, net in names[one]["pins"].items():
+                if terminal in ("b", "body") or terminal == "g" and one in SWITCHES:
+                    continue
+                image = names[other]["pins"].get(terminal)
+                if nets.setdefault(net, image) != image:
+                    raise EbesError(f"the design does not mirror: {net} maps onto {nets[net]} and {image}")
+    for net, image in nets.items():
+        if nets.get(image, net) != net:
+            raise EbesError(f"the design does not mirror: {net} maps onto {image}, which maps onto {nets[image]}")
+    return devices, nets
+
+
+def _mirror_into(layout, half, top):
+    """Copy every shape of the half into the top cell, and its image about the axis beside it."""
+    image = db.Trans(db.Trans.M90)
+    for index in layout.layer_indexes():
+        for shape in half.shapes(index).each():
+            top.shapes(index).insert(shape)
+            top.shapes(index).insert(shape, image)
+
+
+def _image(box):
+    return Bar(box.layer, -box.x2, box.y1, -box.x1, box.y2)
+
+
+def _gate_tracks(router, bar):
+    """GATE_STUBS tracks spread over a switch's gate bar."""
+    half = router.stub_width // 2
+    candidates = [x for x in router.tracks if bar.x1 + half + 60 <= x <= bar.x2 - half - 60]
+    if len(candidates) < GATE_STUBS:
+        raise EbesError(f"a switch's gate bar holds {len(candidates)} stub tracks, fewer than {GATE_STUBS}")
+    return [candidates[round(i * (len(candidates) - 1) / (GATE_STUBS - 1))] for i in range(GATE_STUBS)]
+
+
+def _crossover(canvas, climbing, dropping, width):
+    """Join each IF trunk of a switch row to its image's partner across the axis band.
+
+    climbing and dropping are the y of the two left trunks, each net's right trunk lying at
+    the other's height. The climbing net goes up to metal5 at the band's edge, crosses
+    right of the axis and comes down at the far edge. The other drops to metal3 left of the
+    axis and climbs back at the far edge. The two paths are mirror images with two via arrays
+    each, and the rows swap the roles, so that each IF net crosses once on each metal.
+    """
+    half = width // 2
+    band, jog = AXIS_BAND, CROSSOVER_JOG
+    low, high = min(climbing, dropping) - half, max(climbing, dropping) + half
+    cuts = 0
+    for level, via, y, other in (("Metal5", "Via4", climbing, dropping), ("Metal3", "Via3", dropping, climbing)):
+        if level == "Metal5":
+            pads = ((-band, y), (band - width, other))
+            canvas.box(level, -band, y - half, jog + half, y + half)
+            canvas.box(level, jog - half, low, jog + half, high)
+            canvas.box(level, jog - half, other - half, band, other + half)
+        else:
+            pads = ((-jog - half, y), (band - width, other))
+            canvas.box("Metal4", -band, y - half, -jog + half, y + half)
+            canvas.box(level, -jog - half, low, -jog + half, high)
+            canvas.box(level, -jog - half, other - half, band, other + half)
+        for x, centre in pads:
+            canvas.box("Metal4", x, centre - half, x + width, centre + half)
+            cuts += via_array(canvas, via, x, centre - half, x + width, centre + half)
+    return cuts
+
+
 def build(design):
     """Draw the block; return the layout and the box of every device unit by name."""
     check_ranges(design)
+    devices, images = mirror_map(design)
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(design["cell"])
+    half_cell = layout.create_cell(design["cell"] + "_half")
     canvas = Canvas(layout, cell)
-    router = Router(canvas, -400000, 400000, 1000, 600000)
+    half = Canvas(layout, half_cell)
+    router = Router(half, -400000, -AXIS_BAND - BAND_MARGIN, 1000, 600000)
     placements = {}
 
-    # source strings and input pair, switch quad, loads, from the bottom up, a trunk group a row
+    # source strings and input device, switch pairs, load, from the bottom up, a trunk group a row
     grounded = []
     taps = []
-    y = _place_input_pair(canvas, router, design, 0, placements, grounded, taps)
+    switch_rows = []
+    y = _place_input_pair(half, router, design, 0, placements, grounded, taps)
     for group, names in enumerate(QUAD_ROWS, start=2):
         taps.append(snap_down(y + (ROW_GAP - TAP_HEIGHT) // 2))
         y += ROW_GAP
         arrays = [_array(design, name, 2) for name in names]
         bottom = min(a.bottom for a in arrays)
-        _place_row(canvas, router, design, names, y - bottom, placements, group, taps[-1])
-        y += max(max(a.top for a in arrays) - bottom, ROW_PITCH_MIN)
+        gates = _place_row(half, router, design, names, y - bottom, placements, group, taps[-1])
+        switch_rows.append((group, names, gates))
+        y += max(max(a.top for a in arrays) - bottom, ROW_PITCH_MIN) + STRAP_ROOM
     taps.append(snap_down(y + (RESISTOR_GAP - TAP_HEIGHT) // 2))
     y += RESISTOR_GAP
-    y += _place_resistor_pair(canvas, router, design, ("RL1", "RL2"), y, placements, 5)
+    y += _place_strings(half, router, design, "RL1", -AXIS_BAND, y, placements, LOAD_GROUP)
 
-    # replica and bias resistors, then the coupling capacitors
-    if any(d["name"] == "MR1" for d in design["devices"]):
+    # bias resistors of the half left of the replica, which is drawn once on the axis
+    replica = _bias_parts(design, [n for n in BIAS_CENTRE if any(d["name"] == n for d in design["devices"])])
+    side = _bias_parts(design, [n for n in BIAS_SIDE if _strings(design, n)])
+    bias_y = None
+    if replica or side:
         taps.append(snap_down(y + (BIAS_GAP - TAP_HEIGHT) // 2))
         y += BIAS_GAP
-        y += _place_bias_row(canvas, router, design, y, placements, 6, taps[-1])
+        bias_y = y
+        edge = -_span(replica) // 2 - BIAS_GAP if replica else -AXIS_BAND
+        height = _place_parts(half, router, design, side, snap_down(edge - _span(side)), y, placements, 6, taps[-1])
+        y += max(height, max((d.top - d.bottom if isinstance(d, MosArray) else d[1].height
+                              for _, _, d in replica), default=0))
+    stacks, plates = {}, []
     if any(d["kind"] == kit.capacitor_kind for d in design["devices"]):
-        drops = _place_capacitors(canvas, router, design, y + CAPACITOR_GAP, placements, 7)
-    else:
-        drops = {}
-    missing = [d["name"] for d in design["devices"] if d.get("dummy_of") is None and d["name"] not in placements]
+        stacks, plates = _place_capacitors(half, router, design, y + CAPACITOR_GAP, placements, 7)
+    mirrored = {*devices, *devices.values()}
+    missing = [d["name"] for d in design["devices"]
+               if d.get("dummy_of") is None and d["name"] not in placements and
+               (d["name"] in devices or d["name"] not in mirrored and d["name"] not in [p[0] for p in replica])]
     if missing:
         raise EbesError(f"the layout has no place for {', '.join(missing)}")
 
-    # p nets spine on the left and n nets on the right; the ring joins the vss trunks
+    # two lo straps above each switch row, and the gate stubs that rise to them, kept from the router
+    phases = {_device(design, name)["pins"]["g"] for name in SWITCHES}
+    drops = {name: stack for name, stack in stacks.items() if _device(design, name)["pins"]["top"] in phases}
+    straps = {}
+    gate_stubs = []
+    for group, names, gates in switch_rows:
+        top = max(bar.y2 for _, bar in gates)
+        lower = snap_down(top + STRAP_SPACE + STRAP_WIDTH // 2)
+        outer, inner = (_device(design, name)["pins"]["g"] for name in names)
+        if outer == inner:
+            raise EbesError(f"the switches of one row, {' and '.join(names)}, share the LO phase {outer}")
+        straps[group] = {outer: lower, inner: lower + STRAP_WIDTH + STRAP_SPACE}
+        reach = top + 2 * STRAP_SPACE + 2 * STRAP_WIDTH + R["Vx.c1"]
+        for name, bar in gates:
+            for x in _gate_tracks(router, bar):
+                router.reserve(x, bar.y1 - 40, reach, router.stub_width // 2)
+                gate_stubs.append((name, group, bar, x, reach))
+    strap_left = min([x for _, _, _, x, _ in gate_stubs] + [stack.x1 for stack in drops.values()]) - STRAP_WIDTH
+    for rows in straps.values():
+        router.keep_off(strap_left - STRAP_SPACE, min(rows.values()) - STRAP_WIDTH, 0,
+                        max(rows.values()) + STRAP_WIDTH)
+
+    # trunks: the IF nets out to the band, the nets that are their own image out to the axis
+    crossing = sorted({_device(design, name)["pins"]["d"] for _, names, _ in switch_rows for name in names})
+    for net in crossing:
+        if images.get(net) not in crossing:
+            raise EbesError(f"the switch drain net {net} has no partner across the axis")
+        router.extend(net, -AXIS_BAND, groups=[group for group, _, _ in switch_rows])
+    for net, image in images.items():
+        if net == image and net != "VSS":
+            router.extend(net, 0)
+    for net in RF_GATES:
+        stack = next((s for name, s in stacks.items() if _device(design, name)["pins"]["top"] == net), None)
+        if stack is not None:
+            router.extend(net, stack.x2, groups=[PAIR_GROUP])
     for net, width in TRUNK_WIDTHS.items():
         router.widen(net, width)
-    for net in SPINES_RIGHT:
-        router.side(net, "right")
     router.leave_unjoined("VSS")
     trunks = router.run()
 
     # each RF gate net drops from its capacitor's stack on metal5 straight onto its lowest trunk
-    for net in RF_GATES:
-        if net in drops and net in trunks:
-            stack = drops[net]
+    for name, stack in stacks.items():
+        net = _device(design, name)["pins"]["top"]
+        if net in RF_GATES and net in trunks:
             trunk = min(trunks[net], key=lambda bar: bar.y1)
-            canvas.box("Metal5", stack.x1, trunk.y1, stack.x2, stack.y2)
-            via_array(canvas, "Via4", max(stack.x1, trunk.x1), trunk.y1, min(stack.x2, trunk.x2), trunk.y2)
+            half.box("Metal5", stack.x1, trunk.y1, stack.x2, stack.y2)
+            via_array(half, "Via4", max(stack.x1, trunk.x1), trunk.y1, min(stack.x2, trunk.x2), trunk.y2)
+
+    # the half and its image
+    _mirror_into(layout, half_cell, cell)
+    layout.delete_cell(half_cell.cell_index())
+    for left, right in devices.items():
+        if left in placements:
+            placements[right] = [(-x2, y1, -x1, y2) for x1, y1, x2, y2 in placements[left]]
+
+    # the IF crossover of each switch row, climbing on the outer unit's drain, which alternates
+    for group, names, _ in switch_rows:
+        climbing = _device(design, names[0])["pins"]["d"]
+        dropping = images[climbing]
+        if (climbing, group) not in router.drawn or (dropping, group) not in router.drawn:
+            raise EbesError(f"a switch row lacks the trunks of {climbing} or {dropping} for its crossover")
+        centres = [(router.drawn[key].y1 + router.drawn[key].y2) // 2 for key in ((climbing, group), (dropping, group))]
+        for strap in straps[group].values():
+            if min(centres) - STRAP_WIDTH < strap < max(centres) + STRAP_WIDTH:
+                raise EbesError("an LO strap lies between the IF trunks of its row")
+        _crossover(canvas, *centres, TRUNK_WIDTHS[climbing])
+
+    # the four lo straps over the whole cell, each switch's stubs landing on its own phase
+    for rows in straps.values():
+        for centre in rows.values():
+            canvas.box("Metal4", strap_left, centre - STRAP_WIDTH // 2, -strap_left, centre + STRAP_WIDTH // 2)
+    half_stub = router.stub_width // 2
+    for name, group, bar, x, reach in gate_stubs:
+        for unit, gate, track in ((name, bar, x), (devices[name], _image(bar), -x)):
+            net = _device(design, unit)["pins"]["g"]
+            centre = straps[group][net]
+            canvas.box("Metal3", track - half_stub, gate.y1 - 40, track + half_stub, reach)
+            via_array(canvas, "Via2", track - half_stub, gate.y1, track + half_stub, gate.y2)
+            via_array(canvas, "Via3", track - half_stub, centre - STRAP_WIDTH // 2, track + half_stub,
+                      centre + STRAP_WIDTH // 2)
+
+    # each lo capacitor drops on metal5 through the straps of its phase
+    bottom = min((centre for rows in straps.values() for centre in rows.values()), default=0) - STRAP_WIDTH // 2
+    for name, stack in drops.items():
+        net = _device(design, name)["pins"]["top"]
+        for drop, phase in ((stack, net), (_image(stack), images[net])):
+            canvas.box("Metal5", drop.x1, bottom, drop.x2, drop.y2)
+            for rows in straps.values():
+                centre = rows[phase]
+                via_array(canvas, "Via4", drop.x1, centre - STRAP_WIDTH // 2, drop.x2, centre + STRAP_WIDTH // 2)
+
+    # the replica, drawn once on the axis, landing on the half's bias trunks where they cross it
+    centre_trunks = {}
+    if replica:
+        reach = _span(replica) // 2 + BIAS_GAP
+        middle = Router(canvas, -reach, reach, 1000, 600000)
+        _place_parts(canvas, middle, design, replica, -snap_down(_span(replica) // 2), bias_y, placements, 6, taps[-1])
+        for (net, group), bar in router.drawn.items():
+            image = _image(bar)
+            if images.get(net) == net and any(key[0] == net for key in middle.pins):
+                middle.fix(net, 6, (bar.y1 + bar.y2) // 2, bar.x1, image.x2)
+            else:
+                middle.keep_off(bar.x1, bar.y1, bar.x2, bar.y2)
+                middle.keep_off(image.x1, image.y1, image.x2, image.y2)
+        centre_trunks = middle.run()
 
     # everything so far, ringed on vss
     box = cell.bbox()
@@ -465,6 +669,7 @@ def build(design):
     inner = guard_ring(canvas, *ring, pitch=RING_PITCH)
 
     # the degeneration current returns on a wide bus below the resistors, not on the ring
+    grounded = grounded + [_image(terminal) for terminal in grounded]
     if not grounded:
         raise EbesError("no resistor head is on VSS, so the VSS bus has nothing to carry")
     for terminal in grounded:
@@ -478,22 +683,44 @@ def build(design):
         canvas.box("Metal1", terminal.x1, bus_top - 100, terminal.x2, terminal.y2)
 
     # any vss trunk reaches both sides of the ring through a via stack
-    for vss in trunks.get("VSS", []):
+    for vss in trunks.get("VSS", []) + centre_trunks.get("VSS", []):
         canvas.box("Metal4", ring[0], vss.y1, ring[2], vss.y2)
         for x1 in (ring[0], ring[2] - 400):
             via_stack(canvas, x1, vss.y1 - 50, x1 + 400, vss.y2 + 50, "Metal1", "Metal4")
 
-    # a pin on every port that joins devices, on its trunk, and VSS on the middle of its bus
-    capacitor_pins = {d["pins"]["bottom"] for d in design["devices"] if d["kind"] == kit.capacitor_kind}
+    # a pin on every port: input plates, straps, the half's trunks or their images, VSS on its bus
+    inverse = {image: net for net, image in images.items()}
+    plate_pins = dict(plates)
+    plate_pins.update({images[net]: _image(bar) for net, bar in plates})
     for port in design["ports"]:
-        if port in capacitor_pins:
+        if port in plate_pins:
+            bar = plate_pins[port]
+            canvas.pin("Metal5", port, bar.x1, bar.y1, bar.x2, bar.y2)
             continue
         if port == "VSS":
             canvas.pin("Metal2", port, -2000, ring[1], 2000, bus_top)
             continue
-        if port not in trunks:
+        strap = next((centre for rows in straps.values() for net, centre in rows.items() if net == port), None)
+        if strap is not None:
+            canvas.pin("Metal4", port, strap_left, strap - STRAP_WIDTH // 2, -strap_left, strap + STRAP_WIDTH // 2)
+            continue
+        if port in trunks and images.get(port) == port:
+            # the label sits at the middle of its pin, and a net that is its own image is fed on the axis
+            trunk = max(trunks[port], key=lambda bar: bar.x2 - bar.x1)
+            trunk = Bar(trunk.layer, trunk.x1, trunk.y1, -trunk.x1, trunk.y2)
+        elif (port, LOAD_GROUP) in router.drawn:
+            trunk = router.drawn[(port, LOAD_GROUP)]
+        elif (inverse.get(port), LOAD_GROUP) in router.drawn:
+            # an IF net of the half's crossing side takes its pin on the image of its partner's load trunk
+            trunk = _image(router.drawn[(inverse[port], LOAD_GROUP)])
+        elif port in trunks:
+            trunk = max(trunks[port], key=lambda bar: bar.x2 - bar.x1)
+        elif port in inverse and inverse[port] in trunks:
+            trunk = _image(max(trunks[inverse[port]], key=lambda bar: bar.x2 - bar.x1))
+        elif port in centre_trunks:
+            trunk = max(centre_trunks[port], key=lambda bar: bar.x2 - bar.x1)
+        else:
             raise EbesError(f"port {port} joins no device")
-        trunk = max(trunks[port], key=lambda bar: bar.x2 - bar.x1)
         canvas.pin("Metal4", port, trunk.x1, trunk.y1, trunk.x2, trunk.y2)
     return layout, placements
 

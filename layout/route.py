@@ -5,7 +5,7 @@ class Router:
     """Joins metal2 bars of one net by metal3 stubs that drop onto metal4 trunks of that net.
 
     Bars are added in groups, one trunk a group, placed near its bars so that stubs stay
-    short. A net with trunks in several groups gets a metal3 spine beside the bars that
+    short. A net with trunks in several groups gets a metal3 spine left of the bars that
     joins them, unless it is left to the caller (the ring joins VSS). Stubs and spines keep
     tracks of their own over the rows they span, and trunks keep apart where they overlap in
     x, so two nets meet only where a via joins a stub to its own bar or its own trunk.
@@ -23,25 +23,43 @@ class Router:
         self.min_length = snap_down(R["Mx.area"] // stub_width) + 2 * GRID
         self.pins = {}
         self.widths = {}
-        self.sides = {}
         self.unjoined = set()
+        self.extended = {}
+        self.fixed = {}
         self.stubs = []
         self.obstacles = []
         self.trunks = {}
+        self.drawn = {}
 
     def widen(self, net, width):
         """Give the trunks and spine of a net carrying bias current more than the default width."""
         self.widths[net] = width
 
-    def side(self, net, side):
-        """Put the spine of a net on the left or the right of the bars."""
-        if side not in ("left", "right"):
-            raise ValueError(f"a spine goes left or right, not {side}")
-        self.sides[net] = side
-
     def leave_unjoined(self, net):
         """Draw the trunks of a net but no spine; the caller joins them."""
         self.unjoined.add(net)
+
+    def extend(self, net, x, groups=None):
+        """Carry the trunks of a net, or of its given groups, out to x at least."""
+        self.extended[net] = (x, groups)
+
+    def fix(self, net, group, y, x1, x2):
+        """Land a group's stubs on a trunk row that something else has chosen."""
+        self.fixed[(net, group)] = (y, x1, x2)
+
+    def reserve(self, x, y1, y2, half):
+        """Keep every net's stubs off a metal3 line that the caller draws itself."""
+        self.stubs.append((x, y1, y2, ("reserved",), half))
+
+    def keep_off(self, x1, y1, x2, y2):
+        """Keep trunks off a box that the caller fills with metal4 itself."""
+        self.obstacles.append((y1, y2, x1, x2))
+
+    def _reach(self, net, group):
+        x, groups = self.extended.get(net, (None, None))
+        if x is None or groups is not None and group not in groups:
+            return None
+        return x
 
     def obstruct(self, x1, y1, x2, y2, net=None):
         """Keep trunks off a box, and the stubs of every net but the given one."""
@@ -80,22 +98,33 @@ class Router:
         left = min(bar.x1 for pins in self.pins.values() for bar, _ in pins)
         right = max(bar.x2 for pins in self.pins.values() for bar, _ in pins)
         order = sorted(self.pins, key=lambda key: (-self._width(key[0]), -len(self.pins[key]), key[0], str(key[1])))
-
-        # room for every spine of a side, each at its width and space
-        reach = {"left": 1000, "right": 1000}
-        for net in spined:
-            reach[self.sides.get(net, "left")] += 2 * max(self.stub_width, self._width(net)) + 2 * self.stub_pitch
         for key in order:
+            if key in self.fixed:
+                y, x1, x2 = self.fixed[key]
+                half = self._width(key[0]) // 2
+                taken.append((y - half, y + half, x1, x2))
+                self.trunks[key] = self.fixed[key]
+
+        # room for every spine, each at its width and space
+        reach = 1000
+        for net in spined:
+            reach += 2 * max(self.stub_width, self._width(net)) + 2 * self.stub_pitch
+        for key in order:
+            if key in self.fixed:
+                continue
             net = key[0]
             half = self._width(net) // 2
             bars = [bar for bar, _ in self.pins[key]]
             centre = sum((bar.y1 + bar.y2) // 2 for bar in bars) // len(bars)
             x1 = min(bar.x1 for bar in bars)
             x2 = max(bar.x2 for bar in bars)
-            if net in spined and self.sides.get(net, "left") == "left" or net in self.unjoined:
-                x1 = min(x1, left - reach["left"])
-            if net in spined and self.sides.get(net, "left") == "right" or net in self.unjoined:
-                x2 = max(x2, right + reach["right"])
+            if net in spined or net in self.unjoined:
+                x1 = min(x1, left - reach)
+            if net in self.unjoined:
+                x2 = max(x2, right + 1000)
+            extension = self._reach(net, key[1])
+            if extension is not None:
+                x1, x2 = min(x1, extension), max(x2, extension)
             for y in sorted(self.rows, key=lambda y: (abs(y - centre), y)):
                 low, high = y - half - self.trunk_space, y + half + self.trunk_space
                 clear = all(high <= other_low or other_high <= low or x2 + self.trunk_space <= other_x1
@@ -115,15 +144,11 @@ class Router:
             ys = [self.trunks[key][0] for key in self.pins if key[0] == net]
             trunk_half = self._width(net) // 2
             y1, y2 = min(ys) - trunk_half - R["Vx.c1"], max(ys) + trunk_half + R["Vx.c1"]
-            passed = [bar for pins in self.pins.values() for bar, _ in pins if bar.y2 > y1 - 400 and bar.y1 < y2 + 400]
+            every = [bar for pins in self.pins.values() for bar, _ in pins]
+            passed = [bar for bar in every if bar.y2 > y1 - 400 and bar.y1 < y2 + 400] or every
             half = max(self.stub_width, self._width(net)) // 2
-            if self.sides.get(net, "left") == "left":
-                edge = min(bar.x1 for bar in passed) - 1000 - half
-                candidates = sorted((x for x in self.tracks if x <= edge), reverse=True)
-            else:
-                edge = max(bar.x2 for bar in passed) + 1000 + half
-                candidates = sorted(x for x in self.tracks if x >= edge)
-            for x in candidates:
+            edge = min(bar.x1 for bar in passed) - 1000 - half
+            for x in sorted((x for x in self.tracks if x <= edge), reverse=True):
                 if self._free(x, y1, y2, net, half):
                     # a spine keeps off even its own net's stubs, whose vias would overlap its own
                     self.stubs.append((x, y1, y2, ("spine", net), half))
@@ -195,11 +220,15 @@ class Router:
                 x, spine_half, _, _ = spines[net]
                 x1, x2 = min(x1, x - spine_half - R["Vx.c1"]), max(x2, x + spine_half + R["Vx.c1"])
                 via_array(self.canvas, "Via3", x - spine_half, trunk - trunk_half, x + spine_half, trunk + trunk_half)
+            extension = self._reach(net, key[1])
+            if extension is not None:
+                x1, x2 = min(x1, extension), max(x2, extension)
             _, reserved_x1, reserved_x2 = self.trunks[key]
             if x1 < reserved_x1 or x2 > reserved_x2:
                 raise ValueError(f"a trunk of {net} runs beyond the room kept for it")
             self.canvas.box("Metal4", x1, trunk - trunk_half, x2, trunk + trunk_half)
-            trunks.setdefault(net, []).append(Bar("Metal4", x1, trunk - trunk_half, x2, trunk + trunk_half))
+            self.drawn[key] = Bar("Metal4", x1, trunk - trunk_half, x2, trunk + trunk_half)
+            trunks.setdefault(net, []).append(self.drawn[key])
 
         # each spine from its lowest trunk to its highest
         for net, (x, spine_half, y1, y2) in spines.items():

@@ -24,6 +24,9 @@ CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
 REDUCED_CURRENT_TOLERANCE = 0.001
 REDUCED_IF_TOLERANCE_V = 0.5e-3
 
+# the goal of the mirrored half for the DC difference of the IF pins at tt (design review B1)
+IF_OFFSET_V = 0.1e-3
+
 
 def figures(ifp=0.8, ifn=0.8, idd=5.6):
     return {"ifp_v": ifp, "ifn_v": ifn, "idd_ma": idd}
@@ -46,6 +49,15 @@ def test_compare_holds_each_figure_to_five_percent(scale, missed):
 def test_compare_reports_every_figure_that_moved():
     misses = operating_point.compare(figures(), figures(ifp=0.7, ifn=0.9))
     assert [miss[0] for miss in misses] == ["ifp_v", "ifn_v"]
+
+
+def if_pins_together(point, limit=IF_OFFSET_V):
+    return abs(point["ifp_v"] - point["ifn_v"]) < limit
+
+
+@pytest.mark.parametrize("ifn, held", [(0.8 - 0.099e-3, True), (0.8 - 0.101e-3, False), (0.8 + 0.101e-3, False)])
+def test_if_offset_limit_in_both_senses(ifn, held):
+    assert if_pins_together(figures(ifp=0.8, ifn=ifn)) is held
 
 
 def test_compare_refuses_a_zero_reference():
@@ -122,6 +134,14 @@ def test_reduced_block_keeps_magics_operating_point(extracted, corner, tmp_path)
     assert reduced["idd_ma"] == pytest.approx(magic["idd_ma"], rel=REDUCED_CURRENT_TOLERANCE)
     for pin in ("ifp_v", "ifn_v"):
         assert reduced[pin] == pytest.approx(magic[pin], abs=REDUCED_IF_TOLERANCE_V), pin
+
+
+@pytest.mark.parametrize("netlist", ["magic", "reduced"])
+def test_extracted_block_holds_its_if_pins_together_at_tt(extracted, netlist, tmp_path):
+    """IFP and IFN sit within 0.1 mV of each other at DC on both extracted netlists of the mirrored layout."""
+    path = extracted if netlist == "magic" else built(REDUCED)
+    point = operating_point.run(path, sized.load(DESIGN), work=tmp_path)
+    assert if_pins_together(point), f"IFP less IFN is {1e3 * (point['ifp_v'] - point['ifn_v']):+.4f} mV"
 
 
 def segments(text):
