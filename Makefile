@@ -29,6 +29,7 @@ check: install tables sized built-views gds reduced benches
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory guard-ring || status=1; \
 	$(MAKE) --no-print-directory edges || status=1; \
+	$(MAKE) --no-print-directory designs || status=1; \
 	$(MAKE) --no-print-directory test-cg-prediction || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -118,6 +119,36 @@ build/edges/%/gds/mixer_sg13g2.gds: build/edges/%/mixer_sg13g2.json $(LAYOUT)
 
 build/edges/%/views/mixer_sg13g2.spice: build/edges/%/mixer_sg13g2.json $(wildcard ebes/*.py ebes/*/*.py) | install
 	$(EBES) views mixer --kit sg13g2 --sized $< --out build/edges/$*/views
+
+# two more sizes of the block, each from its own table in designs/ and held to drc, lvs and
+# pex in a folder of its own under the block's cell name. Each size is built on its own, so a
+# size that fails to build still leaves the other to be judged.
+DESIGNS := low_current high_linearity
+DESIGN_BUILDS := $(foreach design,$(DESIGNS),build/designs/$(design)/mixer_sg13g2.json \
+	build/designs/$(design)/gds/mixer_sg13g2.gds build/designs/$(design)/views/mixer_sg13g2.spice)
+.PHONY: designs
+
+# tests/test_designs.py reads the sizes' jsons, so check sizes them before its tests run
+check: $(foreach design,$(DESIGNS),build/designs/$(design)/mixer_sg13g2.json)
+
+designs: | install
+	@status=0; $(MAKE) --no-print-directory -k $(DESIGN_BUILDS) || status=1; \
+	for design in $(DESIGNS); do \
+		signoff run signoff/designs/mixer_$$design.toml --only drc,lvs,pex || status=1; \
+	done; exit $$status
+
+# The sizer writes its json before it exits non-zero on a predicted miss of a binding limit.
+# That json is kept aside as .missed, and the size's older layout and views are removed, so
+# that neither a later make nor signoff takes them for this size.
+build/designs/%/mixer_sg13g2.json: designs/mixer_%.toml $(TABLES) $(filter-out designs/mixer.toml,$(SIZER)) | install
+	rm -f $@.missed; $(EBES) size mixer --kit sg13g2 --design $< --out $@ || \
+		{ mv -f $@ $@.missed 2>/dev/null; rm -rf build/designs/$*/gds build/designs/$*/views; exit 1; }
+
+build/designs/%/gds/mixer_sg13g2.gds: build/designs/%/mixer_sg13g2.json $(LAYOUT)
+	$(PYTHON_EXE) layout/mixer.py --sized $< --out $@ || { rm -f $@; exit 1; }
+
+build/designs/%/views/mixer_sg13g2.spice: build/designs/%/mixer_sg13g2.json $(wildcard ebes/*.py ebes/*/*.py) | install
+	$(EBES) views mixer --kit sg13g2 --sized $< --out build/designs/$*/views || { rm -f $@; exit 1; }
 
 guard-ring: $(GDS) | install
 	$(PYTHON) -m ebes.guard_ring $(GDS) --report build/rules/guard_ring.lyrdb

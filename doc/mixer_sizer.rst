@@ -216,6 +216,105 @@ In a run of ``tests/test_mixer_bias.py`` on the same designs, M1's current lay w
 
 ``make test-cg-prediction`` runs the cg bench on the schematic of both kits at every corner (``doc/mixer_benches.rst``). In the fresh-clone CI run of commit 56e2955 the simulated CG lay 0.37 to 0.79 dB under the prediction on SG13G2 and 0.96 to 1.30 dB under it on SKY130 at four corners. At SKY130 ff_hot it lay 2.28 dB under, outside the plan's 1.5 dB, which stands as a listed miss of that test. The cause is the switch quad's output conductance at IF, which loads RL and which the prediction leaves out. A diagnosis, run once on these designs and not kept, measured it at 0.49 mS at SKY130 tt, 0.55 mS at SG13G2 tt and 0.83 mS at SKY130 ff_hot, where the switches come within 7 mV of saturation near their peak current. Computed in the same diagnosis from the sizer's own tables, RL in parallel with it brings all ten predictions within 0.11 dB of the schematic. The sizer does not include it yet, since sizing again with it would pick other loads.
 
+Other sizes
+-----------
+
+Two more sizes of the SG13G2 block are sized from design files of their own and drawn by the same layout script under the block's cell name, mixer_sg13g2. ``designs/mixer_low_current.toml`` differs from ``designs/mixer.toml`` in its current target alone. ``designs/mixer_high_linearity.toml`` differs in its current, IIP3, P1dB and CG targets. ``make designs`` sizes each into ``build/designs/NAME/mixer_sg13g2.json``, writes its views and draws its layout in the same folder, and runs signoff's drc, lvs and pex on it with ``signoff/designs/mixer_NAME.toml``. Each size is built on its own, so that one that fails to build leaves the other to be judged. ``make check`` sizes both before pytest and runs ``make designs`` after the edges.
+
+The table gives the targets, the main sizes and the predicted figures of the three designs, from the sized jsons of the sizer of commit 99640f8. Each predicted figure is given at tt and at the corner where it is worst. Every core device has fingers of 10 um and L = 0.13 um, and MR1 and MR3 fingers of 2 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - block
+     - low current
+     - high linearity
+   * - targets: CG, IIP3, P1dB, current
+     - 6 dB, +5 dBm, -3 dBm, 6 mA
+     - 6 dB, +5 dBm, -3 dBm, 3 mA
+     - 8 dB, +7.5 dBm, -2 dBm, 8 mA
+   * - replica ratio
+     - 52
+     - 26
+     - 70
+   * - M1, M2 fingers
+     - 24
+     - 12
+     - 48
+   * - M3 to M6 fingers
+     - 16
+     - 8
+     - 36
+   * - MR1, MR3 fingers
+     - 4, 4
+     - 4, 4
+     - 6, 6
+   * - RS1, RS2
+     - 4 strings of 10 by 0.99 um
+     - 2 strings of 10 by 0.99 um
+     - 4 strings of 10 by 0.64 um
+   * - RL1, RL2
+     - 4 by 1.74 um
+     - 4 by 3.76 um
+     - 4 by 1.06 um
+   * - CC1, CC2
+     - 3 units of 65.34 um
+     - 2 units of 56.58 um
+     - 5 units of 70.93 um
+   * - CC3, CC4
+     - 4 units of 65.39 um
+     - 2 units of 65.39 um
+     - 7 units of 73.49 um
+   * - CG at tt, least
+     - 5.66 dB, 4.07 dB at ss_hot
+     - 5.68 dB, 4.10 dB at ss_hot
+     - 5.64 dB, 4.13 dB at ss_hot
+   * - IIP3 at tt, least
+     - +11.75 dBm, +7.01 dBm at ss_cold
+     - +11.73 dBm, +6.96 dBm at ss_cold
+     - +12.22 dBm, +7.65 dBm at ss_cold
+   * - P1dB at tt, least
+     - +2.11 dBm, -2.63 dBm at ss_cold
+     - +2.09 dBm, -2.68 dBm at ss_cold
+     - +2.58 dBm, -1.99 dBm at ss_cold
+   * - current at tt, most
+     - 5.36 mA, 5.51 mA at ss_cold
+     - 2.71 mA, 2.78 mA at ss_cold
+     - 7.56 mA, 7.79 mA at ss_cold
+   * - NF DSB at tt, most
+     - 4.02 dB, 4.46 dB at ff_hot
+     - 5.82 dB, 6.37 dB at ff_hot
+     - 3.20 dB, 3.55 dB at ff_hot
+
+The low-current design keeps the block's current density and degeneration drop at half the ratio, so it keeps the block's gain and linearity and pays in noise. The sizer has no objective for linearity. It balances the loads between the CG limit at ss_hot and the P1dB limit at ss_cold, and among the candidates that pass its screens it takes the one of least gate capacitance. More current alone therefore gives the block's linearity. A CG target under 6 dB lets the screen keep smaller devices, which compress sooner at ss_cold. A target of 7 or 8 dB keeps candidates with more headroom, and one of 10 dB, which no candidate reaches in the screen, brings back the smaller devices. The high-linearity design takes 8 dB, which is out of reach and only warns, and gains about 0.5 dB of IIP3 and P1dB at tt and 0.6 dB at ss_cold for 41 % more current. ``tests/test_designs.py`` holds an IIP3 3 dB above the block's at tt as a listed miss.
+
+The first run of ``make designs`` on the layout script of commit 99640f8 gave the results below, on a machine that other jobs shared. A second run under less load gave the same results in half to three quarters of the time. The checks of the block's own configuration, the benches among them, are not run on these sizes, so their figures above are predictions for the schematic alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - size
+     - drc
+     - lvs
+     - pex
+     - area
+     - wiring capacitance
+   * - low current
+     - pass, 20.8 s
+     - pass, 75 devices, 3.5 s
+     - pass, 11.5 s
+     - 54,629 um2
+     - 759 fF
+   * - high linearity
+     - pass, 28.5 s
+     - pass, 95 devices, 6.7 s
+     - pass, 21.8 s
+     - 183,575 um2
+     - 2,095 fF
+
+``tests/test_designs.py`` loads both design files, refuses a missing or garbled one in the sizer, refuses a sized json that is missing, garbled or written from another table, and holds each sized design to every binding limit at every corner. It holds the low-current design's current at tt under 60 % of the block's, and the high-linearity design's IIP3 and P1dB above the block's at tt and at the corner where each is least.
+
 Tests
 -----
 

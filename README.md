@@ -9,7 +9,7 @@ This release holds the gm/ID tables of both kits at every corner, with their loo
 | command | what it does |
 |---|---|
 | `make design` | the main job: builds the tables, sizes the mixer on SG13G2, draws it from source and signs it off |
-| `make check` | the tests: builds every table, sizes both kits, builds every view, layout and bench, runs pytest, the guard ring rule, signoff's drc and lvs on the layout at the edges of its ranges and the CG prediction test, runs `signoff run` on every configuration and prints the pending list |
+| `make check` | the tests: builds every table, sizes both kits, builds every view, layout and bench, runs pytest, the guard ring rule, signoff's drc and lvs on the layout at the edges of its ranges, drc, lvs and pex on the two other sizes, and the CG prediction test, runs `signoff run` on every configuration and prints the pending list |
 
 Both install what they need into a virtual environment in `.venv` on first use. `.ci/run` calls `make check` and passes on a fresh clone with an empty HOME.
 
@@ -24,6 +24,7 @@ Both install what they need into a virtual environment in `.venv` on first use. 
 | `ebes benches mixer --kit KIT` | renders the signoff decks of the cg, iip3, idd and p1db benches from a sized json into `build/benches/KIT`, with the predicted P1dB of each corner for the p1db sweep |
 | `ebes reduce NETLIST --kit KIT --cell CELL --out FILE` | reduces Magic's extraction of a block to the project's own, which signoff simulates: the VSS wiring reduced exactly to the pieces that carry current, and couplings summed by pair of nets |
 | `make test-cg-prediction` | simulates the schematic of both kits at every corner with the cg bench and fails, printing "CG prediction", where the simulated CG lies more than 1.5 dB from the sizer's prediction |
+| `make designs` | sizes the low-current and high-linearity SG13G2 designs from `designs/mixer_low_current.toml` and `designs/mixer_high_linearity.toml` into `build/designs/NAME`, draws them and runs signoff's drc, lvs and pex on each with `signoff/designs/mixer_NAME.toml` |
 
 `layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI.
 
