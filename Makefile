@@ -103,6 +103,14 @@ $(REDUCED): $(EXTRACTED) ebes/extraction.py ebes/ngspice.py ebes/kits/sg13g2.py 
 test-cg-prediction: $(SIZED) $(VIEWS) $(BENCHES) | install
 	$(PYTHON) benches/cg_prediction.py
 
+# the long cg and idd benches at every crossing of the operating range, outside CI; one kit
+# alone with CROSSINGS_KITS=sky130
+CROSSINGS_KITS := sg13g2 sky130
+.PHONY: crossings
+crossings: $(SIZED) $(VIEWS) $(REDUCED) | install
+	@status=0; for kit in $(CROSSINGS_KITS); do $(PYTHON) benches/crossings.py --kit $$kit || status=1; done; \
+	exit $$status
+
 # the layout at the edges of the kit module's ranges, held to drc and lvs, each edge in a
 # folder of its own under the block's cell name
 EDGES := low high
