@@ -323,3 +323,23 @@ def test_the_long_cg_holds_the_short_one_at_a_crossing(tmp_path):
     for key in ("cg_if20_db", "cg_if30_db"):
         assert result[key] == pytest.approx(short[key], abs=LONG_TO_SHORT_DB), \
             f"{key}: long {result[key]:.3f} dB, short {short[key]:.3f} dB"
+
+
+# The study of doc/crossings.rst found the least gain of the SG13G2 block at a crossing that no
+# signoff corner holds, fast transistors at 125 C and 1.08 V with low-resistance passives. CI
+# holds the short cg bench there on the reduced block, so that the row keeps that crossing too.
+LEAST_GAIN = crossings.Crossing("ff", "bcs", "bcs", 125, 1.08)
+
+
+def test_least_gain_crossing_holds_the_cg_row(tmp_path):
+    kit_name = "sg13g2"
+    assert LEAST_GAIN in crossings.crossings(kit_name, table(kit_name))
+    assert LEAST_GAIN.name == "ff_res_bcs_cap_bcs_125C_1.08V"
+    design = sized.load(ROOT / "build" / "sized" / f"mixer_{kit_name}.json")
+    netlist = crossings.NETLISTS[kit_name][1]
+    if not netlist.is_file():
+        pytest.fail(f"no netlist at {netlist}; make check builds it before the tests")
+    body = benches.render(benches.PLANS["cg"], design)
+    found = benches.run_own("cg", body, kit_name, LEAST_GAIN.corner, netlist, tmp_path, crossings.TIMEOUT_S)
+    minimum = row(kit_name, "cg").minimum
+    assert found["cg_db"] >= minimum, f"cg {found['cg_db']:.3f} dB under the row's {minimum:g} dB"
