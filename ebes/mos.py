@@ -1,3 +1,5 @@
+import bisect
+import itertools
 import json
 import math
 import os
@@ -81,7 +83,10 @@ class Lookup:
             if not np.all(np.isfinite(values)):
                 raise EbesError(f"{self.path}: {device} {quantity} holds a non-finite value")
             self.data[quantity] = values
-        self._interpolators = {}
+        self._grids = {}
+        self._axis_lists = {}
+        self.bounds = {axis: (values[0], values[-1]) for axis, values in self.axes.items()}
+        self._drain = list(self.axes["vds"])
 
     @classmethod
     def open(cls, kit_name, corner, device, folder=os.path.join("build", "tables"), replica=False):
@@ -101,27 +106,89 @@ class Lookup:
                             f"({self.path})")
         return np.clip(value, low, high)
 
-    def _interpolator(self, quantity):
-        """Interpolation over log L, VGS and VSB that returns a row over the VDS axis."""
-        if quantity not in self._interpolators:
+    def _grid(self, quantity):
+        """The axes log L (or L), VGS and VSB of a quantity, and its values with the drain axis last."""
+        if quantity not in self._grids:
             values = self.data[quantity]
             if quantity in SPANNING:
                 values = np.arcsinh(values / SPANNING[quantity])
-            # vds last, so each query returns the whole drain axis
-            rows = np.moveaxis(values, 2, 3)
-            self._interpolators[quantity] = RegularGridInterpolator(
-                (self._length_axis(quantity, self.axes["l_um"]), self.axes["vgs"], self.axes["vsb"]),
-                rows, method="linear")
-        return self._interpolators[quantity]
+            axes = (self._length_axis(quantity, self.axes["l_um"]), self.axes["vgs"], self.axes["vsb"])
+            self._grids[quantity] = (axes, np.ascontiguousarray(np.moveaxis(values, 2, 3)))
+        return self._grids[quantity]
+
+    def _rows(self, quantity, points):
+        """Rows over the drain axis, linear in each of the other three axes between table points.
+
+        The sum runs over the corners of the cell in the order of scipy's
+        RegularGridInterpolator, which it replaces because its checks cost more than the
+        arithmetic at the few points that each call of the sizer asks for.
+        """
+        axes, values = self._grid(quantity)
+        lower, upper = [], []
+        for axis, x in zip(axes, points):
+            index = np.clip(np.searchsorted(axis, x, side="left") - 1, 0, len(axis) - 2)
+            fraction = (x - axis[index]) / (axis[index + 1] - axis[index])
+            lower.append((index, 1 - fraction))
+            upper.append((index + 1, fraction))
+        result = np.array([0.0])
+        for corner in itertools.product(*zip(lower, upper)):
+            indices, weights = zip(*corner)
+            weight = np.array([1.0])
+            for part in weights:
+                weight = weight * part
+            result = result + values[indices] * weight[:, None]
+        return result
 
     @staticmethod
     def _length_axis(quantity, l_um):
         return l_um if quantity in LINEAR_IN_LENGTH else np.log(l_um)
 
+    def _scalar(self, quantity, point):
+        """value() at one bias point, in the same arithmetic, without the cost of arrays."""
+        axes, values = self._grid(quantity)
+        checked = []
+        for axis, x in zip(AXES, point):
+            low, high = self.bounds[axis]
+            if not math.isfinite(x) or x < low - EDGE_TOLERANCE or x > high + EDGE_TOLERANCE:
+                raise EbesError(f"{axis} {x:g} is outside the table's {low:g} to {high:g} ({self.path})")
+            checked.append(min(max(x, low), high))
+        l_um, vgs, vds, vsb = checked
+        lower, upper = [], []
+        for axis, grid, x in zip(axes, self._lists(quantity), (self._length(quantity, l_um), vgs, vsb)):
+            index = min(max(bisect.bisect_left(grid, x) - 1, 0), len(grid) - 2)
+            fraction = (x - axis[index]) / (axis[index + 1] - axis[index])
+            lower.append((index, 1 - fraction))
+            upper.append((index + 1, fraction))
+        row = 0.0
+        for corner in itertools.product(*zip(lower, upper)):
+            indices, weights = zip(*corner)
+            weight = np.float64(1.0)
+            for part in weights:
+                weight = weight * part
+            row = row + values[indices] * weight
+        if quantity in SPANNING:
+            row = np.sinh(row) * SPANNING[quantity]
+        drain = self.axes["vds"]
+        index = min(max(bisect.bisect_right(self._drain, vds) - 1, 0), len(drain) - 2)
+        fraction = (vds - drain[index]) / (drain[index + 1] - drain[index])
+        return float(row[index] * (1 - fraction) + row[index + 1] * fraction)
+
+    def _lists(self, quantity):
+        if quantity not in self._axis_lists:
+            axes, _ = self._grid(quantity)
+            self._axis_lists[quantity] = [list(axis) for axis in axes]
+        return self._axis_lists[quantity]
+
+    def _length(self, quantity, l_um):
+        # the array's own log, so that a point gives the same bits on either path
+        return l_um if quantity in LINEAR_IN_LENGTH else np.log(np.array([l_um]))[0]
+
     def value(self, quantity, l_um, vgs, vds, vsb=0.0):
         """One quantity at the given bias, interpolated between table points."""
         if quantity not in QUANTITIES:
             raise EbesError(f"unknown quantity {quantity!r}, expected one of {', '.join(QUANTITIES)}")
+        if all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in (l_um, vgs, vds, vsb)):
+            return self._scalar(quantity, (float(l_um), float(vgs), float(vds), float(vsb)))
         l_um, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (l_um, vgs, vds, vsb)))
         shape = l_um.shape
         l_um = self._check("l_um", l_um.ravel())
@@ -129,7 +196,7 @@ class Lookup:
         vds = self._check("vds", vds.ravel())
         vsb = self._check("vsb", vsb.ravel())
 
-        rows = self._interpolator(quantity)(np.column_stack([self._length_axis(quantity, l_um), vgs, vsb]))
+        rows = self._rows(quantity, (self._length_axis(quantity, l_um), vgs, vsb))
         if quantity in SPANNING:
             rows = np.sinh(rows) * SPANNING[quantity]
 

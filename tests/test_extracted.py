@@ -120,16 +120,21 @@ def schematic_point(tmp_path_factory):
     return operating_point.run(SCHEMATIC, sized.load(built(DESIGN)), work=tmp_path_factory.mktemp("schematic"))
 
 
-def test_extracted_block_keeps_the_schematic_operating_point(extracted, schematic_point, tmp_path):
-    point = operating_point.run(extracted, sized.load(DESIGN), work=tmp_path)
-    assert operating_point.compare(schematic_point, point) == []
+@pytest.fixture(scope="module")
+def magic_point(extracted, tmp_path_factory):
+    """Magic's netlist at tt, whose operating point takes about 50 s and serves three tests."""
+    return operating_point.run(extracted, sized.load(DESIGN), work=tmp_path_factory.mktemp("magic"))
+
+
+def test_extracted_block_keeps_the_schematic_operating_point(magic_point, schematic_point):
+    assert operating_point.compare(schematic_point, magic_point) == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_reduced_block_keeps_magics_operating_point(extracted, corner, tmp_path):
+def test_reduced_block_keeps_magics_operating_point(extracted, magic_point, corner, tmp_path):
     """The reduced block holds the supply current of Magic's netlist within 0.1 % and each IF pin within 0.5 mV."""
     design = sized.load(DESIGN)
-    magic = operating_point.run(extracted, design, corner, work=tmp_path / "magic")
+    magic = magic_point if corner == "tt" else operating_point.run(extracted, design, corner, work=tmp_path / "magic")
     reduced = operating_point.run(built(REDUCED), design, corner, work=tmp_path / "reduced")
     assert reduced["idd_ma"] == pytest.approx(magic["idd_ma"], rel=REDUCED_CURRENT_TOLERANCE)
     for pin in ("ifp_v", "ifn_v"):
@@ -137,10 +142,12 @@ def test_reduced_block_keeps_magics_operating_point(extracted, corner, tmp_path)
 
 
 @pytest.mark.parametrize("netlist", ["magic", "reduced"])
-def test_extracted_block_holds_its_if_pins_together_at_tt(extracted, netlist, tmp_path):
+def test_extracted_block_holds_its_if_pins_together_at_tt(magic_point, netlist, tmp_path):
     """IFP and IFN sit within 0.1 mV of each other at DC on both extracted netlists of the mirrored layout."""
-    path = extracted if netlist == "magic" else built(REDUCED)
-    point = operating_point.run(path, sized.load(DESIGN), work=tmp_path)
+    if netlist == "magic":
+        point = magic_point
+    else:
+        point = operating_point.run(built(REDUCED), sized.load(DESIGN), work=tmp_path)
     assert if_pins_together(point), f"IFP less IFN is {1e3 * (point['ifp_v'] - point['ifn_v']):+.4f} mV"
 
 

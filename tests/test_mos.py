@@ -155,6 +155,34 @@ def test_query_just_outside_an_edge_is_refused(axis, edge):
         assert np.isfinite(lookup.value("id", **point))
 
 
+@pytest.mark.parametrize("kit_name", kits.KITS)
+@pytest.mark.parametrize("quantity", tables.QUANTITIES)
+def test_a_single_point_gives_the_bits_of_the_array_path(kit_name, quantity):
+    lookup = table(kit_name)
+    axes = lookup.axes
+    generator = np.random.default_rng(7)
+    count = 200
+    points = {axis: generator.uniform(values[0], values[-1], count) for axis, values in axes.items()}
+    for axis, values in axes.items():
+        points[axis][:20] = generator.choice(values, 20)
+        points[axis][20] = values[0]
+        points[axis][21] = values[-1]
+    rows = lookup.value(quantity, points["l_um"], points["vgs"], points["vds"], points["vsb"])
+    for index in range(count):
+        single = lookup.value(quantity, *(float(points[axis][index]) for axis in mos.AXES))
+        assert single == rows[index]
+
+
+@pytest.mark.parametrize("axis", mos.AXES)
+def test_array_query_just_outside_an_edge_is_refused(axis):
+    lookup = table()
+    point = {"l_um": np.array([0.5, 0.5]), "vgs": np.array([0.6, 0.6]), "vds": np.array([0.6, 0.6]),
+             "vsb": np.array([0.2, 0.2])}
+    point[axis] = np.array([lookup.axes[axis][0], lookup.axes[axis][-1] + 1e-4])
+    with pytest.raises(EbesError, match=f"{axis} .* is outside the table"):
+        lookup.value("id", **point)
+
+
 def test_query_that_is_not_a_number_is_refused():
     with pytest.raises(EbesError, match="outside the table"):
         table().value("gm", 0.5, float("nan"), 0.6)
