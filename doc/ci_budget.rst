@@ -101,6 +101,8 @@ The benches of ``mixer_sg13g2`` run on the block's own reduction of Magic's netl
 
 The reduction the benches use holds 200 capacitors, and its VSS wiring is 45 resistors between nine pieces and the port.
 
+The mirrored layout of commit 99640f8 reduces to 744 resistors, with the same nine pieces of VSS and 37 pairs of nets joined by a coupling. Three copies of ``benches/step_cost.py`` on its reduction and three on the reduction of the layout of commit 9fa3e89, before the mirror, were started together, each pinned to a core of its own on cores 2 to 7 of a host otherwise at a load of about 1. A step cost 5.36 to 5.83 ms on the mirrored layout and 5.28 to 5.50 ms on the earlier one. The mirror leaves the cost of a step unchanged within the spread of the run. Both figures lie above the 2.9 to 3.2 ms of the earlier table on the same host, so a figure of one run is only a ratio to the figures beside it.
+
 Time of each bench
 ------------------
 

@@ -121,7 +121,9 @@ The layout draws any sized json whose devices lie in the ranges that the kit mod
      - 1 to 7
      - MIM.gR: four capacitors of seven units at the largest side stay under 174,800 um2 on a chip, and eight would not
 
-``tests/cases/mixer_edges.py`` writes the sized design again at each edge: ``low`` takes the least finger width, length and count, the least resistor and the least capacitor unit, and ``high`` the greatest of each, with the widest resistor and the most segments on different resistors so that the block stays drawable. ``make check`` draws both and runs signoff's drc and lvs on them through ``signoff/edges/mixer_edges.toml``. ``tests/test_layout.py`` holds a value just past each edge to a refusal.
+``tests/cases/mixer_edges.py`` writes the sized design again at each edge: ``low`` takes the least finger width, length and count, the least resistor and the least capacitor unit, and ``high`` the greatest of each, with the widest resistor and the most segments on different resistors so that the block stays drawable. ``make check`` draws both and runs signoff's drc and lvs on them through ``signoff/edges/mixer_edge_low.toml`` and ``signoff/edges/mixer_edge_high.toml``. ``tests/test_layout.py`` holds a value just past each edge to a refusal.
+
+Besides the block and the two edges, ``make check`` draws the low-current and the high-linearity sizes of the Mixer sizer's section Other sizes and runs signoff's drc, lvs and pex on each. The low-current size has 12 fingers in each of M1 and M2 and 8 in each switch, the high-linearity size 48 and 36, with seven units in each LO capacitor, the most that the range allows.
 
 Finger width
 ------------
@@ -199,6 +201,32 @@ The DC difference of IFP and IFN at tt shows how well the two halves match. ``te
      - -0.001 mV
 
 A pin's label marks where the extraction feeds its net, so a pin off the axis feeds one half through more wiring than the other. In the draft with the unbalanced crossover, the current from the far half reached each load through one crossing without vias and one with two via arrays, in parallel, and the row nearer the loads weighed more for IFP than for IFN.
+
+The wiring capacitance of each net of a differential pair, summed over the capacitors of Magic's netlist that join a piece of the net to any other net, is given below for the layout of commit 9fa3e89 and for the mirrored layout of commit 99640f8, from one extraction each by signoff's pex check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - before the mirror
+     - mirrored
+   * - GP, GN
+     - 97.8 fF, 100.8 fF
+     - 85.9 fF, 86.1 fF
+   * - SP, SN
+     - 61.9 fF, 58.9 fF
+     - 52.7 fF, 52.7 fF
+   * - XP, XN
+     - 111.5 fF, 115.6 fF
+     - 103.3 fF, 103.3 fF
+   * - IFP, IFN
+     - 69.5 fF, 74.1 fF
+     - 82.8 fF, 82.9 fF
+   * - LP, LN
+     - 95.7 fF, 98.9 fF
+     - 129.7 fF, 129.9 fF
+
+The LO nets gained about 33 fF with the straps over the whole cell, and the IF nets about 11 fF with the crossover. Against the 0.5 pF of IF load and the 0.5 pF of switch gates on each LO net, neither is of note.
 
 Test designs
 ------------
