@@ -169,7 +169,7 @@ Lookup
 
 ``ebes.mos.least`` and ``ebes.mos.greatest`` take several lookups by corner name and a bias, and return the corner with the least or greatest value of a quantity there, with the value.
 
-Interpolation is linear over VGS and VSB and over log L, except for the capacitances, which grow with the gate area and are interpolated over L. id, gm, gds and gmb are taken on the scale asinh(q/1 fA), which is logarithmic above a femtoampere and linear through zero, so a subthreshold current halfway between two gate steps is the geometric mean of the two. Along VDS the interpolation is linear in the quantity itself, because the current passes through zero at VDS = 0.
+Interpolation is linear over VGS and VSB and over log L, except for the capacitances, which grow with the gate area and are interpolated over L. id, gm, gds and gmb are taken on the scale asinh(q/1 fA), which is logarithmic above a femtoampere and linear through zero, so a subthreshold current halfway between two gate steps is the geometric mean of the two. Along VDS the interpolation is linear in the quantity itself, because the current passes through zero at VDS = 0. The lookup sums the corners of each cell in the order of scipy's RegularGridInterpolator, which it replaced, but reads only the two drain columns that the last step needs, and a query of one bias point skips the array checks, which cost more than its arithmetic. It gives the same bits as that class, which a comparison at 2,000 random and grid points of every quantity of both devices and kits showed, and ``tests/test_mos.py`` holds the single-point path to the array path at 200 points of every quantity on both kits. Sizing the SG13G2 block took 188 s with scipy's interpolator and 121 s with this lookup, each run on two cores of the 8-core host while other work used the rest, and the sized jsons of both kits came out byte for byte the same as before.
 
 Between table lengths the current follows a power law of L, which misses the bend of the threshold with L in short channels. The sizer therefore picks table lengths.
 

@@ -7,7 +7,6 @@ import zipfile
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from ebes import kits
@@ -116,12 +115,12 @@ class Lookup:
             self._grids[quantity] = (axes, np.ascontiguousarray(np.moveaxis(values, 2, 3)))
         return self._grids[quantity]
 
-    def _rows(self, quantity, points):
-        """Rows over the drain axis, linear in each of the other three axes between table points.
+    def _columns(self, quantity, points, drain):
+        """The quantity at each point's drain column, linear in the other three axes between table points.
 
         The sum runs over the corners of the cell in the order of scipy's
-        RegularGridInterpolator, which it replaces because its checks cost more than the
-        arithmetic at the few points that each call of the sizer asks for.
+        RegularGridInterpolator, which it replaces, and reads only the drain columns that the
+        last step needs, where that class built the whole drain axis at every point.
         """
         axes, values = self._grid(quantity)
         lower, upper = [], []
@@ -136,7 +135,9 @@ class Lookup:
             weight = np.array([1.0])
             for part in weights:
                 weight = weight * part
-            result = result + values[indices] * weight[:, None]
+            result = result + values[(*indices, drain)] * weight
+        if quantity in SPANNING:
+            result = np.sinh(result) * SPANNING[quantity]
         return result
 
     @staticmethod
@@ -196,16 +197,13 @@ class Lookup:
         vds = self._check("vds", vds.ravel())
         vsb = self._check("vsb", vsb.ravel())
 
-        rows = self._rows(quantity, (self._length_axis(quantity, l_um), vgs, vsb))
-        if quantity in SPANNING:
-            rows = np.sinh(rows) * SPANNING[quantity]
-
         # drain axis last and linear, because the current passes through zero at VDS = 0
         drain = self.axes["vds"]
         index = np.clip(np.searchsorted(drain, vds, side="right") - 1, 0, len(drain) - 2)
         fraction = (vds - drain[index]) / (drain[index + 1] - drain[index])
-        points = np.arange(len(vds))
-        result = rows[points, index] * (1 - fraction) + rows[points, index + 1] * fraction
+        points = (self._length_axis(quantity, l_um), vgs, vsb)
+        low, high = self._columns(quantity, points, index), self._columns(quantity, points, index + 1)
+        result = low * (1 - fraction) + high * fraction
         result = result.reshape(shape)
         return float(result) if result.ndim == 0 else result
 

@@ -2,7 +2,7 @@
 
 ebes sizes receiver blocks on open process kits. A specification goes in, and transistor sizes come out of gm/ID tables and closed-form design equations. Every answer is then simulated in ngspice on the same kit and corner. Two blocks of a direct-conversion front end are carried to signed-off layout: the tail-less double-balanced Gilbert mixer and the gm-C channel filter, on IHP SG13G2 and on SKY130.
 
-This release holds the gm/ID tables of both kits at every corner, with their lookup, the mixer sizer for both kits, the sized mixer drawn on SG13G2, and the mixer's benches. The sizer sizes the tail-less Gilbert cell with its replica bias, coupling capacitors and gate bias resistors from `designs/mixer.toml`, predicts its figures at every corner and writes its schematic, symbol and netlist. On SG13G2 the layout script draws the sized design, with its replica, bias resistors and MIM coupling capacitors, from the project's own layout primitives. signoff judges it and runs the conversion gain, two-tone, compression and supply current benches on the block's own reduction of Magic's extraction at five corners. The SKY130 design is judged on its schematic with the same benches. The filter comes in a later release. Every figure of the specification that is not met yet stands in `signoff/pending`, which CI prints at the end of each run.
+This release holds the gm/ID tables of both kits at every corner, with their lookup, the mixer sizer for both kits, the sized mixer drawn on SG13G2, and the mixer's benches. The sizer sizes the tail-less Gilbert cell with its replica bias, coupling capacitors and gate bias resistors from `designs/mixer.toml`, predicts its figures at every corner and writes its schematic, symbol and netlist. On SG13G2 the layout script draws the sized design, with its replica, bias resistors and MIM coupling capacitors, from the project's own layout primitives, as a half and its mirror image with the IF crossover and the LO straps drawn once over the whole cell. Two more sizes, a low-current and a high-linearity one, are drawn by the same script and held to drc, lvs and pex. signoff judges it and runs the conversion gain, two-tone, compression and supply current benches on the block's own reduction of Magic's extraction at five corners. The SKY130 design is judged on its schematic with the same benches. The filter comes in a later release. Every figure of the specification that is not met yet stands in `signoff/pending`, which CI prints at the end of each run.
 
 ## Set-up
 
@@ -24,9 +24,10 @@ Both install what they need into a virtual environment in `.venv` on first use. 
 | `ebes benches mixer --kit KIT` | renders the signoff decks of the cg, iip3, idd and p1db benches from a sized json into `build/benches/KIT`, with the predicted P1dB of each corner for the p1db sweep |
 | `ebes reduce NETLIST --kit KIT --cell CELL --out FILE` | reduces Magic's extraction of a block to the project's own, which signoff simulates: the VSS wiring reduced exactly to the pieces that carry current, and couplings summed by pair of nets |
 | `make test-cg-prediction` | simulates the schematic of both kits at every corner with the cg bench and fails, printing "CG prediction", where the simulated CG lies more than 1.5 dB from the sizer's prediction |
+| `make crossings` | runs the long cg bench and the idd bench at every crossing of the operating range on both kits, outside CI, into `build/crossings/KIT` |
 | `make designs` | sizes the low-current and high-linearity SG13G2 designs from `designs/mixer_low_current.toml` and `designs/mixer_high_linearity.toml` into `build/designs/NAME`, draws them and runs signoff's drc, lvs and pex on each with `signoff/designs/mixer_NAME.toml` |
 
-`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI.
+`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, `doc/crossings.rst` the crossings study, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI.
 
 ## Sign-off
 
