@@ -169,7 +169,7 @@ A reviewer read the revised bench conventions and budget of the plan from the re
      - The step table left out several schematic runs.
      - low
      - The table lists them.
-     - ``doc/ci_budget.rst`` gives the measured time of each bench at each corner and of ``.ci/run`` on two cores, against the plan's steps.
+     - ``doc/ci_budget.rst`` gives the measured time of each bench at each corner and of ``.ci/run`` on two cores, against the plan's steps. The fresh-clone run of commit 4032b9c, with the mirrored layout, the two other sizes and the CI test of the crossings study, took 3,021 s pinned to two cores, beside a run of commit 9fa3e89 that showed the host 1.7 times slower than on the day of its first run.
 
 Review of the sizer's changes to the plan
 -----------------------------------------

@@ -151,6 +151,42 @@ The tables are the signoff runs of ``mixer_sg13g2`` and ``mixer_sky130`` inside 
 
 Every binding row is met at every corner. The least margins are 1.02 dB of cg at ss_hot, 5.39 dB of iip3 and 0.19 dB of p1db at ss_cold, and 4.51 mA of current at ss_cold. The p1db margin is thin. On the schematic the review found P1dB at ss_cold at -3.55 dBm, so the extraction costs about 1.3 dB there, and the sizer predicts -2.63 dBm with ideal switches. No sweep restarted or ended at a lower bound, and the larger IM3 product stood 37 to 48 dB above the floor. At ss_hot the reduced block gave cg 3.019 dB in a run with the project's own header and Magic's netlist 3.018 dB in the same deck (review X4).
 
+The mirrored layout of commit 99640f8 gave the figures below in one signoff run of ``mixer_sg13g2`` on its reduced block, on the 8-core host while other work shared it. Every binding row is met at every corner after extraction. The least margins are 1.01 dB of cg at ss_hot, 5.20 dB of iip3 and 0.37 dB of p1db at ss_cold, and 4.47 mA of current at ss_cold.
+
+.. list-table:: mixer_sg13g2 on the mirrored layout, after extraction
+   :header-rows: 1
+
+   * - corner
+     - cg, dB
+     - iip3, dBm
+     - p1db, dBm
+     - idd, mA
+   * - tt
+     - 4.77
+     - 9.35
+     - -0.45
+     - 5.40
+   * - ss_hot
+     - 3.01
+     - 9.16
+     - -0.82
+     - 5.32
+   * - ff_cold
+     - 4.98
+     - 9.14
+     - 0.88
+     - 5.43
+   * - ss_cold
+     - 5.69
+     - 5.20
+     - -4.63
+     - 5.53
+   * - ff_hot
+     - 3.63
+     - 8.91
+     - -1.18
+     - 5.12
+
 .. list-table:: mixer_sky130, on the schematic
    :header-rows: 1
 
