@@ -1,4 +1,3 @@
-PYTHON_EXE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 EBES := $(PYTHON) -m ebes
@@ -7,6 +6,7 @@ SIZED := build/sized/mixer_sg13g2.json build/sized/mixer_sky130.json
 VIEWS := build/views/mixer_sg13g2.sch build/views/mixer_sg13g2.sym build/views/mixer_sg13g2.spice \
 	build/views/mixer_sky130.sch build/views/mixer_sky130.sym build/views/mixer_sky130.spice
 GDS := build/gds/mixer_sg13g2.gds
+LEF := build/lef/mixer_sg13g2.lef
 LAYOUT := layout/mixer.py layout/primitives.py layout/route.py ebes/kits/sg13g2.py ebes/sized.py
 TABLES := build/tables/built
 SIZER := $(wildcard ebes/mixer/*.py) ebes/mos.py ebes/passives.py ebes/sized.py $(wildcard ebes/kits/*.py) \
@@ -16,15 +16,15 @@ BENCHES := build/benches/sg13g2/rendered build/benches/sky130/rendered
 EXTRACTED := build/extracted/mixer_sg13g2.spice
 REDUCED := build/reduced/mixer_sg13g2.spice
 
-.PHONY: design check install tables charts sized built-views views gds benches reduced edges guard-ring \
+.PHONY: design check install tables charts sized built-views views gds lef benches reduced edges guard-ring \
 	test-cg-prediction signoff pending clean
 
-design: install sized built-views gds reduced benches guard-ring
+design: install sized built-views gds lef reduced benches guard-ring
 	signoff run signoff/mixer_sg13g2.toml
 
 # tables, sizes, views and layout in that order; the pending list is printed after the
 # verdicts, whatever they are
-check: install tables sized built-views gds reduced benches
+check: install tables sized built-views gds lef reduced benches
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) --no-print-directory guard-ring || status=1; \
@@ -66,7 +66,9 @@ build/views/mixer_%.sch build/views/mixer_%.sym build/views/mixer_%.spice &: \
 		build/sized/mixer_%.json $(wildcard ebes/*.py ebes/*/*.py) | install
 	$(EBES) views mixer --kit $* --sized $< --out build/views
 
-views: built-views
+views: built-views $(LEF)
+	mkdir -p lef
+	cp $(LEF) lef/
 	cp build/views/mixer_sg13g2.sch build/views/mixer_sg13g2.sym xschem/
 	cp build/views/mixer_sg13g2.spice netlist/
 	cp build/views/mixer_sky130.sch build/views/mixer_sky130.sym xschem/
@@ -74,8 +76,14 @@ views: built-views
 
 gds: $(GDS)
 
-$(GDS): build/sized/mixer_sg13g2.json $(LAYOUT)
-	$(PYTHON_EXE) layout/mixer.py --sized $< --out $@
+$(GDS): build/sized/mixer_sg13g2.json $(LAYOUT) | install
+	$(PYTHON) layout/mixer.py --sized $< --out $@
+
+# the abstract of the drawn block, its pins in the schematic's order
+lef: $(LEF)
+
+$(LEF): $(GDS) build/views/mixer_sg13g2.spice layout/lef.py ebes/kits/sg13g2.py | install
+	$(PYTHON) layout/lef.py --gds $(GDS) --netlist build/views/mixer_sg13g2.spice --out $@
 
 # signoff decks and the p1db sweep's predictions, from each kit's sized json
 benches: $(BENCHES)
@@ -122,8 +130,8 @@ edges: $(foreach edge,$(EDGES),build/edges/$(edge)/gds/mixer_sg13g2.gds build/ed
 build/edges/%/mixer_sg13g2.json: tests/cases/mixer_edges.py build/sized/mixer_sg13g2.json ebes/kits/sg13g2.py | install
 	$(PYTHON) tests/cases/mixer_edges.py $* build/sized/mixer_sg13g2.json --out $@
 
-build/edges/%/gds/mixer_sg13g2.gds: build/edges/%/mixer_sg13g2.json $(LAYOUT)
-	$(PYTHON_EXE) layout/mixer.py --sized $< --out $@
+build/edges/%/gds/mixer_sg13g2.gds: build/edges/%/mixer_sg13g2.json $(LAYOUT) | install
+	$(PYTHON) layout/mixer.py --sized $< --out $@
 
 build/edges/%/views/mixer_sg13g2.spice: build/edges/%/mixer_sg13g2.json $(wildcard ebes/*.py ebes/*/*.py) | install
 	$(EBES) views mixer --kit sg13g2 --sized $< --out build/edges/$*/views
@@ -152,8 +160,8 @@ build/designs/%/mixer_sg13g2.json: designs/mixer_%.toml $(TABLES) $(filter-out d
 	rm -f $@.missed; $(EBES) size mixer --kit sg13g2 --design $< --out $@ || \
 		{ mv -f $@ $@.missed 2>/dev/null; rm -rf build/designs/$*/gds build/designs/$*/views; exit 1; }
 
-build/designs/%/gds/mixer_sg13g2.gds: build/designs/%/mixer_sg13g2.json $(LAYOUT)
-	$(PYTHON_EXE) layout/mixer.py --sized $< --out $@ || { rm -f $@; exit 1; }
+build/designs/%/gds/mixer_sg13g2.gds: build/designs/%/mixer_sg13g2.json $(LAYOUT) | install
+	$(PYTHON) layout/mixer.py --sized $< --out $@ || { rm -f $@; exit 1; }
 
 build/designs/%/views/mixer_sg13g2.spice: build/designs/%/mixer_sg13g2.json $(wildcard ebes/*.py ebes/*/*.py) | install
 	$(EBES) views mixer --kit sg13g2 --sized $< --out build/designs/$*/views || { rm -f $@; exit 1; }
@@ -162,7 +170,7 @@ guard-ring: $(GDS) | install
 	$(PYTHON) -m ebes.guard_ring $(GDS) --report build/rules/guard_ring.lyrdb
 
 # every configuration runs whole; a failed one fails the target after the rest have run
-signoff: $(GDS) built-views reduced benches
+signoff: $(GDS) $(LEF) built-views reduced benches
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

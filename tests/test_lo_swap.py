@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -30,9 +31,6 @@ def built(path):
 def test_lo_swap_on_one_pair_cancels_the_gain_after_extraction(tmp_path):
     """The layout with LP and LN swapped on one switch pair, drawn, extracted by signoff's pex
     check and reduced as make reduced does, loses its conversion gain at tt."""
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        pytest.fail("PYTHON_EXE is not set; it runs the layout scripts")
     signoff = shutil.which("signoff")
     if signoff is None:
         pytest.fail("signoff is not on PATH")
@@ -52,7 +50,7 @@ def test_lo_swap_on_one_pair_cancels_the_gain_after_extraction(tmp_path):
     # draw, extract and reduce
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     gds = project / "build" / "gds" / f"{CELL}.gds"
-    done = subprocess.run([python, str(project / "layout" / "mixer.py"), "--sized", str(sized_json), "--out", str(gds)],
+    done = subprocess.run([sys.executable, str(project / "layout" / "mixer.py"), "--sized", str(sized_json), "--out", str(gds)],
                           cwd=project, env=environment, capture_output=True, text=True, timeout=TIMEOUT_S)
     assert done.returncode == 0, done.stdout + done.stderr
     done = subprocess.run([signoff, "run", f"signoff/{CELL}.toml", "-D", "own_extraction=", "--only", "pex",

@@ -27,7 +27,7 @@ Both install what they need into a virtual environment in `.venv` on first use. 
 | `make crossings` | runs the long cg bench and the idd bench at every crossing of the operating range on both kits, outside CI, into `build/crossings/KIT` |
 | `make designs` | sizes the low-current and high-linearity SG13G2 designs from `designs/mixer_low_current.toml` and `designs/mixer_high_linearity.toml` into `build/designs/NAME`, draws them and runs signoff's drc, lvs and pex on each with `signoff/designs/mixer_NAME.toml` |
 
-`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, `doc/crossings.rst` the crossings study, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI.
+`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `layout/lef.py` writes the LEF abstract of the drawn block, with a pin on each port's metal and every other piece of metal as an obstruction, and `make lef` writes the block's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, `doc/crossings.rst` the crossings study, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI.
 
 ## Sign-off
 
@@ -46,7 +46,7 @@ The block is judged by `signoff`, the machine's tested sign-off command. It runs
 | Python | 3.11 | ebes itself, with numpy, scipy, pandas, jinja2 and klayout from PyPI, and matplotlib for the charts |
 | GNU make, patch, rsync | from Debian | the build and the planted faults |
 
-The process kits are read from `$PDK_ROOT` (ihp-sg13g2 and sky130A). `$PYTHON_EXE` runs the layout scripts, since it has the klayout module. Every package that pyproject.toml names is served by PyPI, so none is replaced.
+The process kits are read from `$PDK_ROOT` (ihp-sg13g2 and sky130A). The layout scripts run in the virtual environment, whose klayout module comes from PyPI, and so do the tests that draw. Every package that pyproject.toml names is served by PyPI, so none is replaced.
 
 ## Layout of the repository
 
@@ -57,7 +57,7 @@ The process kits are read from `$PDK_ROOT` (ihp-sg13g2 and sky130A). `$PYTHON_EX
 | layout/ | klayout.db primitives, the router and the mixer's layout script |
 | rules/ | the project's own layout rule for the guard ring |
 | benches/ | bench templates with their post scripts and the p1db sweep, the CG prediction test, the cost measurements of a simulation step and of the tables, and the operating-point comparison of the extracted block |
-| xschem/, netlist/ | committed copies of the generated views, refreshed by `make views` |
+| xschem/, netlist/, lef/ | committed copies of the generated views, refreshed by `make views` |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | pytest, with own cases (among them the hand-sized core of the first release and the writer of the edge designs), fixtures and planted faults |
 | doc/ | design notes |
