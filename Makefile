@@ -32,6 +32,7 @@ check: install tables sized built-views gds lef reduced benches
 	$(MAKE) --no-print-directory designs || status=1; \
 	$(MAKE) --no-print-directory test-cg-prediction || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory test-model || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -106,6 +107,35 @@ $(EXTRACTED): $(GDS) build/views/mixer_sg13g2.spice
 
 $(REDUCED): $(EXTRACTED) ebes/extraction.py ebes/ngspice.py ebes/kits/sg13g2.py | install
 	$(EBES) reduce $< --kit sg13g2 --cell mixer_sg13g2 --out $@
+
+# The Verilog-A model of mixer_sg13g2 at tt, from the sized json and signoff's figures after
+# extraction, with its spice wrapper and its OSDI library. signoff must have run first.
+MODEL := build/model/mixer_sg13g2.va build/model/mixer_sg13g2.spice build/model/mixer_sg13g2.osdi
+VALUES := build/signoff/mixer_sg13g2/spec/values.csv
+.PHONY: model test-model
+
+model: $(MODEL)
+
+$(MODEL) &: build/sized/mixer_sg13g2.json $(VALUES) ebes/mixer/model.py ebes/mixer/mixer_model.va.j2 \
+		ebes/mixer/mixer_model.spice.j2 | install
+	$(EBES) model mixer --kit sg13g2 --sized $< --figures $(VALUES) --out build/model/mixer_sg13g2.va
+
+# the model against signoff's CG and IIP3 at tt of the same run, and against the IF phase of
+# the reduced block
+test-model: build/sized/mixer_sg13g2.json $(REDUCED) $(BENCHES) | install
+	$(PYTHON) benches/model_check.py
+
+# The datasheet of mixer_sg13g2 from a signoff run folder, with its layout plot and gain chart,
+# into doc/. The chart's points come from make gain-sweep, which runs outside CI.
+DATASHEET_RUN := build/signoff/mixer_sg13g2
+.PHONY: datasheet gain-sweep
+
+datasheet: | install
+	$(EBES) datasheet mixer --kit sg13g2 --run $(DATASHEET_RUN)
+
+# conversion gain at tt on the reduced block against RF frequency, two ngspice runs at once
+gain-sweep: $(SIZED) $(REDUCED) | install
+	$(PYTHON) benches/gain_sweep.py --jobs 2
 
 # the sizer's CG against the schematic of both kits at every corner
 test-cg-prediction: $(SIZED) $(VIEWS) $(BENCHES) | install

@@ -56,6 +56,24 @@ def benches(arguments):
         print(written)
 
 
+def model(arguments):
+    from ebes.mixer import model as mixer_model
+
+    if arguments.block not in BLOCKS:
+        raise EbesError(f"unknown block {arguments.block!r}, expected one of {', '.join(BLOCKS)}")
+    kits.load(arguments.kit)
+    cell = f"{arguments.block}_{arguments.kit}"
+    design = sized.load(arguments.sized or os.path.join("build", "sized", f"{cell}.json"))
+    out = arguments.out or os.path.join("build", "model", f"{cell}.va")
+    written, found, model_parameters = mixer_model.build(design, arguments.kit, arguments.corner, arguments.limits,
+                                                         arguments.figures, out)
+    for path in written:
+        print(path)
+    note = mixer_model.early_compression(found, model_parameters)
+    if note:
+        print(note)
+
+
 def reduce(arguments):
     from ebes import extraction
 
@@ -87,6 +105,19 @@ def charts(arguments):
         print(written)
 
 
+def datasheet(arguments):
+    from ebes import datasheet as sheet
+
+    if arguments.block not in BLOCKS:
+        raise EbesError(f"unknown block {arguments.block!r}, expected one of {', '.join(BLOCKS)}")
+    cell = f"{arguments.block}_{arguments.kit}"
+    run = arguments.folder or os.path.join("build", "signoff", cell)
+    out = arguments.out or os.path.join("doc", f"datasheet_{cell}.rst")
+    sweep = arguments.sweep or os.path.join(arguments.images, f"{cell}_gain.csv")
+    for written in sheet.build(arguments.kit, run, out, arguments.images, sweep):
+        print(written)
+
+
 def parser():
     top = Parser(prog="ebes", description="Sizing of receiver blocks on open process kits.")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -104,6 +135,17 @@ def parser():
     command.add_argument("--sized", help="sized json (default build/sized/BLOCK_KIT.json)")
     command.add_argument("--out", help="output folder (default build/benches/KIT)")
     command.set_defaults(run=benches)
+
+    command = commands.add_parser("model", help="write and compile the Verilog-A model of a sized block at one corner")
+    command.add_argument("block", help="block name, such as mixer")
+    command.add_argument("--kit", required=True, help="process kit, such as sg13g2")
+    command.add_argument("--sized", help="sized json (default build/sized/BLOCK_KIT.json)")
+    command.add_argument("--figures", help="signoff's values.csv, whose cg, iip3, p1db and current replace the prediction")
+    command.add_argument("--corner", default="tt", help="corner of the locked limits file (default tt)")
+    command.add_argument("--limits", default="signoff", help="folder of the locked limits files (default signoff)")
+    command.add_argument("--out", help="the model's .va file, with its .spice and .osdi beside it "
+                                       "(default build/model/BLOCK_KIT.va)")
+    command.set_defaults(run=model)
 
     command = commands.add_parser("reduce", help="reduce Magic's extraction of a block to the project's own")
     command.add_argument("netlist", help="Magic's netlist, such as build/extracted/mixer_sg13g2.spice")
@@ -137,6 +179,16 @@ def parser():
     command.add_argument("--tables", default=os.path.join("build", "tables"), help="table folder (default build/tables)")
     command.add_argument("--out", default=os.path.join("build", "charts"), help="output folder (default build/charts)")
     command.set_defaults(run=charts)
+
+    command = commands.add_parser("datasheet", help="write a block's datasheet from a signoff run (needs the charts extra)")
+    command.add_argument("block", help="block name, such as mixer")
+    command.add_argument("--kit", required=True, help="process kit, such as sg13g2")
+    command.add_argument("--run", dest="folder", help="signoff's run folder (default build/signoff/BLOCK_KIT)")
+    command.add_argument("--out", help="the page (default doc/datasheet_BLOCK_KIT.rst)")
+    command.add_argument("--images", default=os.path.join("doc", "images"),
+                         help="folder of the pictures (default doc/images)")
+    command.add_argument("--sweep", help="the gain sweep's csv (default IMAGES/BLOCK_KIT_gain.csv)")
+    command.set_defaults(run=datasheet)
     return top
 
 

@@ -20,6 +20,22 @@ def amplitude(time, values, hz, start, stop):
     The waveform is taken as linear between the simulator's time points, and the bin is
     integrated exactly over each segment, so the uneven steps need no resampling.
     """
+    return float(abs(component(time, values, hz, start, stop)))
+
+
+def phase(time, values, hz, start, stop):
+    """Phase in degrees at hz of values over [start, stop], as A cos(2 pi hz t + phase) with t from 0 s.
+
+    A bin that holds nothing has no phase, so an amplitude that is zero or not a number is refused.
+    """
+    found = component(time, values, hz, start, stop)
+    if not abs(found) > 0:
+        raise EbesError(f"the waveform holds nothing at {hz / 1e6:.6g} MHz, so it has no phase there")
+    return float(np.degrees(np.angle(found)))
+
+
+def component(time, values, hz, start, stop):
+    """Complex peak amplitude A exp(j phase) at hz of values over [start, stop], by one DFT bin."""
     time, values = checked_waveform(time, values, start, stop)
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
@@ -31,7 +47,7 @@ def amplitude(time, values, hz, start, stop):
     # by parts on each segment; the end terms of neighbouring segments cancel
     ends = (samples[0] * turn[0] - samples[-1] * turn[-1]) / (1j * omega)
     ramps = np.sum(slope * np.diff(turn)) / omega ** 2
-    return float(abs(ends + ramps) * 2 / (stop - start))
+    return complex(ends + ramps) * 2 / (stop - start)
 
 
 def mean(time, values, start, stop):

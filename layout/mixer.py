@@ -740,7 +740,12 @@ def main(argv=None):
         return 1
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     partial = args.out + ".partial.gds"
-    layout.write(partial)
+
+    # without the time of writing, the same design gives the same bytes, which the datasheet
+    # names its layout by
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(partial, options)
     os.replace(partial, args.out)
     return 0
 
