@@ -261,6 +261,8 @@ Time of each bench
 
 iip3 takes five times the plan's steps, because it settles for 1 us (review G2). The p1db sweeps of the CI run took seven or eight steps with the reference on SG13G2 and ten on SKY130, about 21,000 to 30,000 time points a corner. On SG13G2 the four benches cost about 230 to 290 s at each corner, about 1,300 core-seconds for the five, and a step costs 2.7 to 3.8 ms, inside the plan's 4 ms. The fault swap_lo_cg adds no bench run, since signoff refuses its netlist before any simulation (``signoff/pending``).
 
+In a trial on commit f30d235, a patch swapped the LO on one pair as the fault does and also emptied ``own_extraction``, so that signoff simulated its own Magic netlist of the swapped layout. spec:cg then failed at every corner, at -60 to -82 dB. The five cg runs on Magic's netlist took 6 to 16 minutes each, two at a time with the host at a load average near 6, and 32 minutes from the first to the last. After them signoff began the spec rows again on a clean copy, to show that they pass without the fault, and that run was stopped. The fault would need more than half an hour of the 10 minutes that CI has left, so it keeps the reduction and its 'tool:' row, and the patch of the trial was not kept.
+
 Time of CI
 ----------
 

@@ -16,13 +16,17 @@ class Parser(argparse.ArgumentParser):
         raise EbesError(message)
 
 
-def views(arguments):
+def sized_block(arguments):
+    """The cell name and the sized design that a command's block, kit and --sized name."""
     if arguments.block not in BLOCKS:
         raise EbesError(f"unknown block {arguments.block!r}, expected one of {', '.join(BLOCKS)}")
     kits.load(arguments.kit)
     cell = f"{arguments.block}_{arguments.kit}"
-    path = arguments.sized or os.path.join("build", "sized", f"{cell}.json")
-    design = sized.load(path)
+    return cell, sized.load(arguments.sized or os.path.join("build", "sized", f"{cell}.json"))
+
+
+def views(arguments):
+    _, design = sized_block(arguments)
     for written in mixer_views.build(design, arguments.kit, arguments.out):
         print(written)
 
@@ -46,11 +50,7 @@ def size(arguments):
 def benches(arguments):
     from ebes.mixer import benches as mixer_benches
 
-    if arguments.block not in BLOCKS:
-        raise EbesError(f"unknown block {arguments.block!r}, expected one of {', '.join(BLOCKS)}")
-    kits.load(arguments.kit)
-    cell = f"{arguments.block}_{arguments.kit}"
-    design = sized.load(arguments.sized or os.path.join("build", "sized", f"{cell}.json"))
+    _, design = sized_block(arguments)
     out = arguments.out or os.path.join("build", "benches", arguments.kit)
     for written in mixer_benches.write(design, out):
         print(written)
@@ -59,11 +59,7 @@ def benches(arguments):
 def model(arguments):
     from ebes.mixer import model as mixer_model
 
-    if arguments.block not in BLOCKS:
-        raise EbesError(f"unknown block {arguments.block!r}, expected one of {', '.join(BLOCKS)}")
-    kits.load(arguments.kit)
-    cell = f"{arguments.block}_{arguments.kit}"
-    design = sized.load(arguments.sized or os.path.join("build", "sized", f"{cell}.json"))
+    cell, design = sized_block(arguments)
     out = arguments.out or os.path.join("build", "model", f"{cell}.va")
     written, found, model_parameters = mixer_model.build(design, arguments.kit, arguments.corner, arguments.limits,
                                                          arguments.figures, out)
