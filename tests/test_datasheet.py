@@ -592,7 +592,7 @@ def test_the_page_names_its_run(tmp_path):
     assert report["inputs"][GDS][:12] in text
     assert "commit f00d123" in text
     assert "not measured, because there is no [[bench]] named iip2 yet" in text
-    assert "lef:mixer_sg13g2 (error)" in text
+    assert "faults:swap_lo_cg (fail)" in text
 
 
 def test_a_missed_row_is_named_on_the_page(tmp_path):
