@@ -187,6 +187,8 @@ The run below was made with the working tree at commit f30d235 and this page's f
      - 4.772 dB
      - below 0.0001 dB
 
+``make test-model`` at commit a2c6f53, on the signoff run of commit 61d3ce1 whose figures the datasheet gives, printed the same figures to the digits of the table, in 32 s.
+
 In the same setting, a model built with twice the gain read 10.78 dB, 6.0 dB over signoff's CG, and a model with its IF pins swapped in the wrapper kept its CG and read 157.6 and 156.3 degrees from the reduced netlist's tones. The check failed both and named the figure each time.
 
 ``tests/test_model.py`` holds the renderer's refusals, the check's comparison just inside and just past each tolerance on either side, and the phase helper on known waveforms. Its real runs of the model on the fixture's figures hold CG and IIP3 within 0.05 dB of the figures, put a model with twice the gain and one with swapped IF pins through the check, hold the IBIAS pin's voltage at its nominal current, and compare the IF tone with a hand calculation. The hand calculation integrates the switching's fundamental afresh and takes in the coupling and the cubic. For the model of the run above it gives 17.312 mV at IF 20 MHz for a tone of -30 dBm, where the cg bench read 17.288 mV, 0.012 dB less. The fixture is signoff's values.csv of the run above.
