@@ -9,7 +9,7 @@ GDS := build/gds/mixer_sg13g2.gds
 LEF := build/lef/mixer_sg13g2.lef
 LAYOUT := layout/mixer.py layout/primitives.py layout/route.py ebes/kits/sg13g2.py ebes/sized.py
 TABLES := build/tables/built
-SIZER := $(wildcard ebes/mixer/*.py) ebes/mos.py ebes/passives.py ebes/sized.py $(wildcard ebes/kits/*.py) \
+SIZER := $(filter-out ebes/mixer/model.py,$(wildcard ebes/mixer/*.py)) ebes/mos.py ebes/passives.py ebes/sized.py $(wildcard ebes/kits/*.py) \
 	designs/mixer.toml $(wildcard signoff/mixer_*.limits.toml)
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 BENCHES := build/benches/sg13g2/rendered build/benches/sky130/rendered
