@@ -306,11 +306,18 @@ Each run below is ``.ci/run`` on a fresh clone with an empty HOME, pinned to two
      -
      - 851 s
      - 1,040 s for the spec rows of ``mixer_sg13g2``, 267 s for its faults, 60 s for the spec rows of ``mixer_sky130``
+   * - 0f34931, the LEF, the Verilog-A model and the datasheet
+     - 2,746 s
+     -
+     - 755 s
+     - 871 s for the spec rows of ``mixer_sg13g2``, 256 s for its faults, 57 s for the spec rows of ``mixer_sky130``
 
 At 852e2b0 the tables take ten SG13G2 runs, the core's and the replica's at each corner, where they took five, and the CI run also draws and checks the two edge layouts and extracts the block once more for the operating-point test. No bench runs yet, so the run is well inside the 60 minutes.
 
 At 56e2955 the whole run takes 34 minutes. signoff runs the four benches of ``mixer_sg13g2`` at five corners on the reduced block in 11.5 minutes and its faults in 5 minutes. The faults draw the block twice more, size both kits again for drop_two_over_pi and run the CG prediction test on a clean copy and on the fault. pytest grew by about 7 minutes with the schematic runs of ``tests/test_bench_runs.py``, whose settle and tolerance runs take 1 to 3.2 us each, and with the operating points of the reduced block at five corners. The plan keeps 45 minutes on two cores for the benches, and the benches and their tests take about 23 of them.
 
 The host ran slower on the day of the mirrored layout. 9fa3e89, whose run had taken 1,923 s before, took 3,231 s on cores 2 and 3 beside the run of 4032b9c on cores 0 and 1, and the benches of the same step cost took about 1.6 times as long as at 56e2955. The run of bfedb40 took 66 minutes, over the budget. Most of the growth was the sizer, which ran six times: both kits, the two other sizes before pytest, and both kits again for drop_two_over_pi, which alone took 8.5 minutes. The table lookup of 4032b9c gives the same bits in about two thirds of the time, and the operating point of Magic's netlist at tt, about 50 s, now serves three tests. The run of 4032b9c took 50 minutes on two cores, within the 60, beside the 54 minutes that the earlier commit took on the two cores next to it.
+
+The hand-over views of 0f34931 add little. ``layout/lef.py`` writes the LEF in under a second, and signoff's lef and rebuilt checks take under a second each. ``make test-model``, which runs after signoff, built and compiled the model and ran its benches and the reduced block's cg run at tt in 32 s on the 8-core host before the CI run. ``tests/test_model.py`` adds 7 to 15 s to pytest, and ``tests/test_lef.py``, ``tests/test_datasheet.py`` and ``tests/test_pex_compare.py`` about 4 s together, with no simulation. The klayout-pex runs and the cg runs of ``benches/pex_compare.py`` stay outside CI. The datasheet and its gain sweep are generated outside CI. The run of 0f34931 took 46 minutes on two cores, within the 60, while a klayout-pex extraction and its simulations used other cores of the host.
 
 The two stretch benches are not built. By the plan's table and the reduced block's 3 ms a step, the nf bench would add about 660 core-seconds. iip2 with ten mismatch samples at the settling of iip3 (review G8) would take about 520,000 steps, about 1,600 core-seconds, which would bring the whole run near 52 minutes on two cores. The reduced block's step, 2.7 to 3.8 ms, already meets the plan's 4 ms, so the layout owes the budget no further cut for the binding rows. The two stretch benches need either a cheaper iip2 settle or a step near 2 ms.

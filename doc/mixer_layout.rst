@@ -228,6 +228,162 @@ The wiring capacitance of each net of a differential pair, summed over the capac
 
 The LO nets gained about 33 fF with the straps over the whole cell, and the IF nets about 11 fF with the crossover. Against the 0.5 pF of IF load and the 0.5 pF of switch gates on each LO net, neither is of note.
 
+Extraction route
+----------------
+
+signoff's pex check signs off the block. Magic extracts it with resistance and capacitance, and the benches run on the project's reduction of that netlist (section Extraction). The route runs in seconds, its LVS matches the schematic, and its reduced netlist keeps the wiring resistance, which matters for the degeneration and the RF gate nets (section Wiring), at about the cost of a step of a netlist without any. KLayout-PEX, the extractor of the kpex command, was run beside it on the same layout as a candidate to replace Magic. Its mode with resistance did not finish on this layout, and its mode with capacitance alone leaves out the wiring resistance, so it stays a cross-check of capacitance outside the project and outside CI.
+
+kpex needs Python 3.12 or newer, and the project's environment is Python 3.11. It ran from a virtual environment outside the repository, made with the pyenv build of Python 3.12.1 on the host (``/root/.pyenv/versions/3.12.1/bin/python -m venv``), into which uv installed klayout-pex 0.6.12 with the klayout module 0.30.12. Its LVS step called the host's KLayout 0.30.8. Each run read the GDS that ``make gds`` draws at commit f30d235 and the xschem netlist, with the 2.5D engine on one thread, for example ``kpex extract --pdk ihp-sg13g2 --gds GDS --schematic NETLIST --cell mixer_sg13g2 --2.5D --mode CC --blackbox true --threads 1``. Each kpex time below is one run on an 8-core host at a load of about 5, from the two kpex RC runs beside it and from other work. The time of signoff's pex check is the one its report gave for a run of the same layout, Magic's extraction is three runs of signoff's extraction script outside signoff at a load of about 3, and the reduction three runs of ``ebes reduce``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - made by
+     - run time on one thread
+   * - Magic's, as extracted
+     - signoff's pex check
+     - 5.3 s for the whole check, of which 2.9 to 3.8 s is Magic's extraction with resistance
+   * - the reduction
+     - ``ebes reduce``
+     - 0.8 s
+   * - kpex CC
+     - ``--mode CC --blackbox true``
+     - 80 s
+   * - kpex CC, MIM from geometry
+     - ``--mode CC``
+     - 77 s
+   * - kpex RC
+     - ``--mode RC --reduce ticer``, with and without ``--blackbox true``
+     - no netlist, stopped after 2 hours 45 minutes, and after 2 hours 25 minutes with ``--blackbox true``
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Magic's
+     - the reduction
+     - kpex CC
+     - kpex CC, MIM from geometry
+   * - transistors, rppd, cap_cmim
+     - 148, 55, 14
+     - 148, 55, 14
+     - 148, 55, 14
+     - 148, 55, none
+   * - wiring resistors
+     - 1,839
+     - 689
+     - none
+     - none
+   * - ties of 1e15 ohm to ground
+     - 55
+     - 55
+     - none
+     - none
+   * - capacitors
+     - 1,442
+     - 198
+     - 399
+     - 399
+   * - nodes
+     - 638
+     - 428
+     - 58
+     - 58
+   * - RFP, RFN
+     - 123.7 fF each
+     - 123.7 fF each
+     - 124.0 fF each
+     - 19,366 fF each
+   * - LOP, LON
+     - 164.7 fF each
+     - 164.7 fF each
+     - 166.1 fF each
+     - 25,862 fF each
+   * - IFP, IFN
+     - 82.8 fF, 82.9 fF
+     - 82.8 fF, 82.9 fF
+     - 57.8 fF each
+     - 57.8 fF each
+   * - IBIAS
+     - 29.4 fF
+     - 29.4 fF
+     - 19.1 fF
+     - 19.1 fF
+   * - VDD
+     - 5.6 fF
+     - 5.6 fF
+     - 5.2 fF
+     - 5.2 fF
+   * - VSS
+     - 776.0 fF
+     - 824.0 fF
+     - 762.2 fF
+     - 762.2 fF
+   * - cg at tt
+     - 4.770 dB
+     - 4.772 dB
+     - 4.710 dB
+     - 4.711 dB
+   * - cg at ss_hot
+     - 3.011 dB
+     - 3.013 dB
+     - 2.977 dB
+     - 2.959 dB
+   * - a step of cg at tt
+     - 67.9 ms
+     - 4.96 ms
+     - 4.12 ms
+     - 4.49 ms
+   * - a step of cg at ss_hot
+     - 52.9 ms
+     - 6.39 ms
+     - 6.10 ms
+     - 4.64 ms
+
+``benches/pex_compare.py`` counts every netlist with the same code. A wiring resistor or capacitor is an R or C line with a plain value, a device is an instance of a transistor, rppd or cap_cmim, and a resistor to the global ground is a tie, which Magic adds to keep a floating piece defined. The net of a port is its node and every node that wiring resistors join to it, and its capacitance is the sum of the capacitors with one end on the net and the other on any other net or on ground. The IF nets of Magic's netlist read what the table of section IF offset gives for the mirrored layout. The reduction moves each coupling under 1 fF to ground at both ends, which adds 48 fF to VSS.
+
+The cg figures come from one run of ``benches/pex_compare.py --cg`` on the five netlists, the schematic among them. It renders the project's cg deck with the plan of the cg bench and runs it with the project's own header, as ``tests/test_bench_runs.py`` does, two runs at a time, each ngspice on one thread, on an 8-core host at a load of 3 to 7 from other work. Every run took 5,144 steps. The cost of a step is ngspice's transient analysis time over its accepted time points, and it holds only as a ratio between the columns of that run. On the schematic the deck gave 5.111 dB at tt and 3.416 dB at ss_hot.
+
+On the port nets RFP, RFN, LOP, LON and VSS the two routes agree within 2 %, VDD within 0.4 fF, and kpex finds about a third less on the IF nets and IBIAS. Its capacitance-only netlist gives cg 0.06 dB lower at tt and 0.03 dB lower at ss_hot than Magic's full one. Without ``--blackbox true`` kpex leaves out the 14 MIM devices and writes their plate capacitance as plain capacitors from its own process values, so that it shows on the port nets. That capacitance stays the same at every corner, where the kit's cap_cmim model follows the corner's cap setting, cap_wcs at ss_hot. With ``--blackbox true`` the capacitors stay devices of the kit, and kpex's netlist runs in ngspice with the kit's models unchanged. It names devices and nets in KLayout's form (``X$1``, ``\$2``), writes each finger of a transistor, each rppd and each cap_cmim as an instance of the kit's subcircuit with its w and l, puts the substrate's capacitance on VSS, and orders the ports IFN IFP VDD IBIAS LOP RFP RFN LON VSS, so the script connects the deck by port name.
+
+In the mode of the earlier probe, ``--mode RC --reduce ticer``, kpex wrote no netlist of this layout. Both runs were stopped at the times in the first table, each on one thread, the run with ``--blackbox true`` started 20 minutes after the other. kpex's resistance extraction takes about two minutes and makes 134,550 resistors between 90,491 nodes on 58 nets. Of those nodes, 72,852 lie on the top plates of the four coupling capacitors, the nets GP, GN, LP and LN, one on MIM and one on TopMetal1 for each of the 36,414 Vmim cuts that the mim primitive draws. kpex then gives each capacitance to the nodes of its two nets nearest to its parts. Its code does this in Python by clipping each overlap and each edge to the region nearest to each node, in a loop over every pair of nodes near the shape, which makes an overlap near thousands of nodes, as on a top plate, costly. Which overlaps took the time was not traced. Under a profiler the first 1,962 of the 2,243 overlaps took about 4 minutes, and a copy of the run that timed the overlaps alone had not finished the other 281 after 50 minutes. The run with ``--blackbox true`` finished that step once, 1 hour 52 minutes after its start, and wrote its summary, 53,617 resistors and 34,539 capacitors before the reduction, whose port nets hold the capacitances of kpex CC within 0.1 fF. kpex repeats the same step twice more, for the netlist and for its consistency check, so at that pace the run would have needed about three times as long before its reduction began. The run without ``--blackbox true`` had not finished the step once when it was stopped. The earlier probe on the hand-sized core with 3 um fingers and no capacitors finished in 105 s (the shared note klayout-pex on SG13G2).
+
+KLayout LVS of the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+kpex starts with the kit's KLayout LVS deck, and on the project's xschem netlist that deck reports "Netlists don't match" while signoff's LVS matches the same two files. The kit's deck reads the schematic with a reader of its own that makes devices only of M, R, C, Q, L and D lines. The xschem netlist writes every device as an X line, a call of the kit's subcircuit (``XM1 XP GP SP VSS sg13_lv_nmos w=240u l=0.13u ng=24 m=1``), because ngspice needs that form with the kit's models. KLayout reads each call as an instance of an empty circuit of its own, named by model and parameters (``SG13_LV_NMOS(L=0.13U,M=1,NG=24,W=0.24M)``). The deck's alignment flattens these circuits because the layout holds none of them, which leaves the schematic's top circuit with no device, while the layout side extracts every device. signoff's LVS is not affected, since it rewrites both netlists for netgen with each device a primitive of a class of its own.
+
+A copy of the netlist with the X dropped from its 85 device lines (``M1``, ``RS1A``, ``CC1_1`` and so on) proves the cause. The kit's script ``run_lvs.py`` matches it at its defaults, which combine the fingers of each transistor and the segments of each resistor string. kpex calls the deck with that simplification off, and then the copy still fails, because the layout holds one device for each finger where the schematic holds one transistor with ``ng=``. A second copy that also writes each finger as a device of its own, w=10u and ng=1, matches under kpex's options. The ``m=`` and ``ng=`` forms are read as the deck expects, the width times m, with the fingers left to the combination, and the rppd and cap_cmim lines need no change beyond the X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - schematic
+     - options
+     - result
+   * - the xschem netlist as written
+     - ``run_lvs.py`` at its defaults, or kpex's
+     - no match, no device on the schematic side, 217 layout devices and 9 ports unpaired
+   * - the X dropped from every device line
+     - ``run_lvs.py`` at its defaults
+     - match, 29 devices and 20 nets after the combination
+   * - the X dropped from every device line
+     - kpex's, with no simplification and no combination of devices
+     - no match, 58 devices paired, 157 fingers of the layout and 25 devices of the schematic unpaired
+   * - the X dropped and one device for each finger
+     - kpex's
+     - match, 217 devices and 58 nets
+
+The runs read the same GDS as the extractions above, through the kit's deck for ``run_lvs.py`` and through the copy of it that klayout-pex 0.6.12 ships for its own options. A failed match does not stop kpex, which extracts from the layout's side and names the nets from the layout's labels. A run of kpex CC against the second copy, whose LVS matched, wrote the same counts, port capacitances and cg as the run against the xschem netlist, with its unnamed nets numbered in another order. Whether the match changes the netlist of kpex RC was not tried. The project's views keep the X form that ngspice needs, and a netlist for the kit's KLayout LVS would need the device lines without X and, for kpex, one device for each finger.
+
+Abstract
+--------
+
+``layout/lef.py`` writes the LEF abstract of the block, ``build/lef/mixer_sg13g2.lef``, from the drawn layout and the schematic's netlist, and ``make views`` refreshes its committed copy in ``lef/``. The macro is a block the size of the layout's bounding box, 285.065 by 334.145 um. Its geometry keeps the layout's own coordinates, and its ORIGIN moves the layout's lower left onto the macro's, as Magic writes it. Each port has one pin, the pin shape that the layout script draws under its label, in the schematic's port order and with the direction of its PININFO. RFP, RFN, LOP and LON lie on Metal5 at the coupling capacitors' plates, IFP, IFN, IBIAS and VDD on Metal4, and VSS on Metal2 at the ring's bus. VDD and VSS are power and ground, and the other pins are analog. All other metal, from Metal1 to TopMetal1, is written as obstruction rectangles, so a router reaches a port only at its pin.
+
+The script refuses a pin that is not wholly on its own metal, a port without a pin, a label that names no port, and metal off the Manhattan grid. signoff's lef check passed the abstract in the signoff run of commit 61d3ce1, with every pin on its own net's metal and no metal outside a pin or an obstruction, and a rebuilt entry holds the committed copy to the one just built.
+
 Test designs
 ------------
 

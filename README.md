@@ -61,7 +61,7 @@ The process kits are read from `$PDK_ROOT` (ihp-sg13g2 and sky130A). The layout 
 | designs/ | the mixer's specification for the sizer |
 | layout/ | klayout.db primitives, the router and the mixer's layout script |
 | rules/ | the project's own layout rule for the guard ring |
-| benches/ | bench templates with their post scripts and the p1db sweep, the CG prediction test, the cost measurements of a simulation step and of the tables, and the operating-point comparison of the extracted block |
+| benches/ | bench templates with their post scripts and the p1db sweep, the CG prediction test, the cost measurements of a simulation step and of the tables, and the operating-point comparison of the extracted block, and the side-by-side comparison of extracted netlists |
 | xschem/, netlist/, lef/ | committed copies of the generated views, refreshed by `make views` |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | pytest, with own cases (among them the hand-sized core of the first release and the writer of the edge designs), fixtures and planted faults |
