@@ -9,7 +9,7 @@ GDS := build/gds/mixer_sg13g2.gds
 LEF := build/lef/mixer_sg13g2.lef
 LAYOUT := layout/mixer.py layout/primitives.py layout/route.py ebes/kits/sg13g2.py ebes/sized.py
 TABLES := build/tables/built
-SIZER := $(filter-out ebes/mixer/model.py,$(wildcard ebes/mixer/*.py)) ebes/mos.py ebes/passives.py ebes/sized.py $(wildcard ebes/kits/*.py) \
+SIZER := $(filter-out ebes/mixer/model.py ebes/mixer/noise.py ebes/mixer/benches.py,$(wildcard ebes/mixer/*.py)) ebes/mos.py ebes/passives.py ebes/sized.py $(wildcard ebes/kits/*.py) \
 	designs/mixer.toml $(wildcard signoff/mixer_*.limits.toml)
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 BENCHES := build/benches/sg13g2/rendered build/benches/sky130/rendered
@@ -26,7 +26,7 @@ design: install sized built-views gds lef reduced benches guard-ring
 # verdicts, whatever they are
 check: install tables sized built-views gds lef reduced benches
 	@status=0; \
-	$(PYTHON) -m pytest -q || status=1; \
+	$(PYTHON) -m pytest -q --durations=15 || status=1; \
 	$(MAKE) --no-print-directory guard-ring || status=1; \
 	$(MAKE) --no-print-directory edges || status=1; \
 	$(MAKE) --no-print-directory designs || status=1; \
@@ -149,6 +149,14 @@ crossings: $(SIZED) $(VIEWS) $(REDUCED) | install
 	@status=0; for kit in $(CROSSINGS_KITS); do $(PYTHON) benches/crossings.py --kit $$kit || status=1; done; \
 	exit $$status
 
+# the nf bench with a 3 us record, 75 bins over the band, at every corner of both kits
+NF_LONG_JOBS := 3
+.PHONY: nf-long
+nf-long: $(SIZED) $(VIEWS) $(REDUCED) | install
+	@status=0; for kit in sg13g2 sky130; do \
+		signoff sim signoff/mixer_$$kit.toml nf -D nf_record=3e-6 -j $(NF_LONG_JOBS) --out build/nf_long/$$kit || status=1; \
+	done; exit $$status
+
 # the layout at the edges of the kit module's ranges, held to drc and lvs, each edge in a
 # folder of its own under the block's cell name
 EDGES := low high
@@ -202,6 +210,15 @@ guard-ring: $(GDS) | install
 # every configuration runs whole; a failed one fails the target after the rest have run
 signoff: $(GDS) $(LEF) built-views reduced benches
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# The stretch iip2 row with its ten mismatch samples at tt, outside CI. Its configuration is
+# the block's with the iip2 bench added, in a folder that CONFIGS does not read, and signoff sim
+# runs that row alone and writes its runs and tables into build/signoff/mixer_sg13g2_iip2.
+IIP2_CONFIG := signoff/stretch/mixer_sg13g2_iip2.toml
+IIP2_JOBS := 3
+.PHONY: iip2
+iip2: $(GDS) $(LEF) built-views reduced benches
+	signoff sim $(IIP2_CONFIG) iip2 -j $(IIP2_JOBS) --out build/signoff/mixer_sg13g2_iip2
 
 pending:
 	@echo "unmet rows of the specification (signoff/pending):"

@@ -14,10 +14,8 @@ KITS = ("sg13g2", "sky130")
 TOLERANCE_DB = 1.5
 TIMEOUT_S = 1800
 
-# Listed misses by (kit, corner): printed, and they fail the test only when they pass.
-LISTED_MISSES = {
-    ("sky130", "ff_hot"): "the sizer over-predicts CG at SKY130 ff_hot by 2.3 dB",
-}
+# Listed misses by (kit, corner): printed, and they fail the test only when they pass. None at present.
+LISTED_MISSES = {}
 
 
 def limit_corners(kit_name, root=ROOT):

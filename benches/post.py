@@ -8,7 +8,7 @@ from ebes.mixer import benches
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a mixer bench from the rawfile of its run.")
-    parser.add_argument("bench", help="cg, iip3 or idd")
+    parser.add_argument("bench", help="cg, iip3, iip2 or idd")
     parser.add_argument("--folder", help="folder of the run (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = args.folder or os.environ.get("SIGNOFF_DIR")

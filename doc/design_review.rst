@@ -476,3 +476,80 @@ Measurements made while the benches were written changed three of the plan's con
      - ``tests/test_benches.py::test_post_script_fails_on_a_bad_rawfile`` with a short and a truncated file, and ``test_window_outside_the_waveform_is_refused``.
 
 Checked and found sound by the reviewer: 20 ns of settling for cg and p1db and 10 ns for idd at all five corners (cg moved by at most 0.031 dB and a step at the predicted P1dB by 0.014 dB against 1 us), the p1db reference against cg's 20 MHz gain within 0.013 dB at every corner, a sweep held in one transient against fresh steps within 0.031 dB at ss_cold, the CG prediction test and its 2/π fault (the fault moves every difference to between -4.29 and -4.72 dB), and the RF and LO amplitudes of the rendered decks.
+
+Review of the stretch benches and the loaded CG prediction
+----------------------------------------------------------
+
+Before the stretch rows were built, a reviewer read the requirements of release 0.2's stretch rows, the plan and a proposal of the nf bench, the iip2 bench and the CG prediction with the switch quad's output conductance, and worked cases with ngspice runs of generic circuits (level-1 transistors and ideal resistors, no kit models). The proposal sized one trnoise source for each element, held the LO for the static case by DC levels on the LO pins, and read the gain for the noise figure from a -60 dBm tone at IF 30 MHz. Rows N11 and N12 were found while the bench was built, after the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The LO pins couple to the switch gates through CC, so DC levels on the pins leave every switch at its bias, where the pairs steer nothing. The static case then compares the loads and the switches only. In the reviewer's generic cell the gain from RF to IF was 7.7e-34 and the input stage's noise did not reach the output.
+     - high
+     - Hold the switch gate nets themselves, LP at its bias plus half the LO's peak and LN at its bias less it, with the LO pins at 0 V.
+     - ``noise.held_gates`` and ``tests/test_nf.py::test_held_gates_put_m3_and_m5_on``. The planted doubling of the input pair moved the static case's estimate by 0.92 dB (``doc/mixer_noise.rst``), so the pair's noise reaches the output. No test reads the switches' currents at the held point.
+   * - N2
+     - ngspice puts a breakpoint at every trnoise sample and cuts the next step, so a 1 us record with samples at the bench's step took 4.5 times the time points in the reviewer's RC deck, and 192,384 against 43,700 in a first run of the bench on the SG13G2 schematic. The nf row would not fit in CI.
+     - high
+     - Draw the samples in Python with a fixed seed and play them through ngspice's filesource, which sets no breakpoints.
+     - ``benches/nf.sp.j2``. The bench on the reduced block took 45,851 time points for 1.02 us at tt (``doc/ci_budget.rst``).
+   * - N3
+     - One unit noise node shared by the four switches would put equal currents into M3 and M5, which cancel at the differential output. pwl() takes literal points only and extends its end slopes, and sqrt() of a negative value aborts a run.
+     - medium
+     - Draw independent samples for every element, run each pwl() table flat beyond its ends, and take no square root in the deck.
+     - ``tests/test_nf.py::test_each_call_draws_new_samples_so_that_elements_stay_independent`` and ``test_pwl_table_runs_flat_beyond_both_ends``. A fault that joins the unit nodes was not built.
+   * - N4
+     - Twice the density of one element moves the total by 10 log10(1 + p), with p its share. With 500 bins the check fails a share of 0.26 only half the time, and the largest single element of the generic cell held 16 %.
+     - medium
+     - Plant two faults: every resistor of the block at twice its density, and the input pair at twice its density.
+     - ``tests/test_nf.py::test_a_source_at_twice_its_density_fails_the_static_case``. The resistors' doubling is caught. The input pair's is a listed miss, since its share in the static case is about a fifth.
+   * - N5
+     - A gain read at IF 30 MHz overstates the noise figure behind a low output pole, and a -60 dBm tone carries 0.27 dB of noise at a figure of 15 dB and 1 us.
+     - medium
+     - Raise the tone to -40 dBm, which stands about 70 dB above a bin's noise and 35 dB under compression, and refuse a tone less than 30 dB above a bin's noise. The tone stays at 30 MHz, outside the band, so that no bin of the band is lost.
+     - ``noise.figure`` and ``tests/test_nf.py::test_noise_figure_refuses_a_record_without_its_tone``. The output pole of both blocks lies above 1 GHz, where 30 MHz and 26 MHz differ by under 0.01 dB.
+   * - N6
+     - The bare gds of the switches, averaged over the LO cycle, ignores the cascode that the degenerated M1 forms below them, and read 802 uS against 7.9 uS in the reviewer's generic cell.
+     - medium
+     - Take each switch's output conductance with M1's degenerated drain conductance and the partner switch below it.
+     - ``equations.switch_output_conductance`` with its tests in ``tests/test_mixer_equations.py``. On the earlier sizes it gave 0.49, 0.50 and 0.81 mS against 0.49, 0.55 and 0.83 mS measured, and the ten predictions now lie within 0.13 dB of the schematic (``doc/mixer_sizer.rst``).
+   * - N7
+     - If mismatch is drawn per instance, Magic's netlist gets a different draw from the reduction, and the coupling that X5 is about hides behind the new draw.
+     - medium
+     - Check that both netlists give each device the same drawn values at the sample's seed before comparing them.
+     - ``doc/mixer_benches.rst``, iip2. The reduction keeps Magic's device order, and the expanded netlists gave every device the same values at the seed of the comparison.
+   * - N8
+     - A top-level element on a misspelt inner net makes a new node, which ngspice ties to ground without an error.
+     - medium
+     - Take every piece that a noise current enters from the simulated netlist's own device and wiring lines, print every element net in the operating point and refuse one that is missing, and run the static case on the extraction too.
+     - ``noise.units``, ``noise.read_op``, ``tests/test_nf.py::test_operating_point_missing_a_net_is_refused`` and ``test_static_case_transient_meets_noise_within_1_db[reduced]``.
+   * - N9
+     - Averaging an element's density over the band folds its flicker into a white source that also acts at LO ± IF, 2.2 dB high at a corner of 5 MHz.
+     - medium
+     - Fit white plus flicker over 26 points of each element's .noise and play the flicker part as 1/f samples, which the input pair's commutation moves away from IF.
+     - ``noise.fit`` and ``noise.unit_noise`` with their tests. At tt M1's density at 1 MHz was 7.5 times its white level.
+   * - N10
+     - Linear interpolation of the samples rolls the white part off as sinc⁴, -0.15 dB at the LO and -0.48 dB at three times it. A resistor's temp= in .noise acts as an offset from 27 °C. RG3 and RG4 are not shorted at IF. The bench leaves out the gate poly resistance that the prediction adds.
+     - low
+     - State the roll-off as a bias of under 0.2 dB on the low side. Size the source of the static case at the circuit's temperature instead of using temp=. Keep RG3 and RG4 as elements. State that neither netlist holds the gate poly resistance.
+     - ``doc/mixer_noise.rst``.
+   * - N11
+     - In the static case on the reduced block the estimate lay 1.20 dB over .noise with each element's current entering at the pieces that carry its net's name, which belong to other devices, and 1.57 dB under it on the block as sized again, because the wiring of GP, GN and RFBIAS carried 30 % of the output noise.
+     - high
+     - Enter each element's current at its own devices of the simulated netlist, split over up to four of them, and give every wiring resistor of GP, GN and RFBIAS a noise current of 4kT/R. The wiring of every other net held 0.7 % of the static case's output noise together.
+     - ``noise.units``, ``noise.wiring`` and the static case on the reduced block in ``tests/test_nf.py``, -0.33 dB on the block as sized again.
+   * - N12
+     - ngspice's filesource could not read lines of 48 columns, played zeros and warned only, and the estimate fell 60 dB.
+     - high
+     - Write the samples into files of at most 16 nodes, and take the warning as a failed run.
+     - ``ebes/ngspice.py`` and ``tests/test_nf.py::test_a_filesource_that_cannot_read_its_lines_fails_the_run``.
+
+Checked and found sound by the reviewer: the one-sided density of trnoise, 2 NA² NT, over 1,991 bins, a behavioural current driven by a noise node through pwl() in a transient, the spreads of the estimator (20 % over 25 bins and 4.5 % over 500), the figure S = a² T / 2 of a bin and the DSB reference 2 · 4kT · 100 ohm · \|H\|² with the harmonic sidebands counted as added noise, and the cost of iip2, 1,560 to 2,090 core-seconds for ten samples, which keeps it outside CI.

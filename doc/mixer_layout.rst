@@ -140,15 +140,15 @@ A finger contacted at one end has a distributed gate resistance of a third of it
      - gate resistance
      - effect
    * - RF, each of GP and GN
-     - 24, of M1 or M2
-     - 7.5 ohm
-     - against 50 ohm of source on each side, it adds about 0.15 to the noise factor, 0.25 dB on the predicted 4.0 dB at tt
+     - 36, of M1 or M2
+     - 5.0 ohm
+     - in series with the gate, it adds 0.26 dB to the sizer's predicted NF of 6.41 dB at tt, which includes it
    * - LO, each of LP and LN
      - 32, of two switches
      - 5.6 ohm
      - about 11 % of the 50 ohm of LO source on each side, in series with 0.5 pF of gates, so the LO swing at the gates is unchanged within 0.01 dB
 
-Neither the schematic nor the extraction holds this resistance. Magic's extraction rules for the kit give gate poly no resistance, and in a probe during the review of the wide fingers the kit's transistor model showed the same gate input resistance, about 10 ohm, for one finger of 10 um as for five of 2 um. These figures are hand calculations and are not simulated.
+Neither the schematic nor the extraction holds this resistance. Magic's extraction rules for the kit give gate poly no resistance, and in a probe during the review of the wide fingers the kit's transistor model showed the same gate input resistance, about 10 ohm, for one finger of 10 um as for five of 2 um. The table's figures are hand calculations, and the sizer computes the RF row's resistance the same way from the kit module's ``gate_poly_sheet_ohm`` (Mixer sizer, Predictions). The fingers are those of the block as sized with the switches' conductance at IF.
 
 Extraction
 ----------

@@ -127,9 +127,9 @@ The sizer follows the plan's steps in this order.
 
 1. **Current.** The replica ratio is the largest even number whose planned current, IBIAS times one plus twice the ratio, stays within 90 % of the current target. The replica holds the current over the corners, so the rest of the target covers what it does not hold.
 2. **Input pair and replica.** The current densities come from a grid of replica widths, 1 to 5 times the kit's ``replica_unit_um``, since the replica carries IBIAS over its width. MR1 and MR3 take each width in fingers of the kit's ``replica_finger_w_um``, rounded to the nearest even count and at least 2. A switch takes half the ratio times the width in fingers of the kit's ``finger_w_um``, rounded to the nearest multiple of 4 and at least 4, because the layout draws a core device as two units of an even finger count. A count halfway between two steps rounds up. Every combination of M1's length (the three shortest table lengths), MR1's fingers, the fingers of a switch and of MR3, and the degeneration drop I1 times Rs (20 to 200 mV) is solved on its replica at every corner, over a sweep of MR1's drain voltage, with MR1 and MR3 on the replica's table. The divider share is the largest that keeps MR1 65 mV above VDSAT at every corner, on a grid of 1/40. Where the sweep point below the first that keeps the margin has no solution, the share is taken at that first point and not interpolated. M1 then takes the fingers that carry ratio times MR1's current with MR1's bias at tt, from the core's table against the replica's, rounded as a switch's are. Where the two widths agree, that is ratio times MR1's fingers. M1's current at each corner is taken from the core's table at the replica's gate and drain voltages. RS1 is drawn for the current at tt, where M1's source therefore sits at MR1's, and at the other corners M1's current is solved with RS1 spread as the resistor spreads from tt. RS1 and the screen's gain and linearity take these currents.
-3. **Loads.** For each combination the load that gives the CG target at ss_hot is set against the largest load that keeps the switches 50 mV above VDSAT at every corner. A quick switching efficiency at ss_hot, from the switch pair's steering over the LO period, enters the gain.
+3. **Loads.** For each combination the load that gives the CG target at ss_hot is set against the largest load that keeps the switches 50 mV above VDSAT at every corner. A quick switching efficiency at ss_hot, from the switch pair's steering over the LO period, enters the gain. The switches' conductance at IF from the same solution, with the drains at half the headroom, stands in parallel with the load, as in the CG prediction below, so the load is the one whose parallel combination gives the target. Where the switches alone load the pins below that, the load is the largest that the headroom allows.
 4. **Shortlist.** Combinations that reach the gain come first, the one with the least gate capacitance first. The linearity of each input pair is solved until three of them also beat the IIP3 target by 0.5 dB.
-5. **Finalists.** Each of the three is drawn (resistors, capacitors and gate resistors below) and solved in full at every corner. If M1 itself falls short of 50 mV, the divider gives way by one unit at a time. The loads are then scanned over a factor of 2 either side at six points, and the sizer interpolates the load at which the least CG margin equals the least margin of P1dB and IIP3 against the targets. Where that balance misses the targets, it balances the same margins against the binding limits instead. Only loads that keep every transistor saturated take part. The loads are sized at ss_hot, the corner of least resistance and least gm.
+5. **Finalists.** Each of the three is drawn (resistors, capacitors and gate resistors below) and solved in full at every corner. If M1 itself falls short of 50 mV, the divider gives way by one unit at a time. The loads are then scanned over a factor of 2 either side at six points, and the sizer interpolates the load at which the least CG margin equals the least margin of P1dB and IIP3 against the targets. Where that balance misses the targets, it balances the same margins against the binding limits instead, with the CG limit raised by 1.0 dB and the P1dB limit by 2.0 dB. Those are about what the extraction cost the SG13G2 block's predictions at their worst corners in two signoff runs, CG at ss_hot 1.06 and 0.49 dB and P1dB at ss_cold 2.00 and 2.02 dB, the second on the design sized with the switches' conductance before the limits were raised, whose P1dB after extraction at ss_cold was -5.0003 dBm and missed its row. Only loads that keep every transistor saturated take part. The loads are sized at ss_hot, the corner of least resistance and least gm.
 6. **Choice.** The finalist that misses no binding limit, then misses the targets of CG, P1dB and IIP3 by the least, then keeps every margin, then misses the compliance target by the least, and then has the least gate capacitance, is written.
 
 The passives are drawn as follows.
@@ -145,10 +145,10 @@ The figures of a corner come from that corner's table and passive values, with t
 
 - **Bias.** The replica is solved on its table for XR and the LO and RF bias, and the half stack on the core's table for M1's current, its drain and the IF level with the LO held at its bias. These are the ``held_lo`` values and the margins of the operating point. The margins of MR1 and MR3, the IBIAS compliance and the replica's part of the bias network come from the replica's table.
 - **LO running.** The half stack is solved at 64 phases of the LO, with the gates of the switch pair at the LO bias plus and minus half the LO amplitude that reaches them through CC, and the IF pins at the level that the LO-averaged current gives through RL. ``idd_ma`` and ``if_cm_v`` are those averages.
-- **CG.** At each LO phase, the switch pair steers (gA - gB) / (gA + gB + go1 + jwCx) of M1's signal current, where g is the conductance a switch's source shows (gm + gmb + gds), go1 is M1's degenerated output conductance and Cx the capacitance of M1's drain. The switching efficiency is the fundamental of the steering times M1's degenerated transconductance, over 4/pi times Gm,eff at the crossing. CG = 2/pi Gm,eff RL times that efficiency, times the RF coupling loss.
+- **CG.** At each LO phase, the switch pair steers (gA - gB) / (gA + gB + go1 + jwCx) of M1's signal current, where g is the conductance a switch's source shows (gm + gmb + gds), go1 is M1's degenerated output conductance and Cx the capacitance of M1's drain. The switching efficiency is the fundamental of the steering times M1's degenerated transconductance, over 4/pi times Gm,eff at the crossing. The switches also load the IF pins. The pins move in antiphase, so a pin voltage v drives gdsA v into M1's drain through one switch of a pair and -gdsB v through the other, and the two drain currents come to v (gdsA (2 gB + go1) + gdsB (2 gA + go1)) / (gA + gB + go1). Each pin takes one switch of each pair, so this is the conductance at a pin, which is averaged over the 64 phases and written as ``if_conductance_ms``. CG = 2/pi Gm,eff RL' times the efficiency, times the RF coupling loss, where RL' is RL in parallel with that conductance. The screen of step 3 and the load scan of step 5 size RL with the same RL'.
 - **P1dB.** The IF moves slowly against the LO, so the pins are solved as unknowns at six phases of the IF, each over twelve phases of the LO, with both halves of the cell and the RF at the gates. The pins' DC level and swing come from the LO-averaged current through RL, iterated until they settle. The sweep follows the p1db bench: a reference at -30 dBm, then steps of 1 dB from 6 dB below a first guess, and P1dB interpolated between the steps that straddle 1 dB. The compression of the degenerated pair alone, from a single tone on its table transfer, caps it.
 - **IIP3.** The lesser of the pair's own intercept, from a two-tone of -25 dBm each on its table transfer, and P1dB plus 9.6 dB, the intercept of a cubic compression. The table transfer is smooth along VGS through a quintic spline, because the grid's linear interpolation bends the current at every 25 mV step.
-- **Noise.** The source, each input device referred to its gate as 4kT gamma/gm and each Rs are white at the input and are translated from both sidebands of every odd LO harmonic with the weight 1/n^2. The loads add 4kT RL each. The DSB noise figure is the total against the source's noise in both sidebands of the fundamental. gamma is 1.0, a field of the kit module that is not read from the models. The plan writes the input pair's noise as 4kT gamma/Gm,eff, but the drain noise of a degenerated device refers to its gate through gm.
+- **Noise.** The noise at the input gates is white and is translated to IF from both sidebands of every odd LO harmonic with the weight 1/n^2. It comes from the source, from RG1 and RG2, from the poly resistance of each input gate, from each input device's channel, referred to its gate as 4kT gamma/gm, and from each Rs. RG1 and RG2 tie the gates to RFBIAS, a virtual ground for the differential signal, so each shunts its gate in parallel with the 50 ohm of source on its side. A gate therefore sees RG/(RG + 50 ohm) of the source's EMF, and each RG drives its noise current 4kT/RG into the same parallel resistance. The gate poly resistance is computed as in the section Finger width of Mixer layout on SG13G2. It is the kit module's ``gate_poly_sheet_ohm`` times the squares of one finger, a third of that for a finger contacted at one end, over M1's fingers in parallel. The sheet is taken at typical at every corner, 7.0 ohm for SG13G2's salicided gate poly (rsil) and 48.2 ohm for SKY130's poly. Each load drives its noise current 4kT/RL into RL' at IF. The DSB noise figure is the total against the source's own noise in both sidebands of the fundamental. gamma is 1.0, a field of the kit module that is not read from the models. The plan writes the input pair's noise as 4kT gamma/Gm,eff, but the drain noise of a degenerated device refers to its gate through gm. The switches' noise, RG3 and RG4, and the loading of the source by the gate capacitance are left out. The parts of each corner are written as ``noise_v2_hz``. On SG13G2 the two gate terms raise the predicted NF at tt by 2.6 dB, most of it through the share of the source's EMF that RG1 and RG2 take (Limits of this release).
 - **Time constants.** The differential time constant of each gate pair is RG (CC + Cgg). The common mode of the gates returns through RG into the replica, so the sizer reports the slowest mode of the small-signal network of the replica and both gate pairs, with its quality factor, and the time constant of each bias node alone.
 
 Results
@@ -212,16 +212,77 @@ Second simulations
      - 587.3 mV
      - 10 mV
 
-In a run of ``tests/test_mixer_bias.py`` on the same designs, M1's current lay within 0.05 % of the sizer's prediction at every corner of both kits, and 4.5 % under the nominal ratio times IBIAS at SG13G2 tt (1.1 % under on SKY130). Every transistor of the stack kept 50 mV, and the current and IF common mode with the LO held and running lay within 5 % of the sizer's, at every corner that the test runs.
+In a run of ``tests/test_mixer_bias.py`` on the same designs, M1's current lay within 0.05 % of the sizer's prediction at every corner of both kits, and 4.5 % under the nominal ratio times IBIAS at SG13G2 tt (1.1 % under on SKY130). Every transistor of the stack kept 50 mV, and the current and IF common mode with the LO held and running lay within 5 % of the sizer's, at every corner that the test runs. Both tests passed again, each in one run, on the designs sized on the working tree of commit 61ce786 with the switches' conductance at IF.
 
-``make test-cg-prediction`` runs the cg bench on the schematic of both kits at every corner (``doc/mixer_benches.rst``). In the fresh-clone CI run of commit 56e2955 the simulated CG lay 0.37 to 0.79 dB under the prediction on SG13G2 and 0.96 to 1.30 dB under it on SKY130 at four corners. At SKY130 ff_hot it lay 2.28 dB under, outside the plan's 1.5 dB, which stands as a listed miss of that test. The cause is the switch quad's output conductance at IF, which loads RL and which the prediction leaves out. A diagnosis, run once on these designs and not kept, measured it at 0.49 mS at SKY130 tt, 0.55 mS at SG13G2 tt and 0.83 mS at SKY130 ff_hot, where the switches come within 7 mV of saturation near their peak current. Computed in the same diagnosis from the sizer's own tables, RL in parallel with it brings all ten predictions within 0.11 dB of the schematic. The sizer does not include it yet, since sizing again with it would pick other loads.
+``make test-cg-prediction`` runs the cg bench on the schematic of both kits at every corner (Mixer benches) and holds each prediction within the plan's 1.5 dB. Before the prediction took the switches' conductance at IF, the simulated CG lay 0.37 to 2.28 dB under it in the fresh-clone CI run of commit 56e2955, and the 2.28 dB at SKY130 ff_hot stood as a listed miss of the test. A diagnosis, run once on those designs and not kept, measured the conductance at 0.49 mS at SKY130 tt, 0.55 mS at SG13G2 tt and 0.83 mS at SKY130 ff_hot, where the switches come within 7 mV of saturation near their peak current. On the designs that the sizer of commit c0ef703 wrote, the formula of the CG prediction gives 0.49, 0.50 and 0.81 mS there.
+
+The table gives one run of ``benches/cg_prediction.py``, the script of that target, on the designs sized on the working tree of commit 61ce786 with the conductance in the sizer and the loads balanced against the raised limits of step 5. Every corner lies within 0.10 dB, so the test lists no miss. The ten simulations took 45 s, three at a time on a host that a signoff run shared. A run on the designs sized before the limits were raised, whose SG13G2 loads were 1.58 um long instead of 1.49 um, lay within 0.13 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - predicted CG
+     - simulated CG
+     - difference
+   * - SG13G2
+     - tt
+     - 4.96 dB
+     - 4.97 dB
+     - +0.01 dB
+   * - SG13G2
+     - ss_hot
+     - 3.33 dB
+     - 3.33 dB
+     - +0.00 dB
+   * - SG13G2
+     - ff_cold
+     - 5.10 dB
+     - 5.11 dB
+     - +0.01 dB
+   * - SG13G2
+     - ss_cold
+     - 6.39 dB
+     - 6.30 dB
+     - -0.09 dB
+   * - SG13G2
+     - ff_hot
+     - 3.97 dB
+     - 3.94 dB
+     - -0.03 dB
+   * - SKY130
+     - tt
+     - 7.47 dB
+     - 7.46 dB
+     - -0.01 dB
+   * - SKY130
+     - ss_hot
+     - 5.12 dB
+     - 5.06 dB
+     - -0.06 dB
+   * - SKY130
+     - ff_cold
+     - 7.94 dB
+     - 7.97 dB
+     - +0.03 dB
+   * - SKY130
+     - ss_cold
+     - 8.68 dB
+     - 8.68 dB
+     - +0.00 dB
+   * - SKY130
+     - ff_hot
+     - 7.10 dB
+     - 7.00 dB
+     - -0.10 dB
 
 Other sizes
 -----------
 
 Two more sizes of the SG13G2 block are sized from design files of their own and drawn by the same layout script under the block's cell name, mixer_sg13g2. ``designs/mixer_low_current.toml`` differs from ``designs/mixer.toml`` in its current target alone. ``designs/mixer_high_linearity.toml`` differs in its current, IIP3, P1dB and CG targets. ``make designs`` sizes each into ``build/designs/NAME/mixer_sg13g2.json``, writes its views and draws its layout in the same folder, and runs signoff's drc, lvs and pex on it with ``signoff/designs/mixer_NAME.toml``. Each size is built on its own, so that one that fails to build leaves the other to be judged. ``make check`` sizes both before pytest and runs ``make designs`` after the edges.
 
-The table gives the targets, the main sizes and the predicted figures of the three designs, from the sized jsons of the sizer of commit 99640f8. Each predicted figure is given at tt and at the corner where it is worst. Every core device has fingers of 10 um and L = 0.13 um, and MR1 and MR3 fingers of 2 um.
+The table gives the targets, the main sizes and the predicted figures of the three designs, from the sized jsons of the sizer of commit 99640f8. That sizer left out the switches' conductance at IF and the two gate terms of the noise, and these designs have not been sized again with them. Each predicted figure is given at tt and at the corner where it is worst. Every core device has fingers of 10 um and L = 0.13 um, and MR1 and MR3 fingers of 2 um.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +385,7 @@ Tests
    * - test
      - what it holds
    * - ``tests/test_mixer_equations.py``
-     - each equation against a hand calculation at one point: CG with its 2/pi, the odd-harmonic sum, Gm,eff, the IIP3 of the degenerated pair at a small and a large gm Rs, the compression point, the coupling capacitor, the time constants and the noise expression
+     - each equation against a hand calculation at one point: CG with its 2/pi, the odd-harmonic sum, Gm,eff, the IIP3 of the degenerated pair at a small and a large gm Rs, the compression point, the coupling capacitor, the time constants, the switches' conductance at IF and the load beside it, the gate poly resistance, the share of a gate bias resistor and the noise expression with each of its parts, and the NF at the SG13G2 tt operating point closely enough that a factor of 2 in any part fails, with a value just past each limit and a missing or garbled input refused
    * - ``tests/test_mixer_bias.py``
      - the replica against M1 at every corner of both kits on the schematic (R6): M1's current against the sizer's at every corner and against the nominal ratio times IBIAS at tt, the margins, and the current and IF common mode with the LO held and running
    * - ``tests/test_mixer_figures.py``
@@ -332,16 +393,18 @@ Tests
    * - ``make test-cg-prediction``
      - CG at every corner of both kits against the cg bench on the schematic, within 1.5 dB
    * - ``tests/test_mixer_size.py``
-     - bad input, the worst predicted CG at ss_hot (R8), the reported misses and margins, the differential time constant, the core and replica finger counts, the core and replica tables that the sizer opens, M1's current at the replica's nodes, the divider share where a sweep point has no solution, and that signoff on SG13G2 reads the sized block
+     - bad input, the worst predicted CG at ss_hot (R8), the reported misses and margins, the differential time constant, the core and replica finger counts, the core and replica tables that the sizer opens, M1's current at the replica's nodes, the divider share where a sweep point has no solution, the screen's load beside the switches' conductance at IF on both sides of the headroom, the CG, gate resistance and NF of each sized json against its own operating point, and that signoff on SG13G2 reads the sized block
    * - ``tests/test_passives.py``
      - the passive values at each corner against the kits' models
 
 Limits of this release
 ----------------------
 
-- The SG13G2 design misses its CG target at every corner but ss_cold, and its IBIAS compliance target at ss_cold. The supply of 1.08 V at the low corners leaves too little room for a CG of 6 dB together with a P1dB of -3 dBm, so the sizer balances the two against the binding limits instead. The SKY130 design misses its CG target at ss_hot and its P1dB target at ff_hot. The predicted margins are in the tables above.
-- The coupling capacitors are large: each is three or four units of about 65 um on SG13G2, since they are 43 times a gate capacitance of several hundred femtofarads, and they take most of the block's area.
-- On SG13G2 the replica's 2 um fingers and the core's 10 um fingers spread differently over the corners, so M1's current follows IBIAS less closely than it did with one finger width. In the sized design its predicted ratio to IBIAS runs from 46.8 at ff_hot to 51.7 at ss_cold (the figures tables above). A sizer run with 2 um core fingers on the replica table, made before commit 852e2b0 and not kept, held it between 50.7 and 51.8.
+- The SG13G2 design misses its CG target at every corner but ss_cold, and its IBIAS compliance target at ss_cold. The supply of 1.08 V at the low corners leaves too little room for a CG of 6 dB together with a P1dB of -3 dBm, so the sizer balances the two against the binding limits, raised as in step 5, instead. The SKY130 design misses its CG target at ss_hot and its P1dB target at ff_hot. The predicted margins are in the tables above.
+- The coupling capacitors are large. Each is four units of 65 to 69 um on SG13G2, since they are 43 times a gate capacitance of several hundred femtofarads, and they take most of the block's area.
+- On SG13G2 the replica's 2 um fingers and the core's 10 um fingers spread differently over the corners, so M1's current follows IBIAS less closely than it did with one finger width. In the sized design its predicted ratio to IBIAS runs from 48.5 at ff_hot to 54.2 at ss_cold (the figures tables above). A sizer run with 2 um core fingers on the replica table, made before commit 852e2b0 and not kept, held it between 50.7 and 51.8.
 - The IBIAS pin sits at the LO bias. Moving it off that node takes a second replica branch or an internal mirror, which this release does not build.
-- Under mismatch, the replica ratio spread by about 6 % (one sigma) in a probe of an earlier design whose MR1 was two fingers of 2 um (review D6), and by 2.4 % in the probe of review E7, whose replica was 6.9 um of 2 um fingers. MR1 is now four fingers of 2 um. The mismatch rows come with the iip2 bench.
-- The predictions are for the schematic, and the CG prediction leaves out the switch quad's output conductance at IF, so it lies 0.4 to 2.3 dB above the schematic.
+- Under mismatch, the replica ratio spread by about 6 % (one sigma) in a probe of an earlier design whose MR1 was two fingers of 2 um (review D6), and by 2.4 % in the probe of review E7, whose replica was 6.9 um of 2 um fingers. MR1 is now six fingers of 2 um. The mismatch rows come with the iip2 bench.
+- The predictions are for the schematic. CG is the gain from the RF pins, which the cg bench drives from ideal sources, so neither holds the share of a 50 ohm source's EMF that RG1 and RG2 take. That share is 3.1 dB at SG13G2 tt and 0.95 dB at SKY130 tt, and the noise prediction includes it.
+- The slowest mode of the bias network of the SG13G2 design is 946 ns at ss_cold, over the 860 ns for which the 1 us of settling of iip3 had been shown. On the schematic of this design iip3 after 1 us read 6.320 dBm against 6.273 dBm after 3 us at ss_cold, 10.396 against 10.302 dBm at tt and 10.036 against 9.893 dBm at ff_cold, in one run of the settle test's own functions, so the settle test now runs at ss_cold too and ``ebes benches mixer`` takes modes up to 950 ns.
+- The sheet of the gate poly is taken at typical at every corner, and the LO gates' poly resistance is left out of every figure.

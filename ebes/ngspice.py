@@ -11,10 +11,11 @@ from ebes.errors import EbesError
 DECK = "deck.sp"
 LOG = "ngspice.out"
 
-# lines of a log that mean the run cannot be trusted, whatever the exit code
+# lines of a log that mean the run cannot be trusted, whatever the exit code; a filesource
+# that cannot read its file says so in a warning, in ngspice's own spelling, and plays zeros
 FAILURES = re.compile(
     r"^\s*(error\b|.*\berror:)|timestep too small|simulation\(s\) aborted|no convergence|"
-    r"could not find|unknown subckt|unable to find definition",
+    r"could not find|unknown subckt|unable to find definition|error occured",
     re.IGNORECASE,
 )
 

@@ -140,6 +140,9 @@ def check_plan(lo_hz, tones_hz, window_s, fundamentals, intermodulation=()):
 
 
 def same(first, second):
+    """Whether two products are one term; without the LO a product and its negative are the same."""
+    if first.lo == second.lo == 0 and first.tones == tuple(-k for k in second.tones):
+        return True
     return (first.lo, first.tones) == (second.lo, second.tones)
 
 

@@ -123,8 +123,8 @@ def test_second_order_product_on_a_fundamental_bin_is_refused():
 def test_colliding_intermodulation_plan_is_refused():
     """The first iip2 plan of the review, RF 2150 and 2170 MHz: the IM2 bin at 20 MHz holds the
     second harmonic of the 10 MHz tone."""
-    plan = replace(benches.PLANS["iip3"], name="iip2", rf_hz=(2150e6, 2170e6), intermodulation=((1, -1),))
-    with pytest.raises(EbesError, match="intermodulation bin"):
+    plan = replace(benches.PLANS["iip2"], rf_hz=(2150e6, 2170e6))
+    with pytest.raises(EbesError, match=r"intermodulation bin of \+1 RF1 -1 RF2 at 20 MHz also holds 2 LO \+2 RF1"):
         plan.check()
 
 
@@ -379,7 +379,7 @@ def test_rendered_iip3_deck_puts_its_tones_on_the_pins():
     assert "sin(0 0.281171 2.14e+09)" in deck and "sin(0 -0.281171 2.14e+09)" in deck
 
 
-@pytest.mark.parametrize("mode_ns, refused", [(859.0, False), (861.0, True)])
+@pytest.mark.parametrize("mode_ns, refused", [(949.0, False), (951.0, True)])
 def test_rendering_refuses_a_design_slower_than_the_settle_test(tmp_path, mode_ns, refused):
     design = sized_design()
     for figures in design["predicted"].values():
@@ -401,7 +401,7 @@ def sized_design():
 def test_rendered_decks_hold_the_plan(tmp_path):
     design = sized_design()
     written = benches.write(design, tmp_path)
-    assert sorted(path.name for path in written) == ["cg.sp", "idd.sp", "iip3.sp", "p1db.json", "p1db.sp"]
+    assert sorted(path.name for path in written) == ["cg.sp", "idd.sp", "iip2.sp", "iip3.sp", "p1db.json", "p1db.sp"]
     deck = (tmp_path / "cg.sp").read_text()
     assert deck.startswith("* cg of mixer_sg13g2\n")
     assert "VDD vdd 0 {vdd}" in deck

@@ -342,21 +342,137 @@ def test_compression_point_of_a_linear_transfer():
     assert (peak, reached) == (1.0, False)
 
 
+# the switches' conductance at IF
+
+def test_loaded_resistance_at_a_point():
+    # 1 kohm in parallel with 1 mS: 1000 / (1 + 1) = 500 ohm
+    assert equations.loaded_resistance(1000.0, 1e-3) == pytest.approx(500.0, rel=1e-12, abs=0)
+    assert equations.loaded_resistance(1000.0, 0.0) == 1000.0
+
+
+@pytest.mark.parametrize("rl, conductance", [
+    (1000.0, -1e-12), (0.0, 1e-3), (-1.0, 1e-3), (math.nan, 1e-3), (1000.0, math.nan), (1000.0, math.inf),
+    (math.inf, 1e-3), ("1000", 1e-3), (None, 1e-3),
+])
+def test_loaded_resistance_refuses_a_bad_value(rl, conductance):
+    with pytest.raises(EbesError):
+        equations.loaded_resistance(rl, conductance)
+
+
+def test_load_for_inverts_loaded_resistance():
+    # 500 ohm wanted against 1 mS: 500 / (1 - 0.5) = 1 kohm
+    assert equations.load_for(500.0, 1e-3) == pytest.approx(1000.0, rel=1e-12, abs=0)
+    for conductance in (0.0, 0.3e-3, 1.9e-3):
+        load = equations.load_for(500.0, conductance)
+        assert equations.loaded_resistance(load, conductance) == pytest.approx(500.0, rel=1e-12, abs=0)
+
+
+def test_load_for_is_infinite_once_the_conductance_alone_reaches_the_wanted_value():
+    # 1 kohm wanted: 1 mS just under reaches it with 1 kohm / 1e-6 = 1 Gohm, 1 mS itself and above never do
+    assert equations.load_for(1000.0, 1e-3 * (1 - 1e-6)) == pytest.approx(1e9, rel=1e-5, abs=0)
+    assert equations.load_for(1000.0, 1e-3) == math.inf
+    assert equations.load_for(1000.0, 1e-3 * (1 + 1e-6)) == math.inf
+
+
+@pytest.mark.parametrize("loaded, conductance", [(0.0, 1e-3), (500.0, -1e-12), (500.0, math.nan), ("500", 1e-3)])
+def test_load_for_refuses_a_bad_value(loaded, conductance):
+    with pytest.raises(EbesError):
+        equations.load_for(loaded, conductance)
+
+
+def test_switch_output_conductance_at_the_crossing_is_twice_gds():
+    # g_a = g_b = 20 mS and gds 0.4 mS each, shunt 0.1 mS:
+    # 0.4 (40 + 0.1) * 2 / (40 + 0.1) = 0.8 mS, whatever the shunt
+    for shunt in (0.0, 0.1e-3, 5e-3):
+        value = equations.switch_output_conductance(20e-3, 20e-3, 0.4e-3, 0.4e-3, shunt)
+        assert value == pytest.approx(0.8e-3, rel=1e-12, abs=0)
+
+
+def test_switch_output_conductance_with_one_switch_off_is_a_cascode():
+    # g_b = gds_b = 0: gds_a shunt / (g_a + shunt) = 0.4 mS * 0.1 / 20.1 = 1.9900 uS
+    value = equations.switch_output_conductance(20e-3, 0.0, 0.4e-3, 0.0, 0.1e-3)
+    assert value == pytest.approx(1.9900e-6, rel=1e-4, abs=0)
+
+
+def test_switch_output_conductance_at_a_point_in_both_orders():
+    # g_a = 30 mS, g_b = 10 mS, gds_a = 0.6 mS, gds_b = 0.2 mS, shunt 0.2 mS:
+    # (0.6 (20 + 0.2) + 0.2 (60 + 0.2)) / (40 + 0.2) mS = (12.12 + 12.04) / 40.2 = 0.60100 mS
+    one = equations.switch_output_conductance(30e-3, 10e-3, 0.6e-3, 0.2e-3, 0.2e-3)
+    other = equations.switch_output_conductance(10e-3, 30e-3, 0.2e-3, 0.6e-3, 0.2e-3)
+    assert one == pytest.approx(0.60100e-3, rel=1e-4, abs=0)
+    assert other == pytest.approx(one, rel=1e-12, abs=0)
+
+
+def test_switch_output_conductance_takes_arrays():
+    value = equations.switch_output_conductance(np.array([20e-3, 20e-3]), np.array([20e-3, 0.0]),
+                                                np.array([0.4e-3, 0.4e-3]), np.array([0.4e-3, 0.0]), 0.1e-3)
+    assert value == pytest.approx([0.8e-3, 1.9900e-6], rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("index, value", [(0, -1e-18), (1, -1e-18), (2, -1e-18), (3, -1e-18), (4, -1e-18),
+                                          (0, math.nan), (3, math.inf), (2, "0.4m")])
+def test_switch_output_conductance_refuses_a_bad_value(index, value):
+    values = [20e-3, 10e-3, 0.4e-3, 0.2e-3, 0.1e-3]
+    values[index] = value
+    with pytest.raises(EbesError):
+        equations.switch_output_conductance(*values)
+
+
+def test_switch_output_conductance_of_a_dead_node_is_refused():
+    with pytest.raises(EbesError, match="no conductance at its common node"):
+        equations.switch_output_conductance(0.0, 0.0, 0.0, 0.0, 0.0)
+
+
+# gate resistance and gate bias
+
+def test_gate_resistance_of_the_layout_page():
+    # 7.0 ohm per square over 10 um by 0.13 um is 538.46 ohm, a third of it 179.49 ohm, and
+    # 24 fingers in parallel 7.4786 ohm
+    assert equations.gate_resistance(7.0, 10.0, 0.13, 24) == pytest.approx(7.4786, rel=1e-4, abs=0)
+    assert equations.gate_resistance(7.0, 10.0, 0.13, 1) == pytest.approx(179.49, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("sheet, width, length, fingers", [
+    (7.0, 10.0, 0.13, 0), (7.0, 10.0, 0.13, -4), (7.0, 10.0, 0.13, 2.0), (7.0, 10.0, 0.13, True),
+    (0.0, 10.0, 0.13, 24), (-7.0, 10.0, 0.13, 24), (math.nan, 10.0, 0.13, 24), ("7", 10.0, 0.13, 24),
+    (None, 10.0, 0.13, 24), (7.0, 0.0, 0.13, 24), (7.0, 10.0, 0.0, 24), (7.0, 10.0, math.inf, 24),
+])
+def test_gate_resistance_refuses_a_bad_value(sheet, width, length, fingers):
+    with pytest.raises(EbesError):
+        equations.gate_resistance(sheet, width, length, fingers)
+
+
+def test_bias_share():
+    # 100 ohm differential is 50 ohm a side: 150 / (150 + 50) = 0.75, and no resistor passes it all
+    assert equations.bias_share(100.0, 150.0) == pytest.approx(0.75, rel=1e-12, abs=0)
+    assert equations.bias_share(100.0, math.inf) == 1.0
+
+
+@pytest.mark.parametrize("source, bias", [(100.0, 0.0), (100.0, -150.0), (0.0, 150.0), (100.0, math.nan),
+                                          ("100", 150.0)])
+def test_bias_share_refuses_a_bad_value(source, bias):
+    with pytest.raises(EbesError):
+        equations.bias_share(source, bias)
+
+
 # noise
 
 # T = 300 K: 4kT = 4 * 1.380649e-23 * 300 = 1.65678e-20 J.
 # G = 2/pi * 5 mS * 1 kohm * 0.9 = 2.86479, G^2 = 8.20702, and both sidebands of every
-# odd harmonic fold with 2 * pi^2/8 = 2.46740.
+# odd harmonic fold with 2 * pi^2/8 = 2.46740. The point has no gate resistance, no gate bias
+# resistor and no conductance at IF, and the cases below add each.
 NOISE_POINT = {
     "temperature_k": 300.0, "gamma": 0.8, "gm": 10e-3, "rs": 100.0, "rl": 1000.0,
     "gm_eff": 5e-3, "source_ohm": 100.0, "efficiency": 0.9,
+    "gate_ohm": 0.0, "bias_ohm": math.inf, "if_conductance": 0.0,
 }
-NOISE_GAIN = 2.86479
 
 
 @pytest.mark.parametrize("part, density", [
     # 1.65678e-20 * 100 * 8.20702 * 2.46740
     ("source", 3.35498e-17),
+    ("bias", 0.0),
+    ("gate", 0.0),
     # 2 * 1.65678e-20 * 0.8 / 10 mS * 8.20702 * 2.46740
     ("pair", 5.36796e-17),
     # 2 * 1.65678e-20 * 100 * 8.20702 * 2.46740
@@ -369,12 +485,37 @@ def test_output_noise_parts(part, density):
     assert parts[part] == pytest.approx(density, rel=1e-3, abs=0)
 
 
+@pytest.mark.parametrize("part, density", [
+    # k = 150 / 200 = 0.75: 1.65678e-20 * 100 * 0.5625 * 8.20702 * 2.46740
+    ("source", 1.88718e-17),
+    # 2 * 1.65678e-20 * 50^2 / 150 * 0.5625 * 8.20702 * 2.46740
+    ("bias", 6.29059e-18),
+    # 2 * 1.65678e-20 * 10 * 8.20702 * 2.46740
+    ("gate", 6.70995e-18),
+    ("pair", 5.36796e-17),
+])
+def test_output_noise_of_the_gate_resistors(part, density):
+    parts = equations.output_noise(**{**NOISE_POINT, "gate_ohm": 10.0, "bias_ohm": 150.0})
+    assert parts[part] == pytest.approx(density, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("part, density", [
+    # RL' = 1000 / (1 + 1) = 500 ohm halves G: 3.35498e-17 / 4
+    ("source", 8.38745e-18),
+    # 2 * 1.65678e-20 * 500^2 / 1000
+    ("loads", 8.28390e-18),
+])
+def test_output_noise_with_the_switches_at_if(part, density):
+    parts = equations.output_noise(**{**NOISE_POINT, "if_conductance": 1e-3})
+    assert parts[part] == pytest.approx(density, rel=1e-3, abs=0)
+
+
 def test_noise_figure_dsb():
     # reference 4kT * 100 * G^2 * 2; the parts against it are pi^2/8 = 1.23370,
     # 2 * 80 / 100 * 1.23370 = 1.97392, 2 * 100 / 100 * 1.23370 = 2.46740 and
     # 2 * 1000 / (100 * 8.20702 * 2) = 1.21847, 6.89349 in all, 8.384 dB
     parts = equations.output_noise(**NOISE_POINT)
-    nf = equations.noise_figure_dsb(parts, 300.0, 100.0, NOISE_GAIN)
+    nf = equations.noise_figure_dsb(parts)
     assert nf == pytest.approx(8.384, abs=0.01)
 
 
@@ -383,5 +524,90 @@ def test_noise_figure_of_a_noiseless_mixer():
     # two sidebands: 10 log10(pi^2/8) = 0.912 dB
     parts = equations.output_noise(**{**NOISE_POINT, "gamma": 0.0, "rs": 0.0})
     parts["loads"] = 0.0
-    nf = equations.noise_figure_dsb(parts, 300.0, 100.0, NOISE_GAIN)
+    nf = equations.noise_figure_dsb(parts)
     assert nf == pytest.approx(10 * math.log10(math.pi ** 2 / 8), abs=0.005)
+
+
+def test_noise_figure_of_a_gate_bias_resistor_alone():
+    # the source and a bias resistor of 150 ohm on each 50 ohm side, nothing else: the
+    # resistor adds 50 / 150 to the source's pi^2/8, 10 log10(1.23370 * 4/3) = 2.162 dB
+    parts = equations.output_noise(**{**NOISE_POINT, "gamma": 0.0, "rs": 0.0, "bias_ohm": 150.0})
+    parts["loads"] = 0.0
+    nf = equations.noise_figure_dsb(parts)
+    assert nf == pytest.approx(2.162, abs=0.005)
+
+
+# The operating point of the SG13G2 design at tt, from its sized json on the working tree of
+# commit 61ce786 with the switches' IF conductance and the gate resistances in the sizer.
+# T = 300.15 K, 4kT = 1.657605e-20 J. RL' = 119.89 / (1 + 0.52497 mS * 119.89) = 112.791 ohm.
+# G = 2/pi * 28.569 mS * 112.791 * 0.92106 = 1.88946, G^2 = 3.57006. The fold is
+# 2 (pi^2/8 - 1/4000) = 2.466901 over the first 1000 odd harmonics. k = 116.41 / 166.41 =
+# 0.699537, k^2 = 0.489352. The gate is 7.0 ohm per square over 10 um by 0.13 um, a third
+# of it over 36 fingers, 4.9858 ohm.
+SG13G2_TT = {
+    "temperature_k": 300.15, "gamma": 1.0, "gm": 38.051e-3, "rs": 7.8527, "rl": 119.89,
+    "gm_eff": 28.569e-3, "source_ohm": 100.0, "efficiency": 0.92106,
+    "gate_ohm": 4.9858, "bias_ohm": 116.41, "if_conductance": 0.52497e-3,
+}
+
+# each part in ohm at the gates, before 4kT G^2 fold: the source 100 k^2 = 48.9352, the bias
+# resistors 2 * 50^2 / 116.41 * k^2 = 21.0184, the gates 2 * 4.9858 = 9.9716, the pair
+# 2 / 38.051 mS = 52.5611 and the degeneration 2 * 7.8527 = 15.7054. The loads are
+# 2 * 112.791^2 / 119.89 = 212.226 ohm at IF.
+SG13G2_TT_OHM = {"source": 48.9352, "bias": 21.0184, "gate": 9.9716, "pair": 52.5611, "degeneration": 15.7054}
+SG13G2_TT_LOADS_OHM = 212.226
+SG13G2_TT_FOLD = 1.657605e-20 * 3.57006 * 2.466901
+
+# against the source's fundamental, 48.9352 * 2 G^2: 148.1917 * 2.466901 / 97.8704 = 3.73528
+# from the gates and 212.226 / (97.8704 * 3.57006) = 0.60740 from the loads, 4.34268 in all
+SG13G2_TT_NF_DB = 10 * math.log10(4.34268)
+
+
+@pytest.mark.parametrize("part", sorted(SG13G2_TT_OHM))
+def test_output_noise_by_hand_at_sg13g2_tt(part):
+    parts = equations.output_noise(**SG13G2_TT)
+    assert parts[part] == pytest.approx(SG13G2_TT_OHM[part] * SG13G2_TT_FOLD, rel=2e-4, abs=0)
+    assert parts["loads"] == pytest.approx(2 * 1.657605e-20 * 112.791 ** 2 / 119.89, rel=2e-4, abs=0)
+
+
+def test_noise_figure_by_hand_at_sg13g2_tt():
+    assert SG13G2_TT_NF_DB == pytest.approx(6.3776, abs=1e-4)
+    nf = equations.noise_figure_dsb(equations.output_noise(**SG13G2_TT))
+    assert nf == pytest.approx(SG13G2_TT_NF_DB, abs=0.005)
+
+
+def test_a_factor_of_two_in_any_part_lies_outside_the_hand_check():
+    # the least part, the gates, moves the figure by 0.24 dB when doubled, far beyond 0.005 dB
+    parts = equations.output_noise(**SG13G2_TT)
+    nf = equations.noise_figure_dsb(parts)
+    for name in parts:
+        for factor in (0.5, 2.0):
+            changed = dict(parts, **{name: parts[name] * factor})
+            assert abs(equations.noise_figure_dsb(changed) - nf) > 0.05, (name, factor)
+
+
+@pytest.mark.parametrize("name", ["gate_ohm", "bias_ohm", "if_conductance"])
+def test_output_noise_without_a_new_input_is_refused(name):
+    point = dict(SG13G2_TT)
+    point.pop(name)
+    with pytest.raises(TypeError):
+        equations.output_noise(**point)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("gate_ohm", -1e-9), ("gate_ohm", math.nan), ("bias_ohm", 0.0), ("bias_ohm", "116"),
+    ("if_conductance", -1e-12), ("if_conductance", math.inf), ("gm", 0.0), ("temperature_k", math.nan),
+])
+def test_output_noise_refuses_a_garbled_input(name, value):
+    with pytest.raises(EbesError):
+        equations.output_noise(**{**SG13G2_TT, name: value})
+
+
+def test_noise_figure_without_the_source_is_refused():
+    parts = equations.output_noise(**SG13G2_TT)
+    with pytest.raises(EbesError, match="no part of the source"):
+        equations.noise_figure_dsb({name: value for name, value in parts.items() if name != "source"})
+    with pytest.raises(EbesError):
+        equations.noise_figure_dsb(dict(parts, source=0.0))
+    with pytest.raises(EbesError):
+        equations.noise_figure_dsb(dict(parts, gate=math.nan))

@@ -628,3 +628,168 @@ def test_binding_miss_fails_after_the_json_is_written(monkeypatch, tmp_path, cap
         assert error.count("\n") == 1 and "binding limits: cg at ss_hot" in error
     else:
         assert status == 0 and error == ""
+
+
+# the switches' conductance at IF in the screen and in the sized json
+
+class FlatLookup:
+    """A finger whose small-signal values are the same at every bias, and whose current is square law."""
+
+    axes = {"vgs": np.array([0.0, 1.5]), "vsb": np.array([0.0, 1.5])}
+
+    def __init__(self, **values):
+        self.values = values
+
+    def value(self, quantity, l_um, vgs, vds, vsb=0.0):
+        if quantity == "id":
+            return 1e-3 * np.clip(np.asarray(vgs, dtype=float) - 0.3, 0, None) ** 2
+        shape = np.broadcast(np.asarray(vgs), np.asarray(vds), np.asarray(vsb), np.asarray(l_um)).shape
+        return np.full(shape, self.values[quantity]) if shape else self.values[quantity]
+
+
+def flat_corners(vdd):
+    from ebes.mixer import solve
+
+    lookup = FlatLookup(gm=1e-3, gmb=0.2e-3, gds=0.05e-3, vdsat=0.1)
+    return {name: solve.Corner(name, "tt", 27.0, vdd, lookup, lookup, None) for name in ("tt", "ss_hot")}
+
+
+def flat_candidate():
+    # 10 fingers of gm 1 mS and gmb 0.2 mS at 1 mA over Rs = 0.1 V / 1 mA = 100 ohm
+    nodes = {"current": 1e-3, "source": 0.1, "bias_rf": 0.6, "vx": 0.3, "bias_lo": 0.9}
+    return {"input_l_um": 0.13, "input_fingers": 10, "switch_fingers": 8, "drop_v": 0.1, "current": 1e-3,
+            "nodes": {"tt": dict(nodes), "ss_hot": dict(nodes)}}
+
+
+def flat_spec():
+    design = {"coupling_loss_db": 0.0, "lo_power_dbm": 5.0}
+    targets = {"cg_db": 6.0, "saturation_margin_mv": 50.0}
+    return Specification("sg13g2", design, targets, {}, (), "mixer_sg13g2.limits.toml")
+
+
+# Gm,eff = 10 mS / (1 + 12 mS * 100) = 4.5455 mS, and 6 dB = 1.99526 asks for
+# 1.99526 / (2/pi * 4.5455 mS) = 689.51 ohm at the pin. The switches keep 50 mV above their
+# VDSAT of 0.1 V over XR at 0.3 V, so at 1.8 V the load may drop 1.35 V at 1 mA, 1350 ohm.
+PIN_OHM = 689.51
+ALLOWED_OHM = 1350.0
+
+
+@pytest.mark.parametrize("conductance, load", [
+    (0.0, PIN_OHM),
+    # 0.5 mS beside the load: 689.51 / (1 - 0.34476) = 1052.3 ohm
+    (0.5e-3, 1052.3),
+])
+def test_quick_sizes_the_load_that_gives_the_target_beside_the_switches(conductance, load):
+    found, gain_db = size._quick(flat_spec(), flat_corners(1.8), flat_candidate(), {"tt": 1.0, "ss_hot": 1.0}, 1.0,
+                                 conductance)
+    assert found == pytest.approx(load, rel=1e-4, abs=0)
+    assert gain_db == pytest.approx(6.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("factor", [1 + 1e-6, 1.5])
+def test_quick_falls_back_to_the_headroom_where_the_switches_alone_load_the_pin_too_far(factor):
+    # past 1 / 689.51 ohm no load reaches the target, and the headroom's 1350 ohm sets the
+    # gain: 2/pi * 4.5455 mS * (1350 || the switches)
+    conductance = factor / PIN_OHM
+    found, gain_db = size._quick(flat_spec(), flat_corners(1.8), flat_candidate(), {"tt": 1.0, "ss_hot": 1.0}, 1.0,
+                                 conductance)
+    assert found == pytest.approx(ALLOWED_OHM, rel=1e-4, abs=0)
+    pin = ALLOWED_OHM / (1 + conductance * ALLOWED_OHM)
+    assert gain_db == pytest.approx(20 * math.log10(2 / math.pi * 4.5455e-3 * pin), abs=1e-3)
+    assert gain_db < 6.0
+
+
+def test_quick_just_inside_the_headroom_reaches_the_target():
+    # the load that the target asks for just under the 1350 ohm that the headroom allows
+    conductance = (1 - PIN_OHM / (ALLOWED_OHM * (1 - 1e-4))) / PIN_OHM
+    found, gain_db = size._quick(flat_spec(), flat_corners(1.8), flat_candidate(), {"tt": 1.0, "ss_hot": 1.0}, 1.0,
+                                 conductance)
+    assert found == pytest.approx(ALLOWED_OHM * (1 - 1e-4), rel=1e-4, abs=0)
+    assert gain_db == pytest.approx(6.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("conductance", [-1e-12, math.nan, None])
+def test_quick_refuses_a_garbled_conductance(conductance):
+    with pytest.raises(EbesError):
+        size._quick(flat_spec(), flat_corners(1.8), flat_candidate(), {"tt": 1.0, "ss_hot": 1.0}, 1.0, conductance)
+
+
+def test_switch_screen_gives_twice_the_gds_of_a_switch_where_both_conduct_alike():
+    # flat switches are alike at every phase, so the steering is nil and the pin sees
+    # 2 * 8 fingers * 0.05 mS = 0.8 mS whatever M1 shows below them
+    candidate = flat_candidate()
+    (efficiency, conductance), = size._switch_screen(flat_spec(), flat_corners(1.8), [candidate])
+    assert efficiency == pytest.approx(0.0, abs=1e-12)
+    assert conductance == pytest.approx(0.8e-3, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_predicted_gain_takes_the_load_beside_the_switches(kit_name):
+    # CG = 2/pi Gm,eff RL' efficiency times the RF coupling, RL' = RL / (1 + g RL)
+    for corner, figures in sized_design(kit_name)["predicted"].items():
+        point = figures["operating_point"]
+        conductance = point["if_conductance_ms"] * 1e-3
+        assert conductance > 0, corner
+        pin = point["rl_ohm"] / (1 + conductance * point["rl_ohm"])
+        assert point["loaded_rl_ohm"] == pytest.approx(pin, rel=1e-4, abs=0), corner
+        gain = 2 / math.pi * point["gm_eff_ms"] * 1e-3 * pin * point["switching_efficiency"] * \
+            point["rf_coupling_ratio"]
+        assert figures["cg_db"] == pytest.approx(20 * math.log10(gain), abs=0.005), corner
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_predicted_gate_resistance_follows_the_kit_sheet_and_the_fingers(kit_name):
+    kit = kits.load(kit_name)
+    m1 = device_of(sized_design(kit_name), "M1")
+    expected = kit.gate_poly_sheet_ohm * m1["finger_w_um"] / m1["l_um"] / 3 / m1["fingers"]
+    for corner, figures in sized_design(kit_name)["predicted"].items():
+        assert figures["operating_point"]["input_gate_ohm"] == pytest.approx(expected, rel=1e-4, abs=0), corner
+
+
+@pytest.mark.parametrize("kit_name", kits.KITS)
+def test_predicted_noise_figure_follows_its_operating_point(kit_name):
+    # every part written out again from the json against the source's fundamental, at one
+    # temperature, which drops out of the ratio
+    design = sized_design(kit_name)
+    gamma = kits.load(kit_name).noise_gamma
+    source = tomllib.loads(DESIGN.read_text())[kit_name]["source_ohm"]
+    fold = 2 * (math.pi ** 2 / 8 - 1 / 4000)
+    for corner, figures in design["predicted"].items():
+        point = figures["operating_point"]
+        gm, rs, rl = point["gm_ms"] * 1e-3, point["rs_ohm"], point["rl_ohm"]
+        pin = rl / (1 + point["if_conductance_ms"] * 1e-3 * rl)
+        gain = 2 / math.pi * point["gm_eff_ms"] * 1e-3 * pin * point["switching_efficiency"]
+        bias = point["rf_gate_ohm"]
+        share = bias / (bias + source / 2)
+        at_gates = (source * share ** 2 + 2 * (source / 2) ** 2 / bias * share ** 2 + 2 * point["input_gate_ohm"]
+                    + 2 * gamma / gm + 2 * rs)
+        total = at_gates * gain ** 2 * fold + 2 * pin ** 2 / rl
+        reference = source * share ** 2 * gain ** 2 * 2
+        assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(total / reference), abs=0.01), corner
+
+
+def test_gate_resistance_of_a_kit_without_a_gate_sheet_is_refused(monkeypatch):
+    from ebes.mixer import solve
+
+    monkeypatch.delattr(kits.load("sg13g2"), "gate_poly_sheet_ohm")
+    with pytest.raises(EbesError, match="kit module sg13g2 has no gate_poly_sheet_ohm"):
+        solve.input_gate_resistance("sg13g2", hand_sizes())
+
+
+def test_loads_balance_against_the_limits_raised_by_what_extraction_costs():
+    spec = specification.load("sg13g2", DESIGN, SIGNOFF)
+    limits = size.binding_limits(spec)
+    raised = size.balance_limits(spec)
+    # CG at least 2 dB and P1dB at least -5 dBm, raised by 1.0 and 2.0 dB; IIP3 keeps its 0 dBm
+    assert limits == {"cg_db": 2.0, "iip3_dbm": 0.0, "p1db_dbm": -5.0}
+    assert raised == {"cg_db": pytest.approx(3.0), "iip3_dbm": 0.0, "p1db_dbm": pytest.approx(-3.0)}
+
+
+def test_sized_block_keeps_a_margin_over_the_raised_limits():
+    spec = specification.load("sg13g2", DESIGN, SIGNOFF)
+    if not SIZED["sg13g2"].is_file():
+        pytest.fail(f"no sized json at {SIZED['sg13g2']}; make sized builds it before the tests")
+    predicted = json.loads(SIZED["sg13g2"].read_text())["predicted"]
+    for key, limit in size.balance_limits(spec).items():
+        least = min(figures[key] for figures in predicted.values())
+        assert least > limit, f"{key}: {least:.3f} against the raised limit {limit:.3f}"

@@ -201,13 +201,13 @@ def garbled_values(text):
     return {
         "empty": "",
         "other_columns": text.replace("row,where,value,unit,netlist", "row,corner,value,unit,netlist"),
-        "value_not_a_number": text.replace("cg,tt,4.7722,dB", "cg,tt,4.77.22,dB"),
-        "value_not_finite": text.replace("cg,tt,4.7722,dB", "cg,tt,nan,dB"),
+        "value_not_a_number": text.replace("cg,tt,4.59991,dB", "cg,tt,4.59.991,dB"),
+        "value_not_finite": text.replace("cg,tt,4.59991,dB", "cg,tt,nan,dB"),
         "row_missing": "\n".join(line for line in lines if not line.startswith("iip3,tt,")) + "\n",
-        "row_twice": text + "cg,tt,4.7722,dB,layout\n",
-        "wrong_unit": text.replace("current,tt,5.4026,mA", "current,tt,5.4026,A"),
-        "short_line": text.replace("p1db,tt,-0.453074,dBm,layout", "p1db,tt,-0.453074,dBm"),
-        "two_netlists": text.replace("iip3,tt,9.34813,dBm,layout", "iip3,tt,9.34813,dBm,schematic"),
+        "row_twice": text + "cg,tt,4.59991,dB,layout\n",
+        "wrong_unit": text.replace("current,tt,5.68301,mA", "current,tt,5.68301,A"),
+        "short_line": text.replace("p1db,tt,-0.465689,dBm,layout", "p1db,tt,-0.465689,dBm"),
+        "two_netlists": text.replace("iip3,tt,9.17363,dBm,layout", "iip3,tt,9.17363,dBm,schematic"),
     }
 
 

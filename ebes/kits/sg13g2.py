@@ -15,6 +15,10 @@ capacitor = "cap_cmim"
 # read from the models, and the noise bench checks it
 noise_gamma = 1.0
 
+# sheet resistance of salicided gate poly, the kit's rsh_rsil at typical, which the sizer's
+# noise prediction takes at every corner
+gate_poly_sheet_ohm = 7.0
+
 # device kinds of a sized json
 resistor_kind = "rppd"
 capacitor_kind = "cap_cmim"

@@ -16,6 +16,10 @@ capacitor = "sky130_fd_pr__cap_mim_m3_1"
 # read from the models, and the noise bench checks it
 noise_gamma = 1.0
 
+# sheet resistance of gate poly, the kit's rp1 at typical, which the sizer's noise prediction
+# takes at every corner
+gate_poly_sheet_ohm = 48.2
+
 # device kinds of a sized json
 resistor_kind = "res_high_po"
 capacitor_kind = "cap_mim_m3_1"

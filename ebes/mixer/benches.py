@@ -23,8 +23,9 @@ SETTLE_S = 20e-9
 # 1.2 to 1.7 dB low on the schematic, after 1 us within 0.1 dB of 3 us.
 IIP3_SETTLE_S = 1e-6
 
-# 1 us was shown for slowest common-mode modes up to this one, the SG13G2 design's at ss_cold
-SETTLED_MODE_NS = 860.0
+# 1 us was shown for slowest common-mode modes up to this one, the SG13G2 design's at ss_cold,
+# 946 ns, where iip3 after 1 us read 0.05 dB from the one after 3 us on the schematic
+SETTLED_MODE_NS = 950.0
 
 # a twentieth of the LO period, the plan's step
 MAX_STEP_S = 1 / (20 * LO_HZ)
@@ -56,7 +57,11 @@ RESTART_DB = 0.5
 
 @dataclass(frozen=True)
 class Plan:
-    """The stimulus and window of one bench; tone_dbm is the power of each RF tone."""
+    """The stimulus and window of one bench; tone_dbm is the power of each RF tone.
+
+    intermodulation holds the counts of the RF tones in each measured product, and
+    intermodulation_lo the LO harmonic that they all share, 0 for a product of the tones alone.
+    """
 
     name: str
     rf_hz: tuple = ()
@@ -65,6 +70,7 @@ class Plan:
     settle_s: float = SETTLE_S
     grid_hz: float = 10e6
     intermodulation: tuple = ()
+    intermodulation_lo: int = 1
     saves: tuple = ("v(ifp)", "v(ifn)")
     max_step_s: float = MAX_STEP_S
 
@@ -81,7 +87,8 @@ class Plan:
                 for index, hz in enumerate(self.rf_hz)]
 
     def products(self):
-        return [spectrum.Product(1, counts, abs(LO_HZ - sum(k * hz for k, hz in zip(counts, self.rf_hz))))
+        lo = self.intermodulation_lo
+        return [spectrum.Product(lo, counts, abs(lo * LO_HZ - sum(k * hz for k, hz in zip(counts, self.rf_hz))))
                 for counts in self.intermodulation]
 
     def check(self):
@@ -103,6 +110,8 @@ PLANS = {
     "cg": Plan("cg", rf_hz=(2110e6, 2160e6), tone_dbm=-30.0, window_s=100e-9),
     "iip3": Plan("iip3", rf_hz=(2155e6, 2165e6), tone_dbm=-25.0, window_s=200e-9, settle_s=IIP3_SETTLE_S,
                  grid_hz=5e6, intermodulation=((2, -1), (-1, 2))),
+    "iip2": Plan("iip2", rf_hz=(2155e6, 2165e6), tone_dbm=-25.0, window_s=200e-9, settle_s=IIP3_SETTLE_S,
+                 grid_hz=5e6, intermodulation=((1, -1),), intermodulation_lo=0),
     "p1db": Plan("p1db", rf_hz=(2160e6,), window_s=50e-9, grid_hz=5e6),
     "idd": Plan("idd", window_s=50e-9, settle_s=10e-9, grid_hz=5e6, saves=("i(vdd)", "v(ifp)", "v(ifn)")),
 }
@@ -160,7 +169,7 @@ def write(design, out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for name in ("cg", "iip3", "idd"):
+    for name in ("cg", "iip3", "iip2", "idd"):
         path = out / f"{name}.sp"
         path.write_text(render(PLANS[name], design))
         written.append(path)
@@ -235,7 +244,7 @@ def conversion_gain(vectors, plan=PLANS["cg"]):
 
 
 def two_tone(vectors, plan=PLANS["iip3"]):
-    """Amplitudes of the fundamentals and the IM3 products of a plan, and the floor beside them."""
+    """Amplitudes of the fundamentals and the intermodulation products of a plan, and the floor beside them."""
     plan.check()
     time = waveform(vectors, "time")
     start, stop = window(plan, time)
@@ -243,10 +252,12 @@ def two_tone(vectors, plan=PLANS["iip3"]):
     floor_bins = plan.floor_bins()
     if not floor_bins:
         raise EbesError(f"the {plan.name} plan leaves no empty bin to read the floor from")
+    quiet = [spectrum.amplitude(time, output, hz, start, stop) for hz in floor_bins]
     return {
         "fundamentals": [spectrum.amplitude(time, output, p.hz, start, stop) for p in plan.fundamentals()],
         "products": [spectrum.amplitude(time, output, p.hz, start, stop) for p in plan.products()],
-        "floor": float(np.median([spectrum.amplitude(time, output, hz, start, stop) for hz in floor_bins])),
+        "floor": float(np.median(quiet)),
+        "largest_quiet": float(max(quiet)),
     }
 
 
@@ -266,6 +277,30 @@ def intercept(vectors, plan=PLANS["iip3"]):
     }
 
 
+def second_order_intercept(vectors, plan=PLANS["iip2"]):
+    """IIP2 from the lesser fundamental and the IM2 product, as a lower bound near the floor.
+
+    An IM2 product less than FLOOR_MARGIN_DB above the floor is not read as it stands. The
+    numerical error in its bin is taken to be no larger than the largest quiet bin of the same
+    run, so the product is at most its reading plus that bin, and IIP2 is printed from that sum
+    with iip2_lower_bound = 1.
+    """
+    found = two_tone(vectors, plan)
+    (product,), floor, lesser = found["products"], found["floor"], min(found["fundamentals"])
+    if not (product > 0 and floor > 0 and lesser > 0):
+        raise EbesError("the fundamentals, the IM2 product or the floor read zero, "
+                        "so the run holds no two-tone response")
+    above_floor = decibels(product / floor)
+    lower_bound = above_floor < FLOOR_MARGIN_DB
+    if lower_bound:
+        product += found["largest_quiet"]
+    return {
+        "iip2_dbm": plan.tone_dbm + decibels(lesser / product),
+        "iip2_lower_bound": float(lower_bound),
+        "im2_above_floor_db": above_floor,
+    }
+
+
 def supply(vectors, plan=PLANS["idd"]):
     """Mean supply current, IBIAS included, and the mean IF common mode over the window."""
     time = waveform(vectors, "time")
@@ -275,7 +310,7 @@ def supply(vectors, plan=PLANS["idd"]):
     return {"idd_ma": -current * 1e3, "if_cm_v": spectrum.mean(time, common, start, stop)}
 
 
-FIGURES = {"cg": conversion_gain, "iip3": intercept, "idd": supply}
+FIGURES = {"cg": conversion_gain, "iip3": intercept, "iip2": second_order_intercept, "idd": supply}
 
 
 def post(name, folder):

@@ -1,4 +1,5 @@
 import math
+import numbers
 
 import numpy as np
 
@@ -17,6 +18,12 @@ TONE_SAMPLES = 32
 
 # bisection steps of the degenerated device, which halve the current interval each time
 SOLVE_STEPS = 36
+
+# odd LO harmonics whose sidebands the noise prediction folds down
+FOLDED_HARMONICS = 1000
+
+# a finger contacted at one end shows a third of its poly's resistance end to end
+GATE_CONTACT_SHARE = 1 / 3
 
 
 def kelvin(celsius):
@@ -53,6 +60,91 @@ def effective_gm(gm, rs, gmb=0.0):
 def conversion_gain(gm_eff, rl, efficiency=1.0):
     """Voltage conversion gain of the double-balanced cell, 2/pi Gm,eff RL, times the switching efficiency."""
     return 2 / math.pi * gm_eff * rl * efficiency
+
+
+def _number(name, value, least=0.0, open_low=False, infinite=False):
+    """value as a float, refused if it is not a number, lies below least, or is infinite unless allowed."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise EbesError(f"{name} of {value!r} is not a number")
+    value = float(value)
+    below = value <= least if open_low else value < least
+    if math.isnan(value) or below or (math.isinf(value) and not infinite):
+        bound = "above" if open_low else "at least"
+        kind = "a number" if infinite else "finite and"
+        raise EbesError(f"{name} of {value!r} must be {kind} {bound} {least:g}")
+    return value
+
+
+def loaded_resistance(rl, conductance):
+    """The load of an IF pin, RL in parallel with the conductance that the switches show there."""
+    rl = _number("a load", rl, open_low=True)
+    conductance = _number("an IF conductance", conductance)
+    return rl / (1 + conductance * rl)
+
+
+def load_for(loaded, conductance):
+    """The RL that gives the loaded resistance in parallel with conductance, the inverse of loaded_resistance.
+
+    Where the conductance alone already lowers the pin below the wanted value, no RL reaches
+    it and the result is infinite.
+    """
+    loaded = _number("a loaded resistance", loaded, open_low=True)
+    conductance = _number("an IF conductance", conductance)
+    if conductance * loaded >= 1:
+        return math.inf
+    return loaded / (1 - conductance * loaded)
+
+
+def switch_output_conductance(conductance_a, conductance_b, output_a, output_b, shunt):
+    """Conductance that a switch pair shows at its drains to a differential IF voltage, at each LO phase.
+
+    conductance_a and conductance_b are what each switch's source presents to the common node
+    X (gm + gmb + gds), output_a and output_b the switches' gds, and shunt the degenerated
+    output conductance of the input device below X. The IF pins move in antiphase, so a pin
+    voltage v drives gds_a v into X through one switch and -gds_b v through the other, and
+    the two drain currents over v add up to
+
+        (gds_a (2 g_b + shunt) + gds_b (2 g_a + shunt)) / (g_a + g_b + shunt).
+
+    Each IF pin takes one switch of each half of the cell, one driven by LP and one by LN,
+    so this is also the conductance at one pin. At the crossing it is twice a switch's gds,
+    and with one switch off it is that of a cascode on shunt.
+    """
+    values = []
+    for name, value in (("conductance_a", conductance_a), ("conductance_b", conductance_b),
+                        ("output_a", output_a), ("output_b", output_b), ("shunt", shunt)):
+        value = np.asarray(value)
+        if value.dtype.kind not in "iuf":
+            raise EbesError(f"the switch pair's {name} of {value!r} is not a number")
+        value = value.astype(float)
+        if np.any(np.isnan(value)) or np.any(np.isinf(value)) or np.any(value < 0):
+            raise EbesError(f"the switch pair's {name} must be finite and at least 0")
+        values.append(value)
+    a, b, output_a, output_b, shunt = values
+    total = a + b + shunt
+    if np.any(total <= 0):
+        raise EbesError("the switch pair has no conductance at its common node")
+    return (output_a * (2 * b + shunt) + output_b * (2 * a + shunt)) / total
+
+
+def gate_resistance(sheet_ohm, finger_w_um, l_um, fingers):
+    """Gate resistance of one device's fingers in parallel, each contacted at one end of its poly."""
+    sheet_ohm = _number("a gate poly sheet", sheet_ohm, open_low=True)
+    finger_w_um = _number("a finger width", finger_w_um, open_low=True)
+    l_um = _number("a channel length", l_um, open_low=True)
+    if isinstance(fingers, bool) or not isinstance(fingers, (int, np.integer)) or fingers < 1:
+        raise EbesError(f"a device of {fingers!r} fingers has no gate resistance")
+    return GATE_CONTACT_SHARE * sheet_ohm * finger_w_um / l_um / fingers
+
+
+def bias_share(source_ohm, bias_ohm):
+    """Share of the source's EMF on one side that reaches a gate which bias_ohm ties to a virtual ground.
+
+    source_ohm is the differential source, so each side has half of it.
+    """
+    side = _number("a source", source_ohm, open_low=True) / 2
+    bias_ohm = _number("a gate bias resistor", bias_ohm, open_low=True, infinite=True)
+    return 1.0 if math.isinf(bias_ohm) else bias_ohm / (bias_ohm + side)
 
 
 def odd_harmonic_sum(count):
@@ -196,27 +288,62 @@ def compression_point(transfer, small_peak, largest_peak, compression_db=1.0, st
     return largest_peak, False
 
 
-def output_noise(temperature_k, gamma, gm, rs, rl, gm_eff, source_ohm, efficiency=1.0):
+def output_noise(temperature_k, gamma, gm, rs, rl, gm_eff, source_ohm, efficiency, gate_ohm, bias_ohm,
+                 if_conductance):
     """Output noise density at IF (V^2/Hz) of the cell, split into its sources.
 
-    The white noise at the input (the source, each input device referred to its gate as
-    4 k T gamma / gm, and each Rs) is translated from both sidebands of every odd LO
-    harmonic with the weight 1/n^2. The loads add their own noise at IF.
+    G is the conversion gain from the gates, 2/pi Gm,eff RL' times the efficiency, where RL'
+    is RL in parallel with the switches' conductance at IF, if_conductance. Noise at the
+    gates lies in both sidebands of every odd LO harmonic and folds to IF with the weight
+    1/n^2, so it reaches IF with G^2 S, where S = 2 (1 + 1/9 + 1/25 + ...). Each side of the
+    differential source has source_ohm / 2, and its gate bias resistor bias_ohm ties the gate
+    to the bias node, a virtual ground for the differential signal. A gate therefore sees
+    k = bias_ohm / (bias_ohm + source_ohm / 2) of the source's EMF.
+
+    The source adds 4kT source_ohm k^2 G^2 S, both sides together. Each gate bias resistor
+    drives its noise current 4kT / bias_ohm into itself in parallel with the source's side,
+    which gives 8kT (source_ohm / 2)^2 / bias_ohm k^2 G^2 S for the two. The poly
+    resistance gate_ohm in series with each input gate adds 8kT gate_ohm G^2 S. Each input
+    device's channel, referred to its gate through gm, adds 8kT gamma / gm G^2 S, and each
+    Rs in series with its source 8kT Rs G^2 S. Each load drives its noise current 4kT / RL
+    into RL' at IF alone, 8kT RL'^2 / RL for the two.
+
+    The switches' own noise, the LO gate resistors and the loading of the source by the gate
+    capacitance are left out.
     """
+    temperature_k = _number("a temperature", temperature_k, open_low=True)
+    gamma = _number("gamma", gamma)
+    gm = _number("a gm", gm, open_low=True)
+    rs = _number("a degeneration", rs)
+    gm_eff = _number("a Gm,eff", gm_eff, open_low=True)
+    efficiency = _number("a switching efficiency", efficiency, open_low=True)
+    gate_ohm = _number("a gate resistance", gate_ohm)
+    loaded = loaded_resistance(rl, if_conductance)
+    share = bias_share(source_ohm, bias_ohm)
+    side = source_ohm / 2
     kt4 = 4 * BOLTZMANN * temperature_k
-    gain = conversion_gain(gm_eff, rl, efficiency)
-    folding = 2 * odd_harmonic_sum(1000)
-    parts = {
-        "source": kt4 * source_ohm * gain ** 2 * folding,
-        "pair": 2 * kt4 * gamma / gm * gain ** 2 * folding,
-        "degeneration": 2 * kt4 * rs * gain ** 2 * folding,
-        "loads": 2 * kt4 * rl,
+    gain = conversion_gain(gm_eff, loaded, efficiency)
+    folded = gain ** 2 * 2 * odd_harmonic_sum(FOLDED_HARMONICS)
+    return {
+        "source": kt4 * source_ohm * share ** 2 * folded,
+        "bias": 2 * kt4 * side ** 2 / bias_ohm * share ** 2 * folded,
+        "gate": 2 * kt4 * gate_ohm * folded,
+        "pair": 2 * kt4 * gamma / gm * folded,
+        "degeneration": 2 * kt4 * rs * folded,
+        "loads": 2 * kt4 * loaded ** 2 / rl,
     }
-    return parts
 
 
-def noise_figure_dsb(parts, temperature_k, source_ohm, gain):
-    """Double-sideband noise figure in dB, against the source's noise in both sidebands of the fundamental."""
-    reference = 4 * BOLTZMANN * temperature_k * source_ohm * gain ** 2 * 2
-    total = sum(parts.values())
-    return 10 * math.log10(total / reference)
+def noise_figure_dsb(parts):
+    """Double-sideband noise figure in dB, the total against the source's noise in both sidebands of the fundamental.
+
+    The source's part holds its noise from every odd harmonic, each with the weight 1/n^2,
+    so the fundamental's two sidebands are that part over the sum of the weights.
+    """
+    if "source" not in parts:
+        raise EbesError("the noise has no part of the source")
+    values = {name: _number(f"the noise of {name}", value) for name, value in parts.items()}
+    if not values["source"] > 0:
+        raise EbesError("the source adds no noise, so the noise figure has no reference")
+    reference = values["source"] / odd_harmonic_sum(FOLDED_HARMONICS)
+    return 10 * math.log10(sum(values.values()) / reference)

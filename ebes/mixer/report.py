@@ -34,6 +34,10 @@ POINT = (
     ("ibias_compliance_v", "VDD less V(IBIAS) (V)", "{:.3f}"),
     ("rs_ohm", "Rs (ohm)", "{:.2f}"),
     ("rl_ohm", "RL (ohm)", "{:.1f}"),
+    ("if_conductance_ms", "switches at each IF pin (mS)", "{:.3f}"),
+    ("loaded_rl_ohm", "RL beside the switches (ohm)", "{:.1f}"),
+    ("input_gate_ohm", "M1 gate poly (ohm)", "{:.2f}"),
+    ("rf_gate_ohm", "RG1 (ohm)", "{:.1f}"),
 )
 
 TIMES = (

@@ -6,6 +6,7 @@ import scipy.linalg
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
+from ebes import kits
 from ebes.errors import EbesError
 from ebes.mixer import equations
 from ebes.mixer.device import SmoothCurrent
@@ -347,28 +348,49 @@ def lo_cycle(corner, sizes, bias_rf, bias_lo, lo_peak):
     return {"phase": phase, "swing": swing, "drain_v": vx, "current": current, "if_v": if_level}
 
 
-def lo_gain(corner, sizes, cycle, bias_rf, bias_lo, omega, c_node):
-    """M1's transconductance times the switch pair's steering at each LO phase."""
+def _input_at_phases(corner, sizes, cycle, bias_rf):
+    """M1 at each LO phase, degenerated: its transconductance and the conductance it shows at its drain."""
     lookup = corner.nmos
     l1, n1 = sizes.input_l_um, sizes.input_fingers
-    lsw, nsw = sizes.switch_l_um, sizes.switch_fingers
     rs = sizes.source.ohm(corner)
-    vx, current, if_level, swing = cycle["drain_v"], cycle["current"], cycle["if_v"], cycle["swing"]
-
-    # M1 at each phase, degenerated, with the conductance it shows at its drain
+    vx, current = cycle["drain_v"], cycle["current"]
     source = current * rs
     point = (l1, np.clip(bias_rf - source, 0, None), np.clip(vx - source, 0, None), source)
     gm, gmb, gds = (n1 * lookup.value(q, *point) for q in ("gm", "gmb", "gds"))
     feedback = 1 + (gm + gmb + gds) * rs
-    transconductance = gm / feedback
-    output = gds / feedback
+    return gm / feedback, gds / feedback
 
-    def conductance(gate):
+
+def _switches_at_phases(corner, sizes, cycle, bias_lo):
+    """Each switch of a pair at each LO phase: the conductance its source shows (gm + gmb + gds) and its gds."""
+    lookup = corner.nmos
+    lsw, nsw = sizes.switch_l_um, sizes.switch_fingers
+    vx, if_level, swing = cycle["drain_v"], cycle["if_v"], cycle["swing"]
+
+    def switch(gate):
         point = (lsw, np.clip(gate - vx, 0, None), np.clip(if_level - vx, 0, None), vx)
-        return nsw * sum(lookup.value(q, *point) for q in ("gm", "gmb", "gds"))
+        gm, gmb, gds = (nsw * lookup.value(q, *point) for q in ("gm", "gmb", "gds"))
+        return gm + gmb + gds, gds
 
-    a, b = conductance(bias_lo + swing), conductance(bias_lo - swing)
+    return switch(bias_lo + swing), switch(bias_lo - swing)
+
+
+def lo_gain(corner, sizes, cycle, bias_rf, bias_lo, omega, c_node):
+    """M1's transconductance times the switch pair's steering at each LO phase."""
+    transconductance, output = _input_at_phases(corner, sizes, cycle, bias_rf)
+    (a, _), (b, _) = _switches_at_phases(corner, sizes, cycle, bias_lo)
     return equations.steering(a, b, omega, c_node, output) * transconductance
+
+
+def if_conductance(corner, sizes, cycle, bias_rf, bias_lo):
+    """Conductance of the switches at each IF pin to a differential IF voltage, averaged over the LO period.
+
+    At each LO phase it is the switch pair's conductance at its drains, with M1's degenerated
+    output conductance below them. It loads RL at IF.
+    """
+    _, output = _input_at_phases(corner, sizes, cycle, bias_rf)
+    (a, output_a), (b, output_b) = _switches_at_phases(corner, sizes, cycle, bias_lo)
+    return float(np.mean(equations.switch_output_conductance(a, b, output_a, output_b, output)))
 
 
 def node_capacitance(corner, sizes, half):
@@ -598,6 +620,15 @@ def bias_modes(corner, sizes, bias, rf_gate_cap, lo_gate_cap):
     }
 
 
+def input_gate_resistance(kit_name, sizes):
+    """Poly resistance of M1's gate, from the kit's gate poly sheet and M1's fingers."""
+    kit = kits.load(kit_name)
+    missing = [field for field in ("gate_poly_sheet_ohm", "finger_w_um") if not hasattr(kit, field)]
+    if missing:
+        raise EbesError(f"the kit module {kit_name} has no {' or '.join(missing)}")
+    return equations.gate_resistance(kit.gate_poly_sheet_ohm, kit.finger_w_um, sizes.input_l_um, sizes.input_fingers)
+
+
 def figures(corner, spec, sizes, noise_gamma, pair=None, p1db_guess=None):
     """Predicted figures and operating point of one corner.
 
@@ -638,7 +669,9 @@ def figures(corner, spec, sizes, noise_gamma, pair=None, p1db_guess=None):
     cycle = lo_cycle(corner, sizes, bias_rf, bias_lo, lo_peak)
     samples = lo_gain(corner, sizes, cycle, bias_rf, bias_lo, omega, c_node)
     efficiency = equations.switching_efficiency(samples / gm_eff)
-    gain = equations.conversion_gain(gm_eff, rl, efficiency) * rf_ratio
+    switches_if = if_conductance(corner, sizes, cycle, bias_rf, bias_lo)
+    loaded = equations.loaded_resistance(rl, switches_if)
+    gain = equations.conversion_gain(gm_eff, loaded, efficiency) * rf_ratio
 
     # compression and intercept of the pair
     if pair is None:
@@ -669,13 +702,14 @@ def figures(corner, spec, sizes, noise_gamma, pair=None, p1db_guess=None):
     iip3 = min(pair["pair_iip3_dbm"], p1db + INTERCEPT_ABOVE_COMPRESSION_DB)
 
     # noise
+    rf_gate = sizes.rf_gate.ohm(corner)
+    input_gate = input_gate_resistance(spec.kit, sizes)
     temperature = equations.kelvin(corner.temp)
-    source_ohm = design["source_ohm"]
-    parts = equations.output_noise(temperature, noise_gamma, gm, rs, rl, gm_eff, source_ohm, efficiency)
-    nf = equations.noise_figure_dsb(parts, temperature, source_ohm, equations.conversion_gain(gm_eff, rl, efficiency))
+    parts = equations.output_noise(temperature, noise_gamma, gm, rs, rl, gm_eff, design["source_ohm"], efficiency,
+                                   input_gate, rf_gate, switches_if)
+    nf = equations.noise_figure_dsb(parts)
 
     # settling of the gate bias
-    rf_gate = sizes.rf_gate.ohm(corner)
     lo_gate = sizes.lo_gate.ohm(corner)
     mean_current = float(cycle["current"].mean())
     return {
@@ -715,7 +749,12 @@ def figures(corner, spec, sizes, noise_gamma, pair=None, p1db_guess=None):
             "node_capacitance_ff": c_node * 1e15,
             "rs_ohm": rs,
             "rl_ohm": rl,
+            "if_conductance_ms": switches_if * 1e3,
+            "loaded_rl_ohm": loaded,
+            "input_gate_ohm": input_gate,
+            "rf_gate_ohm": rf_gate,
         },
+        "noise_v2_hz": parts,
         "margins_mv": {
             "M1": half["input_margin_v"] * 1e3,
             "M3": half["switch_margin_v"] * 1e3,

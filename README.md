@@ -28,10 +28,12 @@ Both install what they need into a virtual environment in `.venv` on first use. 
 | `ebes datasheet mixer --kit sg13g2 [--run DIR]` | writes `doc/datasheet_mixer_sg13g2.rst` from a signoff run folder (by default `build/signoff/mixer_sg13g2`), with the layout plot and the gain chart in `doc/images`; `make datasheet` runs it |
 | `make gain-sweep` | runs the conversion gain at tt on the reduced block with the LO fixed and one RF tone from 1140 to 3140 MHz, outside CI, into `doc/images/mixer_sg13g2_gain.csv` |
 | `make test-cg-prediction` | simulates the schematic of both kits at every corner with the cg bench and fails, printing "CG prediction", where the simulated CG lies more than 1.5 dB from the sizer's prediction |
+| `make nf-long` | runs the nf bench of both kits at every corner with a 3 us record (75 bins) in place of CI's 1 us, on the reduced SG13G2 block and the SKY130 schematic, outside CI, into `build/nf_long/KIT` |
+| `make iip2` | runs the stretch iip2 row of the SG13G2 block with its ten mismatch samples at tt on the reduced block, outside CI, with `signoff/stretch/mixer_sg13g2_iip2.toml`, into `build/signoff/mixer_sg13g2_iip2` |
 | `make crossings` | runs the long cg bench and the idd bench at every crossing of the operating range on both kits, outside CI, into `build/crossings/KIT` |
 | `make designs` | sizes the low-current and high-linearity SG13G2 designs from `designs/mixer_low_current.toml` and `designs/mixer_high_linearity.toml` into `build/designs/NAME`, draws them and runs signoff's drc, lvs and pex on each with `signoff/designs/mixer_NAME.toml` |
 
-`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `layout/lef.py` writes the LEF abstract of the drawn block, with a pin on each port's metal and every other piece of metal as an obstruction, and `make lef` writes the block's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, `doc/crossings.rst` the crossings study, `doc/mixer_model.rst` the Verilog-A model, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI. `doc/datasheet_mixer_sg13g2.rst` is the block's datasheet.
+`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `layout/lef.py` writes the LEF abstract of the drawn block, with a pin on each port's metal and every other piece of metal as an obstruction, and `make lef` writes the block's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, `doc/mixer_noise.rst` the noise figure bench, `doc/crossings.rst` the crossings study, `doc/mixer_model.rst` the Verilog-A model, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI. `doc/datasheet_mixer_sg13g2.rst` is the block's datasheet.
 
 ## Sign-off
 
