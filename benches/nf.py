@@ -6,19 +6,12 @@ from pathlib import Path
 
 from ebes import kits
 from ebes.errors import EbesError
-from ebes.mixer import noise
+from ebes.mixer import benches, noise
 
 TIMEOUT_S = 3600
 
 # signoff sets SIGNOFF_SEED for mismatch samples only, so a run without them takes this one
 SEED = 1
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise EbesError(f"{name} is not set; signoff sets it for a command bench")
-    return value
 
 
 def main(argv=None):
@@ -30,11 +23,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)
-        folder = Path(environment("SIGNOFF_DIR"))
-        netlist = environment("SIGNOFF_NETLIST")
-        prefix = [f'.include "{environment("SIGNOFF_HEADER")}"', f'.include "{netlist}"']
-        vdd = float(environment("SIGNOFF_VDD"))
-        temperature = float(environment("SIGNOFF_TEMP"))
+        folder = Path(benches.signoff_setting("SIGNOFF_DIR"))
+        netlist = benches.signoff_setting("SIGNOFF_NETLIST")
+        prefix = [f'.include "{benches.signoff_setting("SIGNOFF_HEADER")}"', f'.include "{netlist}"']
+        vdd = float(benches.signoff_setting("SIGNOFF_VDD"))
+        temperature = float(benches.signoff_setting("SIGNOFF_TEMP"))
         seed = int(os.environ.get("SIGNOFF_SEED") or SEED)
         design = json.loads(Path(args.sized).read_text())
         schematic = Path(args.schematic).read_text()

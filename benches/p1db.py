@@ -1,7 +1,6 @@
 import argparse
 import itertools
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -12,13 +11,6 @@ from ebes.mixer import benches
 TIMEOUT_S = 1800
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise EbesError(f"{name} is not set; signoff sets it for a command bench")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The p1db sweep of a mixer, as a signoff command bench.")
     parser.add_argument("--kit", required=True, help="process kit, such as sg13g2")
@@ -26,10 +18,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)
-        corner = environment("SIGNOFF_CORNER")
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
+        corner = benches.signoff_setting("SIGNOFF_CORNER")
+        folder = Path(benches.signoff_setting("SIGNOFF_DIR"))
+        header = benches.signoff_setting("SIGNOFF_HEADER")
+        netlist = benches.signoff_setting("SIGNOFF_NETLIST")
         body = (Path(args.benches) / "p1db.sp").read_text()
         predictions = json.loads((Path(args.benches) / "p1db.json").read_text())["predicted_p1db_dbm"]
         if corner not in predictions:

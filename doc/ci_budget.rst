@@ -320,4 +320,11 @@ The host ran slower on the day of the mirrored layout. 9fa3e89, whose run had ta
 
 The hand-over views of 0f34931 add little. ``layout/lef.py`` writes the LEF in under a second, and signoff's lef and rebuilt checks take under a second each. ``make test-model``, which runs after signoff, built and compiled the model and ran its benches and the reduced block's cg run at tt in 32 s on the 8-core host before the CI run. ``tests/test_model.py`` adds 7 to 15 s to pytest, and ``tests/test_lef.py``, ``tests/test_datasheet.py`` and ``tests/test_pex_compare.py`` about 4 s together, with no simulation. The klayout-pex runs and the cg runs of ``benches/pex_compare.py`` stay outside CI. The datasheet and its gain sweep are generated outside CI. The run of 0f34931 took 46 minutes on two cores, within the 60, while a klayout-pex extraction and its simulations used other cores of the host.
 
-The two stretch benches are not built. By the plan's table and the reduced block's 3 ms a step, the nf bench would add about 660 core-seconds. iip2 with ten mismatch samples at the settling of iip3 (review G8) would take about 520,000 steps, about 1,600 core-seconds, which would bring the whole run near 52 minutes on two cores. The reduced block's step, 2.7 to 3.8 ms, already meets the plan's 4 ms, so the layout owes the budget no further cut for the binding rows. The two stretch benches need either a cheaper iip2 settle or a step near 2 ms.
+The stretch benches
+-------------------
+
+The nf bench runs in CI at every corner of both kits. On the reduced SG13G2 block of commit 2dd766f each corner took 44,017 to 48,034 time points for its 1.02 us record, near the plan's 44,000, because the noise is played from files of samples and sets no breakpoints (``doc/mixer_noise.rst``). In one signoff run on the 8-core host, with the five corners and the other benches sharing it at a load average near 8, a corner took 466 to 728 s from its operating point to its last time point. A record of 220 ns at tt, run alone three ways on the reduced block of the layout of commit 61ce786 beside other work, took 88 s with every element's current on each of its devices, 64 s with one device an element and 59 s with no noise sources, so the noise sources make a step about 1.5 times as dear as the iip3 bench's. On the SKY130 schematic a corner takes about 15 s. ``tests/test_nf.py`` runs the static case on the SG13G2 schematic and its reduced block and the two planted faults, 20 us records at 1 ns, in about 100 s on two cores.
+
+iip2 runs outside CI, by ``make iip2`` from ``signoff/stretch/mixer_sg13g2_iip2.toml``, and adds nothing to CI. Its ten samples at tt take 51,368 time points each. On the reduced block of commit 2dd766f they took 26 minutes with three samples at a time on cores of their own beside a CI run, 66 minutes of processor time, and on the layout of commit 61ce786 17 minutes. In CI the ten samples would take about half the 5,400 core-seconds that the plan keeps for the benches.
+
+A fresh-clone CI run of commit 2dd766f on cores 0 and 1, beside other simulation runs on the other cores, spent 1,335 s in pytest, against 766 s for the last commit before the stretch benches. Its slowest parts were the settle and tolerance runs of ``tests/test_bench_runs.py``, 505 s in one fixture, which then also ran iip3 after 3 us at ss_cold, and the static case of ``tests/test_nf.py``, 104 s. That run was stopped after pytest, so that the run of the next commit could start. The settle run at ss_cold was taken out of CI again, and its one run is recorded in ``doc/mixer_sizer.rst``.

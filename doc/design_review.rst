@@ -401,7 +401,7 @@ A step of the drawn block costs about 50 ms on Magic's netlist, which puts the b
      - A threshold of 1 fF alone splits couplings onto high-impedance nodes such as RFBIAS and the divider, at most 3.1 fF a net, which removes LO feed-through that Magic's netlist keeps. The reviewer reasoned the effect on the binding rows to be small. The stretch iip2 row is the most exposed.
      - low
      - Split a pair only when it is also under 2 % of the smaller net's capacitance.
-     - Declined. That rule kept the divider's couplings and took a step from 3.0 ms to 5.2 to 5.9 ms, side by side on the same layout. The iip2 bench is to compare its figure with Magic's netlist once, and it is pending (``ebes:bench:iip2``).
+     - Declined. That rule kept the divider's couplings and took a step from 3.0 ms to 5.2 to 5.9 ms, side by side on the same layout. The iip2 bench on Magic's netlist read 47.60 dBm against 47.69 dBm on the reduction, at the least of its ten samples on the layout of commit 61ce786, with the same mismatch drawn on both netlists (``doc/mixer_benches.rst``, Second-order intercept). The comparison was not run again on the layout sized with the switches' IF conductance, where a run on Magic's netlist beside other work had reached 267 ns of its 1.2 us after 37 minutes and was stopped.
    * - X6
      - Each bulk and resistor body sits 2.3 to 4.5 ohm from the port in Magic's netlist and on the port after the reduction, so a missing tap would not reach the benches.
      - low

@@ -1,7 +1,7 @@
 Mixer benches
 =============
 
-Four benches measure the binding rows of the mixer: cg, iip3, p1db and idd. ``ebes benches mixer --kit KIT`` renders them from the sized json into ``build/benches/KIT``, from the jinja2 templates ``benches/*.sp.j2``, and ``make benches`` renders both kits. signoff runs them at the five locked corners, on the block's own extraction for ``mixer_sg13g2`` and on the schematic for ``mixer_sky130``. The plans follow the plan's section Conventions of the benches, with the changes that the section Changes to the plan below gives. A fifth bench, iip2, measures the stretch row of the second-order intercept with mismatch. It takes too long for CI and runs from a configuration of its own (see Second-order intercept).
+Four benches measure the binding rows of the mixer: cg, iip3, p1db and idd. ``ebes benches mixer --kit KIT`` renders them from the sized json into ``build/benches/KIT``, from the jinja2 templates ``benches/*.sp.j2``, and ``make benches`` renders both kits. signoff runs them at the five locked corners, on the block's own extraction for ``mixer_sg13g2`` and on the schematic for ``mixer_sky130``. The plans follow the plan's section Conventions of the benches, with the changes that the section Changes to the plan below gives. A fifth bench, iip2, measures the stretch row of the second-order intercept with mismatch. It takes too long for CI and runs from a configuration of its own (see Second-order intercept). The nf bench measures the stretch row of the noise figure at every corner in CI, and ``doc/mixer_noise.rst`` describes it.
 
 Conventions
 -----------
@@ -173,6 +173,61 @@ Three checks were run once each on sample 10, the least, outside signoff, with t
 
 The comparison with Magic's netlist needs the same draw on both netlists. Magic's netlist was the one whose digest the reduced netlist records. The reduction keeps the devices in Magic's order, and ngspice's expanded netlist at seed 10 gave each of the 217 transistors, resistors and capacitors the same drawn values on both netlists. At seed 1 every one of them differed from seed 10.
 
+Figures on the block as sized
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block was then sized again with the switches' conductance at IF, drawn and extracted anew. The samples below are one run of ``make iip2`` on its reduced block, at commit 2dd766f.
+
+.. list-table:: iip2 at tt on the reduced block of commit 2dd766f, ten mismatch samples
+   :header-rows: 1
+
+   * - sample
+     - ``iip2_dbm``
+     - ``iip2_lower_bound``
+     - ``im2_above_floor_db``
+   * - 1
+     - 46.70
+     - 0
+     - 38.5
+   * - 2
+     - 55.11
+     - 0
+     - 31.1
+   * - 3
+     - 49.75
+     - 0
+     - 37.2
+   * - 4
+     - 57.29
+     - 1
+     - 26.4
+   * - 5
+     - 54.06
+     - 0
+     - 30.9
+   * - 6
+     - 59.65
+     - 1
+     - 23.7
+   * - 7
+     - 51.60
+     - 0
+     - 34.0
+   * - 8
+     - 59.68
+     - 1
+     - 24.1
+   * - 9
+     - 46.52
+     - 0
+     - 40.3
+   * - 10
+     - 57.85
+     - 1
+     - 26.5
+
+The row is met in every sample. The least is sample 9 at 46.52 dBm, 6.5 dB above the limit, and sample 1 reads 46.70 dBm. The greatest printed value is sample 8's bound, 59.68 dBm. Over the ten printed values the mean is 53.82 dBm and the standard deviation 4.99 dB, a lower bound of the mean since four of them are bounds. The six read values span 46.52 to 55.11 dBm, with a mean of 50.62 dBm and a standard deviation of 3.63 dB. The run took 26 minutes of wall time with three samples at a time on cores of their own, while a CI run and other benches used the rest of the 8-core host, and 66 minutes of processor time. Each sample took 51,368 time points. The settling, slope and Magic checks above were not run again on this block.
+
 Netlist of the benches
 ----------------------
 
@@ -290,6 +345,48 @@ The mirrored layout of commit 99640f8 gave the figures below in one signoff run 
      - -1.18
      - 5.12
 
+The block as sized with the switches' conductance at IF and with the extraction's cost in the sizer's balance (``doc/mixer_sizer.rst``) gave the figures below in one signoff run of ``mixer_sg13g2`` on its reduced block, on the tree committed as 2dd766f, on the 8-core host while other work shared it. Every binding row is met at every corner after extraction. The least margins are 0.90 dB of cg at ss_hot, 5.15 dB of iip3 and 0.50 dB of p1db at ss_cold, and 4.15 mA of current at ss_cold. The same block sized before the extraction's cost entered the balance, with loads of 1.58 um, read P1dB at ss_cold at -5.0003 dBm and missed the row.
+
+.. list-table:: mixer_sg13g2 as sized again, after extraction
+   :header-rows: 1
+
+   * - corner
+     - cg, dB
+     - iip3, dBm
+     - p1db, dBm
+     - idd, mA
+     - nf_dsb, dB
+   * - tt
+     - 4.60
+     - 9.17
+     - -0.47
+     - 5.68
+     - 6.87
+   * - ss_hot
+     - 2.90
+     - 9.16
+     - -0.79
+     - 5.59
+     - 8.28
+   * - ff_cold
+     - 4.85
+     - 8.76
+     - 0.65
+     - 5.72
+     - 6.27
+   * - ss_cold
+     - 5.61
+     - 5.15
+     - -4.50
+     - 5.85
+     - 6.32
+   * - ff_hot
+     - 3.43
+     - 9.15
+     - -0.96
+     - 5.37
+     - 8.44
+
 .. list-table:: mixer_sky130, on the schematic
    :header-rows: 1
 
@@ -336,7 +433,7 @@ The mirrored layout of commit 99640f8 gave the figures below in one signoff run 
      - 0.664
      - 0.004
 
-The SKY130 rows are stretch rows, and all four are met at every corner on the schematic. signoff counts a configuration with no binding row as unmeasured, which stands in ``signoff/pending``.
+The SKY130 rows are stretch rows, and all four are met at every corner on the schematic. signoff counts a configuration with no binding row as unmeasured, which stands in ``signoff/pending``. In one signoff run of ``mixer_sky130`` on the tree committed as 2dd766f, with the switches of the design as sized again, all five stretch rows, nf_dsb among them, were met at every corner, the least margins 3.06 dB of cg at ss_hot, 5.95 dB of iip3 and 1.26 dB of p1db at ff_hot, 4.40 mA of current at ff_cold and 1.22 dB of nf_dsb at ss_hot.
 
 Changes to the plan
 -------------------

@@ -153,7 +153,7 @@ Neither the schematic nor the extraction holds this resistance. Magic's extracti
 Extraction
 ----------
 
-signoff extracts the block with resistance and capacitance (``parasitics = "rc"``), and its benches run on the project's reduction of that netlist, which ``doc/mixer_benches.rst`` describes. On the mirrored layout every binding row, cg, iip3, p1db and current, is met after extraction at all five corners in the first signoff run, so no row needed a further attempt. The Mixer benches page gives the figures, and the least margin is 0.37 dB of p1db at ss_cold. ``benches/operating_point.py`` runs an operating point of the schematic and of the extracted netlist at tt, with IBIAS and the supply and the inputs at 0 V behind their capacitors, and ``tests/test_extracted.py`` holds the IF pins and the supply current of the extraction within 5 % of the schematic's. It also cuts the gate resistor from RFBIAS to GP out of the extracted netlist and requires that the comparison then fails, so that an open gate bias cannot pass. A cut of the divider at RFBIAS is a listed miss of that test: the input pair's gates then rise to the LO bias, but the switches, whose gates stay there, hold the current within 4 % and the IF pins within 5 %, so the comparison at tt does not see it.
+signoff extracts the block with resistance and capacitance (``parasitics = "rc"``), and its benches run on the project's reduction of that netlist, which ``doc/mixer_benches.rst`` describes. On the mirrored layout every binding row, cg, iip3, p1db and current, is met after extraction at all five corners in the first signoff run, so no row needed a further attempt. The Mixer benches page gives the figures, and the least margin is 0.37 dB of p1db at ss_cold. ``benches/operating_point.py`` runs an operating point of the schematic and of the extracted netlist at tt, with IBIAS and the supply and the inputs at 0 V behind their capacitors, and ``tests/test_extracted.py`` holds the IF pins and the supply current of the extraction within 5 % of the schematic's. It also cuts the gate resistor from RFBIAS to GP out of the extracted netlist and requires that the comparison then fails, so that an open gate bias cannot pass. A cut of the divider at RFBIAS was a listed miss of that test on the earlier sizes, because the switches held the current within 4 % and the IF pins within 5 % with the input pair's gates at the LO bias. On the block as sized with the switches' conductance at IF the comparison catches it, in the fresh-clone CI run of commit 2dd766f, so the test now requires it.
 
 .. list-table::
    :header-rows: 1

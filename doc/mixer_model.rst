@@ -3,7 +3,7 @@ Behavioural model of the mixer
 
 ``ebes model mixer`` writes a Verilog-A model of ``mixer_sg13g2`` at one corner, from the sized json and, where signoff has run, from signoff's figures after extraction. OpenVAF compiles it into an OSDI library that ngspice 45 loads. A spice subcircuit of the cell's name instances the library, so every deck of the project runs on the model unchanged. The plan (ebes architecture, section Hand-over views) holds the model's CG and IIP3 to those of the transistor level at tt in ngspice, with the tolerances under Checks.
 
-The model carries conversion gain, a third-order intercept, compression, the supply current and the IF common mode. It carries no noise, because the noise bench that would give its DSB noise figure is not written yet.
+The model carries conversion gain, a third-order intercept, compression, the supply current and the IF common mode. It carries no noise. The nf bench measures the block's DSB noise figure (``doc/mixer_noise.rst``), and the model does not take that figure yet.
 
 The model
 ---------

@@ -49,26 +49,64 @@ The static case holds the switch gates LP and LN at their bias plus and minus ha
      - .noise, V²/Hz
      - difference
    * - SG13G2 schematic
-     - STATIC_SCH_EST
-     - STATIC_SCH_REF
-     - STATIC_SCH_DIFF
+     - 5.64e-17
+     - 5.59e-17
+     - +0.04 dB
    * - SG13G2 reduced block
-     - STATIC_RED_EST
-     - STATIC_RED_REF
-     - STATIC_RED_DIFF
+     - 7.37e-17
+     - 7.96e-17
+     - -0.34 dB
    * - SKY130 schematic
-     - STATIC_SKY_EST
-     - STATIC_SKY_REF
-     - STATIC_SKY_DIFF
+     - 9.47e-16
+     - 9.70e-16
+     - -0.11 dB
 
-STATIC_RUN
+Each row is one run of ``benches/nf_static.py`` on the designs of commit 2dd766f, at seed 1. On the reduced block the static case read -1.57 dB before the wiring of GP, GN and RFBIAS carried noise, and +1.20 dB on an earlier layout when each element's current entered at the pieces named after its nets, which belong to other devices (review N11).
 
 Two planted faults apply to a copy of ``ebes/mixer/noise.py`` in ``tests/test_nf.py``. ``tests/faults/double_resistor_noise.patch`` plays every resistor of the block at twice its density, and the static case on the schematic then read +2.46 dB and failed. ``tests/faults/double_input_pair_noise.patch`` plays M1 and M2 at twice their density. It read +0.92 dB and passed, because the input pair carries about a fifth of the static case's output noise, where RG1 and RG2 carry most of it. It stands as a listed miss.
 
 Figures
 -------
 
-FIGURES_TABLE
+The table gives the noise figure of each corner from the signoff runs of ``mixer_sg13g2`` on the reduced block and of ``mixer_sky130`` on its schematic, with the bench's 1 us record, beside the sizer's prediction from the sized json. The runs are one signoff run of each configuration on the tree committed as 2dd766f, on the 8-core host beside other work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SG13G2, after extraction
+     - SG13G2, predicted
+     - SKY130, schematic
+     - SKY130, predicted
+   * - tt
+     - 6.87 dB
+     - 6.41 dB
+     - 12.37 dB
+     - 5.78 dB
+   * - ss_hot
+     - 8.28 dB
+     - 6.93 dB
+     - 13.78 dB
+     - 6.55 dB
+   * - ff_cold
+     - 6.27 dB
+     - 6.35 dB
+     - 11.83 dB
+     - 5.37 dB
+   * - ss_cold
+     - 6.32 dB
+     - 5.96 dB
+     - 11.27 dB
+     - 5.51 dB
+   * - ff_hot
+     - 8.44 dB
+     - 6.76 dB
+     - 12.77 dB
+     - 5.94 dB
+
+Every corner of both kits meets the stretch limit of 15 dB. The least margin is 6.56 dB on SG13G2, at ff_hot, and 1.22 dB on SKY130, at ss_hot. The 25 bins of the 1 us record give each figure a spread of about 0.9 dB.
+
+On SG13G2 the bench lies -0.1 to +1.7 dB from the prediction, and highest at the hot corners. On SKY130 it lies 5.9 to 7.2 dB above it. The prediction leaves out the switches' noise and all flicker noise (Mixer sizer, Predictions). Two diagnosis runs on scratch copies of the bench at SKY130 tt, not kept, read 11.18 dB with every flicker part set to zero and 8.73 dB with the switches' noise removed as well, against 12.37 dB. The rest of the gap to the prediction was not split into its parts.
 
 Limitations
 -----------

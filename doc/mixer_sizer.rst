@@ -406,5 +406,5 @@ Limits of this release
 - The IBIAS pin sits at the LO bias. Moving it off that node takes a second replica branch or an internal mirror, which this release does not build.
 - Under mismatch, the replica ratio spread by about 6 % (one sigma) in a probe of an earlier design whose MR1 was two fingers of 2 um (review D6), and by 2.4 % in the probe of review E7, whose replica was 6.9 um of 2 um fingers. MR1 is now six fingers of 2 um. The mismatch rows come with the iip2 bench.
 - The predictions are for the schematic. CG is the gain from the RF pins, which the cg bench drives from ideal sources, so neither holds the share of a 50 ohm source's EMF that RG1 and RG2 take. That share is 3.1 dB at SG13G2 tt and 0.95 dB at SKY130 tt, and the noise prediction includes it.
-- The slowest mode of the bias network of the SG13G2 design is 946 ns at ss_cold, over the 860 ns for which the 1 us of settling of iip3 had been shown. On the schematic of this design iip3 after 1 us read 6.320 dBm against 6.273 dBm after 3 us at ss_cold, 10.396 against 10.302 dBm at tt and 10.036 against 9.893 dBm at ff_cold, in one run of the settle test's own functions, so the settle test now runs at ss_cold too and ``ebes benches mixer`` takes modes up to 950 ns.
+- The slowest mode of the bias network of the SG13G2 design is 946 ns at ss_cold, over the 860 ns for which the 1 us of settling of iip3 had been shown. On the schematic of this design iip3 after 1 us read 6.320 dBm against 6.273 dBm after 3 us at ss_cold, 10.396 against 10.302 dBm at tt and 10.036 against 9.893 dBm at ff_cold, in one run of the settle test's own functions, so ``ebes benches mixer`` takes modes up to 950 ns. The settle test in CI runs at tt and ff_cold, and at ff_cold it stands as a listed miss again, 0.155 dB against its 0.15 dB in the fresh-clone CI run of commit 2dd766f.
 - The sheet of the gate poly is taken at typical at every corner, and the LO gates' poly resistance is left out of every figure.

@@ -201,7 +201,7 @@ def test_the_greatest_value_of_a_max_row_is_its_worst_in_either_order(first, sec
 def test_the_fixture_rows_are_the_reports():
     corners, rows = limits()
     found = {r.row.name: r for r in datasheet.results(datasheet.read_run(FIXTURE), corners, rows)}
-    assert (found["cg"].worst, found["cg"].margin) == ("ss_hot", pytest.approx(0.90052))
+    assert (found["cg"].worst, found["cg"].margin) == ("ss_hot", pytest.approx(1.01319))
     assert (found["p1db"].worst, found["p1db"].margin) == ("ss_cold", pytest.approx(0.37208))
     assert (found["current"].worst, found["current"].margin) == ("ss_cold", pytest.approx(4.46905))
     assert found["nf_dsb"].status == "not measured"
@@ -216,16 +216,16 @@ def test_a_binding_row_with_no_values_fails(tmp_path):
 
 
 def test_a_binding_row_short_of_a_corner_fails(tmp_path):
-    kept = [line for line in fixture_values().splitlines() if line != "p1db,ff_hot,-0.958207,dBm,layout"]
+    kept = [line for line in fixture_values().splitlines() if line != "p1db,ff_hot,-1.18313,dBm,layout"]
     run = datasheet.read_run(copied_run(tmp_path, values="\n".join(kept) + "\n"))
     with pytest.raises(EbesError, match="no value at ff_hot"):
         datasheet.results(run, *limits())
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("cg,tt,4.59991,dB,layout", "cg,tt,4.59991,dB,schematic", "on the schematic"),
-    ("cg,tt,4.59991,dB,layout", "cg,tt,4.59991,mV,layout", "the limits file says"),
-    ("cg,tt,4.59991,dB,layout", "cg,nocorner,4.59991,dB,layout", "no corner of the limits file"),
+    ("cg,tt,4.7722,dB,layout", "cg,tt,4.7722,dB,schematic", "on the schematic"),
+    ("cg,tt,4.7722,dB,layout", "cg,tt,4.7722,mV,layout", "the limits file says"),
+    ("cg,tt,4.7722,dB,layout", "cg,nocorner,4.7722,dB,layout", "no corner of the limits file"),
 ])
 def test_a_value_out_of_place_fails(tmp_path, old, new, message):
     run = datasheet.read_run(copied_run(tmp_path, values=fixture_values().replace(old, new)))
@@ -265,7 +265,7 @@ def test_mismatch_samples_are_refused_until_the_datasheet_reads_them(tmp_path):
 
 # area against the layout's bounding box
 
-WIDTH_UM, HEIGHT_UM = 291.705, 346.885
+WIDTH_UM, HEIGHT_UM = 285.065, 334.145
 
 
 @pytest.mark.parametrize("share", [-1.5e-6, 1.5e-6])
@@ -287,10 +287,10 @@ def test_a_swapped_edge_or_a_doubled_area_fails(area):
 
 
 def test_the_fixture_area_is_its_blocks_bounding_box():
-    # the block's edges in um, from the LEF that layout/lef.py wrote of the fixture run's
-    # layout: x from -145.85 to 145.855, y from -1.78 to 345.105
+    # the block's edges in um, read by KLayout from a rebuild of the fixture run's layout whose
+    # shapes equal the run's: x from -142.53 to 142.535, y from -1.78 to 332.365
     area = datasheet.report_figure(json.loads((FIXTURE / "report.json").read_text()), "mixer_sg13g2.area_um2")
-    assert datasheet.check_area(area, 145.855 + 145.85, 345.105 + 1.78) == pytest.approx(101188.088925)
+    assert datasheet.check_area(area, 142.535 + 142.53, 332.365 + 1.78) == pytest.approx(95253.044425)
 
 
 def draw_box(path, cell, box, label=None, place=(1.0, 0.5)):
@@ -550,10 +550,10 @@ def fixture_page(tmp_path, run_folder=FIXTURE):
     run = datasheet.read_run(run_folder)
     corners, rows = limits()
     found = datasheet.results(run, corners, rows)
-    chart = sweep(4.61, 4.59991)
+    chart = sweep(4.78, 4.7722)
     return datasheet.page("mixer_sg13g2", "ebes datasheet mixer --kit sg13g2 --run FIXTURE", run,
                           datasheet.read_config(CONFIG), corners, found, {"vdd_v": 1.2, "bias": {"ibias_ua": 50.0}},
-                          {"rf_band_mhz": (2110.0, 2170.0)}, ["cg", "idd", "iip3"], (WIDTH_UM, HEIGHT_UM, 101188.09),
+                          {"rf_band_mhz": (2110.0, 2170.0)}, ["cg", "idd", "iip3"], (WIDTH_UM, HEIGHT_UM, 95253.04),
                           ("images/layout.png", "the layout that the run read"), ("images/gain.png", chart), 0.0,
                           "f00d123", GDS, tmp_path)
 
@@ -581,7 +581,7 @@ def test_the_page_carries_every_corner_of_every_binding_row(tmp_path):
         for column, corner in enumerate(corners, 2):
             value = next(v.value for v in run.values if (v.row, v.where) == (name, corner))
             assert found[name][column] == f"{value:.2f}", (name, corner)
-    assert found["p1db"][-2:] == ["0.50 at ss_cold", "met"]
+    assert found["p1db"][-2:] == ["0.37 at ss_cold", "met"]
 
 
 def test_the_page_names_its_run(tmp_path):
@@ -596,7 +596,7 @@ def test_the_page_names_its_run(tmp_path):
 
 
 def test_a_missed_row_is_named_on_the_page(tmp_path):
-    values = fixture_values().replace("cg,ss_hot,2.90052", "cg,ss_hot,1.99")
+    values = fixture_values().replace("cg,ss_hot,3.01319", "cg,ss_hot,1.99")
 
     def fail(data):
         next(i for i in data["checks"]["spec"]["items"] if i["name"] == "cg")["status"] = "fail"

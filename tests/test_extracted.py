@@ -213,10 +213,6 @@ def test_an_open_gate_resistor_moves_the_operating_point_past_the_tolerance(extr
     assert caught(lambda: operating_point.run(broken, sized.load(DESIGN), work=tmp_path), schematic_point)
 
 
-# A listed miss: with the divider open at RFBIAS the input pair's gates rise to the LO bias,
-# but the switches, whose gates stay there too, hold the current within 4 % and the IF pins
-# within 5 %, so the comparison at tt does not see this break.
-@pytest.mark.xfail(strict=True, reason="the switches hold the current when the divider opens; see doc/mixer_layout.rst")
 def test_an_open_divider_moves_the_operating_point_past_the_tolerance(extracted, schematic_point, tmp_path):
     broken = tmp_path / "broken.spice"
     broken.write_text(divider_cut(extracted.read_text()))

@@ -21,7 +21,7 @@ TIMEOUT_S = 300
 
 # signoff's spec/values.csv of mixer_sg13g2, taken unchanged from its run on the reduced
 # extraction whose sha256 begins 87f4e4038cb9
-VALUES = ROOT / "tests" / "fixtures" / "signoff_mixer_sg13g2" / "spec" / "values.csv"
+VALUES = ROOT / "tests" / "fixtures" / "signoff_values_mixer_sg13g2" / "values.csv"
 
 # the model's own numerical error at its step bound, against the figure it was written for
 MODEL_TOLERANCE_DB = 0.05

@@ -389,6 +389,14 @@ def step_deck(body, header, netlist, peak):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', f".param rf_peak={peak:.9g}", rest])
 
 
+def signoff_setting(name):
+    """A setting that signoff gives a command bench in its environment; missing, the run fails."""
+    value = os.environ.get(name)
+    if not value:
+        raise EbesError(f"{name} is not set; signoff sets it for a command bench")
+    return value
+
+
 def header(kit_name, corner, netlist):
     """Models, temperature, supply and netlist of one corner of a limits file, for the project's own runs."""
     kit = kits.load(kit_name)

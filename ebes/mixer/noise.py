@@ -150,10 +150,9 @@ def base(piece):
     return piece.split("__")[0].upper()
 
 
-def subcircuit_devices(netlist_text, cell):
-    """Name, nets and remaining words of each device line inside the block's subcircuit."""
+def subcircuit_lines(netlist_text, cell):
+    """The words of each element line inside the block's subcircuit."""
     inside = False
-    found = []
     for _, line in ngspice.logical_lines(netlist_text):
         words = WORD.findall(line)
         if not words or words[0].startswith("*"):
@@ -163,7 +162,15 @@ def subcircuit_devices(netlist_text, cell):
             inside = len(words) > 1 and words[1].lower() == cell.lower()
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword[0] == "x":
+        elif inside:
+            yield words
+
+
+def subcircuit_devices(netlist_text, cell):
+    """Name, nets and remaining words of each device line inside the block's subcircuit."""
+    found = []
+    for words in subcircuit_lines(netlist_text, cell):
+        if words[0].lower().startswith("x"):
             nets = [w for w in words[1:] if "=" not in w]
             found.append((words[0], nets[:-1], nets[-1], [w for w in words[1:] if "=" in w]))
     if not found:
@@ -242,26 +249,18 @@ def units(found, netlist_text, cell):
 
 def wiring(netlist_text, cell, nets=WIRED_NETS):
     """The wiring resistors of the simulated block on the given nets, as (pieces, ohm)."""
-    inside = False
     found = []
-    for _, line in ngspice.logical_lines(netlist_text):
-        words = WORD.findall(line)
-        if not words or words[0].startswith("*"):
+    for words in subcircuit_lines(netlist_text, cell):
+        if not words[0].lower().startswith("r") or len(words) < 4:
             continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] == "r" and len(words) >= 4:
-            if base(words[1]) in nets and base(words[2]) in nets:
-                try:
-                    ohm = spice_number(words[3])
-                except ValueError:
-                    raise EbesError(f"the wiring resistor {words[0]} has no value: {line}") from None
-                if not ohm > 0:
-                    raise EbesError(f"the wiring resistor {words[0]} is {ohm} ohm")
-                found.append(((words[1], words[2]), ohm))
+        if base(words[1]) in nets and base(words[2]) in nets:
+            try:
+                ohm = spice_number(words[3])
+            except ValueError:
+                raise EbesError(f"the wiring resistor {words[0]} has no value: {' '.join(words)}") from None
+            if not ohm > 0:
+                raise EbesError(f"the wiring resistor {words[0]} is {ohm} ohm")
+            found.append(((words[1], words[2]), ohm))
     return found
 
 

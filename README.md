@@ -33,7 +33,7 @@ Both install what they need into a virtual environment in `.venv` on first use. 
 | `make crossings` | runs the long cg bench and the idd bench at every crossing of the operating range on both kits, outside CI, into `build/crossings/KIT` |
 | `make designs` | sizes the low-current and high-linearity SG13G2 designs from `designs/mixer_low_current.toml` and `designs/mixer_high_linearity.toml` into `build/designs/NAME`, draws them and runs signoff's drc, lvs and pex on each with `signoff/designs/mixer_NAME.toml` |
 
-`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `layout/lef.py` writes the LEF abstract of the drawn block, with a pin on each port's metal and every other piece of metal as an obstruction, and `make lef` writes the block's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, `doc/mixer_noise.rst` the noise figure bench, `doc/crossings.rst` the crossings study, `doc/mixer_model.rst` the Verilog-A model, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI. `doc/datasheet_mixer_sg13g2.rst` is the block's datasheet.
+`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `layout/lef.py` writes the LEF abstract of the drawn block, with a pin on each port's metal and every other piece of metal as an obstruction, and `make lef` writes the block's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, `doc/mixer_noise.rst` the noise figure bench, `doc/crossings.rst` the crossings study, `doc/mixer_model.rst` the Verilog-A model, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI. `doc/datasheet_mixer_sg13g2.rst` is the datasheet of the block as signed off at commit 61d3ce1; it has not been generated again for the block as sized with the switches' conductance at IF.
 
 ## Sign-off
 
