@@ -480,7 +480,7 @@ Checked and found sound by the reviewer: 20 ns of settling for cg and p1db and 1
 Review of the stretch benches and the loaded CG prediction
 ----------------------------------------------------------
 
-Before the stretch rows were built, a reviewer read the requirements of release 0.2's stretch rows, the plan and a proposal of the nf bench, the iip2 bench and the CG prediction with the switch quad's output conductance, and worked cases with ngspice runs of generic circuits (level-1 transistors and ideal resistors, no kit models). The proposal sized one trnoise source for each element, held the LO for the static case by DC levels on the LO pins, and read the gain for the noise figure from a -60 dBm tone at IF 30 MHz. Rows N11 and N12 were found while the bench was built, after the review.
+Before the stretch rows were built, a reviewer read the requirements of release 0.2's stretch rows, the plan and a proposal of the nf bench, the iip2 bench and the CG prediction with the switch quad's output conductance, and worked cases with ngspice runs of generic circuits (level-1 transistors and ideal resistors, no kit models). The proposal sized one trnoise source for each element, held the LO for the static case by DC levels on the LO pins, and read the gain for the noise figure from a -60 dBm tone at IF 30 MHz. Rows N11 and N12 were found while the bench was built, and N13 in the documents, after the review.
 
 .. list-table::
    :header-rows: 1
@@ -551,5 +551,10 @@ Before the stretch rows were built, a reviewer read the requirements of release 
      - high
      - Write the samples into files of at most 16 nodes, and take the warning as a failed run.
      - ``ebes/ngspice.py`` and ``tests/test_nf.py::test_a_filesource_that_cannot_read_its_lines_fails_the_run``.
+   * - N13
+     - The datasheet and the layout notes gave the size of the block before it was sized again, and the model's limits left out the port loading of RG1 to RG4.
+     - medium
+     - Correct both pages and the limits.
+     - No test.
 
 Checked and found sound by the reviewer: the one-sided density of trnoise, 2 NA² NT, over 1,991 bins, a behavioural current driven by a noise node through pwl() in a transient, the spreads of the estimator (20 % over 25 bins and 4.5 % over 500), the figure S = a² T / 2 of a bin and the DSB reference 2 · 4kT · 100 ohm · \|H\|² with the harmonic sidebands counted as added noise, and the cost of iip2, 1,560 to 2,090 core-seconds for ten samples, which keeps it outside CI.

@@ -234,6 +234,7 @@ Limits
 - The current into IBIAS is not followed. The model gives its gain and draws its supply current with IBIAS open.
 - The model has no delay, so its IF tones stand apart from the transistor level's by the phases under Checks.
 - Only RL and the external load set the IF pole. The block's own capacitance on its IF nodes is not in the model.
-- There is no LO feedthrough, mismatch, even-order product or output headroom. The input impedance is the gate capacitance alone.
+- There is no LO feedthrough, mismatch, even-order product or output headroom.
+- The input impedance is the gate capacitance alone. The model's figures hold with the RF and LO pins driven from voltage sources, as in the benches. On the block the gate bias resistors load both ports differentially, and the model leaves them out, so a source with resistance puts more RF and LO on the model's pins than on the block's.
 - The cubic sets P1dB where it compresses before the given figure. With signoff's figures this happens at ff_cold, where the model compresses 1.42 dB before signoff's P1dB of 0.88 dBm.
 - The step bound costs about seven steps of the model for each step of the benches. A longer run of the model may raise ``step_bound`` on its model card at the cost of the accuracy given under Time step.

@@ -2,7 +2,7 @@
 
 ebes sizes receiver blocks on open process kits. A specification goes in, and transistor sizes come out of gm/ID tables and closed-form design equations. Every answer is then simulated in ngspice on the same kit and corner. Two blocks of a direct-conversion front end are carried to signed-off layout: the tail-less double-balanced Gilbert mixer and the gm-C channel filter, on IHP SG13G2 and on SKY130.
 
-This release holds the gm/ID tables of both kits at every corner, with their lookup, the mixer sizer for both kits, the sized mixer drawn on SG13G2, and the mixer's benches. The sizer sizes the tail-less Gilbert cell with its replica bias, coupling capacitors and gate bias resistors from `designs/mixer.toml`, predicts its figures at every corner and writes its schematic, symbol and netlist. On SG13G2 the layout script draws the sized design, with its replica, bias resistors and MIM coupling capacitors, from the project's own layout primitives, as a half and its mirror image with the IF crossover and the LO straps drawn once over the whole cell. Two more sizes, a low-current and a high-linearity one, are drawn by the same script and held to drc, lvs and pex. signoff judges it and runs the conversion gain, two-tone, compression and supply current benches on the block's own reduction of Magic's extraction at five corners. The SKY130 design is judged on its schematic with the same benches. The SG13G2 block is handed over with its symbol, its LEF abstract, a Verilog-A model compiled by OpenVAF and a datasheet generated from its signoff run. The filter comes in a later release. Every figure of the specification that is not met yet stands in `signoff/pending`, which CI prints at the end of each run.
+This release holds the gm/ID tables of both kits at every corner, with their lookup, the mixer sizer for both kits, the sized mixer drawn on SG13G2, and the mixer's benches. The sizer sizes the tail-less Gilbert cell with its replica bias, coupling capacitors and gate bias resistors from `designs/mixer.toml`, predicts its figures at every corner and writes its schematic, symbol and netlist. On SG13G2 the layout script draws the sized design, with its replica, bias resistors and MIM coupling capacitors, from the project's own layout primitives, as a half and its mirror image with the IF crossover and the LO straps drawn once over the whole cell. Two more sizes, a low-current and a high-linearity one, are drawn by the same script and held to drc, lvs and pex. signoff judges it and runs the conversion gain, two-tone, compression and supply current benches on the block's own reduction of Magic's extraction at five corners. The SKY130 design is judged on its schematic with the same benches. The SG13G2 block is handed over with its symbol, its LEF abstract, a Verilog-A model compiled by OpenVAF and a datasheet generated from a signoff run. The filter comes in a later release. Every figure of the specification that is not met yet stands in `signoff/pending`, which CI prints at the end of each run.
 
 ## Set-up
 
@@ -33,7 +33,7 @@ Both install what they need into a virtual environment in `.venv` on first use. 
 | `make crossings` | runs the long cg bench and the idd bench at every crossing of the operating range on both kits, outside CI, into `build/crossings/KIT` |
 | `make designs` | sizes the low-current and high-linearity SG13G2 designs from `designs/mixer_low_current.toml` and `designs/mixer_high_linearity.toml` into `build/designs/NAME`, draws them and runs signoff's drc, lvs and pex on each with `signoff/designs/mixer_NAME.toml` |
 
-`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `layout/lef.py` writes the LEF abstract of the drawn block, with a pin on each port's metal and every other piece of metal as an obstruction, and `make lef` writes the block's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, `doc/mixer_noise.rst` the noise figure bench, `doc/crossings.rst` the crossings study, `doc/mixer_model.rst` the Verilog-A model, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI. `doc/datasheet_mixer_sg13g2.rst` is the datasheet of the block as signed off at commit 61d3ce1; it has not been generated again for the block as sized with the switches' conductance at IF.
+`layout/mixer.py --sized JSON --out GDS` draws a sized SG13G2 design, and `make gds` draws the sizer's. `layout/lef.py` writes the LEF abstract of the drawn block, with a pin on each port's metal and every other piece of metal as an obstruction, and `make lef` writes the block's. `doc/tables.rst` describes the tables and the lookup that the sizer queries, `ebes.mos.Lookup`. `doc/mixer_sizer.rst` describes the sizer, its procedure and the predicted figures of both designs, `doc/mixer_layout.rst` the layout, `doc/mixer_benches.rst` the benches and the figures they give, `doc/mixer_noise.rst` the noise figure bench, `doc/crossings.rst` the crossings study, `doc/mixer_model.rst` the Verilog-A model, and `doc/ci_budget.rst` the cost of a simulation step and the time of CI. `doc/datasheet_mixer_sg13g2.rst` is the block's datasheet, and its first paragraph names the block that it describes.
 
 ## Sign-off
 
