@@ -380,7 +380,7 @@ The runs read the same GDS as the extractions above, through the kit's deck for 
 Abstract
 --------
 
-``layout/lef.py`` writes the LEF abstract of the block, ``build/lef/mixer_sg13g2.lef``, from the drawn layout and the schematic's netlist, and ``make views`` refreshes its committed copy in ``lef/``. The macro is a block the size of the layout's bounding box, 291.705 by 346.885 um. Its geometry keeps the layout's own coordinates, and its ORIGIN moves the layout's lower left onto the macro's, as Magic writes it. Each port has one pin, the pin shape that the layout script draws under its label, in the schematic's port order and with the direction of its PININFO. RFP, RFN, LOP and LON lie on Metal5 at the coupling capacitors' plates, IFP, IFN, IBIAS and VDD on Metal4, and VSS on Metal2 at the ring's bus. VDD and VSS are power and ground, and the other pins are analog. All other metal, from Metal1 to TopMetal1, is written as obstruction rectangles, so a router reaches a port only at its pin.
+``layout/lef.py`` writes the LEF abstract of the block, ``build/lef/mixer_sg13g2.lef``, from the drawn layout and the schematic's netlist, and ``make views`` refreshes its committed copy in ``lef/``. The macro is a block the size of the layout's bounding box, 291.705 by 346.885 um in the LEF of commit 2dd766f. Its geometry keeps the layout's own coordinates, and its ORIGIN moves the layout's lower left onto the macro's, as Magic writes it. Each port has one pin, the pin shape that the layout script draws under its label, in the schematic's port order and with the direction of its PININFO. RFP, RFN, LOP and LON lie on Metal5 at the coupling capacitors' plates, IFP, IFN, IBIAS and VDD on Metal4, and VSS on Metal2 at the ring's bus. VDD and VSS are power and ground, and the other pins are analog. All other metal, from Metal1 to TopMetal1, is written as obstruction rectangles, so a router reaches a port only at its pin.
 
 The script refuses a pin that is not wholly on its own metal, a port without a pin, a label that names no port, and metal off the Manhattan grid. signoff's lef check passed the abstract in the signoff run of commit 61d3ce1, with every pin on its own net's metal and no metal outside a pin or an obstruction, and a rebuilt entry holds the committed copy to the one just built.
 
